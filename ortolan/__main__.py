@@ -1,0 +1,5 @@
+import sys
+
+from ortolan.cli import main
+
+sys.exit(main())
