@@ -1,0 +1,123 @@
+ccls_rx receiver
+================
+
+ccls_rx is the receiver of a capacitor-coupled level shifter on SKY130 1.8 V
+devices. It is the current-mirror receiver of "A 600-V Fully-Integrated
+Hybrid-Burst Capacitor Coupling Level Shifter with 130-V/ns Common Mode
+Transient Immunity" (section II.B), placed in a floating 1.8 V domain that
+rides on the switching node VSW. Device sizes come from
+design/ccls_rx.sizing.yaml, which is hand-written until ortolan-sizer
+generates it.
+
+Ports
+-----
+
+============ ========== ======== ================================================
+Port         Domain     Kind     Description
+============ ========== ======== ================================================
+VPS          low side   input    bottom plate of CSET, set burst
+VPR          low side   input    bottom plate of CRST, reset burst
+VCC          low side   supply   bottom plate of CCM, 1.6 to 1.98 V
+GND          low side   ground   substrate, substrate ring and dummy capacitors
+VDDH         floating   supply   VSSH + 1.6 to 1.98 V, deep n-well and its ring
+VSSH         floating   ground   switching node VSW, isolated p-well and p+ ring
+OUT          floating   output   latch output (HIN_HS), referred to VSSH
+============ ========== ======== ================================================
+
+Cells
+-----
+
+========== ===================================================================
+Cell       Contents
+========== ===================================================================
+cap_array  CSET, CRST and CCM as cap_mim_m3_1 units in a common-centroid
+           pattern inside a ring of dummy units, with a p+ substrate ring
+rx_path    one receiver path from the top-plate node X to the detector
+           output DET, in its own deep n-well
+ccls_rx    the whole receiver (not drawn yet)
+========== ===================================================================
+
+The compensation input stage, the bias generator, the power-on reset, the
+latch and the output buffer are not drawn yet.
+
+Receiver path
+-------------
+
+rx_path is instantiated once for the set path and once for the reset path.
+
+====== ====== ==============================================================
+Port   Kind   Description
+====== ====== ==============================================================
+X      inout  top plate of CSET or CRST, and the compensation injection node
+NB     input  gate bias of the NMOS unit current sources (IDWN, replica sink)
+PB     input  gate bias of the PMOS unit current sources (IUP, replica source)
+DET    output SET or RESET, high while either decision node is tripped
+VDDH   supply floating supply
+VSSH   ground floating ground
+====== ====== ==============================================================
+
+The input stage at X is a class-AB common-gate pair. The nfet follower MNI
+passes current drawn out of X from the PMOS mirror diode M1 (node P), and
+the pfet follower MPI passes current pushed into X to the NMOS mirror diode
+M5 (node N). M2 copies M1 at ratio k into SET1, which IDWN (MDN) holds low,
+and M6 copies M5 at ratio k out of SET2, which IUP (MUP) holds high. The
+quiescent current of the followers is the standing current of M1 and M5,
+so both mirrors stay biased at rest.
+
+A replica sets the follower gates. MRA sources two units of current into the
+diode MRN, whose source XR is held by the diode MRX at about one threshold
+plus a saturation voltage above VSSH, so X rests just high enough above the
+gate voltage of M5 for MPI to stay saturated. The pfet diode MRP pulls one
+unit out of XR through MRB and sets VBP. At the slow cold corners at 1.6 V
+VBP reaches VSSH and the follower current falls, which the class-AB stage
+tolerates. VBN is decoupled to VSSH by MCN and VBP to VDDH by MCP, each with
+at least twelve times the gate area of its follower, so a ramp or an edge
+at X does not kick the follower gates.
+
+SET1 drives a buffer whose first inverter has a low threshold (MB1N strong,
+MB1P weak), and SET2 drives an inverter with a high threshold (MIP strong,
+MIN weak). Both outputs are low at rest, and an OR gate (MON1, MON2, MOP1,
+MOP2 with MOIN, MOIP) combines them into DET.
+
+Common-mode compensation
+------------------------
+
+A VSW ramp moves the floating domain against the bottom plates, so every
+capacitor carries ICM = C dVSW/dt with the same sign. CCM is m times CSET
+(m = 2), and its own class-AB input stage carries m ICM. Its PMOS diode
+current is copied at (1 + e)/m into the top-plate nodes X of both paths, and
+its NMOS diode current likewise, with e = 0 (nominal compensation). A rising
+ramp draws ICM out of X and the PMOS copy supplies it, and a falling ramp
+pushes ICM into X and the NMOS copy removes it, so the followers and mirrors
+carry only the residual.
+
+The copies inject at X rather than at the mirror inputs P and N. At the
+fast hot corners a lightly biased lvt diode holds P only about 0.3 V below
+VDDH, which leaves a copy drained into P in triode at milliamp currents.
+X rests near the middle of the supply, so each copy keeps more than 0.5 V
+across it at every corner. The residual, the lag and the headroom limits
+act on X exactly as they acted on the mirror inputs, because whatever the
+copy does not cancel passes the followers into the mirrors.
+
+Capacitor array
+---------------
+
+The unit is a 4.8 um by 4.8 um cap_mim_m3_1 of about 49.7 fF at the typical
+corner. CSET and CRST are two units each and CCM four, placed as
+point-symmetric pairs about the centre of a 2 by 4 core, so the three
+centroids coincide. A ring of sixteen dummy units with both plates on GND
+surrounds the core, and a p+ ring ties the substrate to GND. Bottom plates
+(met3) go to VPS, VPR and VCC, which the transmitter drives. The top plates
+(met4) carry only the receiver inputs, and every unit has the same local
+top-plate connection, so the stray capacitance of each top-plate net to the
+low side scales with its unit count and the CCM net carries m times that of
+CSET.
+
+Layout
+------
+
+Each device is drawn by the kit's Magic generators from the sizing file
+(layout/devices.tcl) and placed and wired by a klayout.db script for each
+cell (layout/cap_array.py, layout/rx_path.py). rx_path lies in one deep
+n-well, ringed by an n-well ring on VDDH and a p+ ring on VSSH. Every port
+is labelled on metal in the top cell.

@@ -1,0 +1,199 @@
+Design review
+=============
+
+This table keeps every failing case found in reviews of the ccls_rx plan,
+with the fix that the design carries and the test or run that covers it.
+Where that test is not built yet, the column names the bench or the part
+that will add it, and the case stays open in signoff/pending under
+``ortolan:review:<id>``.
+
+R1 to R11 and S1 to S4 come from the review of the first plan, whose runs
+used the one-path probe of the plan with ideal bias references. C1 and C2
+come from a second reading of the plan, in which nothing was simulated. X1
+onwards come from the review of the changed plan, which moved the
+compensation injection to the top-plate node X.
+
+Findings of the first plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - At 50 fF the charge parked on X and on the mirror input makes a
+       capacitor edge no larger than the lag glitch of a 20 V/ns ramp
+       (tt, 27 C, 1.6 V, k = 0.5: ramp peak 0.741 V against edge peak
+       0.750 V), for every k from 0.25 to 0.7.
+     - blocks delay and every CMTI row
+     - CSET = CRST = 100 fF (two 4.8 um units of about 49.7 fF each).
+       The decision-charge budget counts the parked charge.
+     - open: the sizer's edge and lag peaks against the probe, and the
+       hold and transfer benches
+   * - R2
+     - The lag is a large-signal effect. A 1 mA step into the compensation
+       stage settles in 50 to 85 ps for every width and standing current
+       tried, and cutting its gm by 4.5 moves the glitch by 5 %.
+     - blocks cmti_static and cmti_static_mc
+     - CCM = m CSET with m = 2 and copies of (1 + e)/m = 0.5, which raises
+       the current density of the compensation diode. The lag charge will
+       be calibrated on the probe in the sizer.
+     - open: lag step run at ss, sf, ff and fs at -40 and 125 C, and the
+       hold bench at 20 V/ns
+   * - R3
+     - A copy drained into the PMOS mirror input sees only about 0.32 V at
+       fs 125 C and falls into triode, so a 20 V/ns ramp peaks the set
+       node at 1.52 V.
+     - blocks cmti_static
+     - The copies inject at the top-plate node X, which rests near the
+       middle of the supply (0.69 V above VSSH at tt, 1.8 V).
+     - open: DC run sinking C S from X and Y at every corner, with
+       comp_input
+   * - R4
+     - A 1.2 copy blinds a path after a falling 20 V/ns ramp: 1.55 ns later
+       an edge moves SET2 by 0.35 V instead of 0.90 V, and the path needs
+       7.5 ns to recover.
+     - degrades cmti_dynamic, delay and pwm_missed
+     - Nominal compensation (e = 0). M1 and M5 carry the followers'
+       quiescent current (17.6 uA at tt, 1.8 V) as standing current, and
+       the replica bias nodes are decoupled.
+     - open: bursts at 0, 1.5, 3.5 and 7.5 ns after 5 and 20 V/ns ramps in
+       the transfer bench
+   * - R5
+     - With the first edge mid-ramp at sf -40 C, 1.6 V, 5 V/ns, the edges
+       inside a rising ramp are cancelled and only the third edge trips,
+       at 2.5 ns.
+     - blocks cmti_dynamic
+     - Pulses of 0.625 ns high and low, so four edges fall inside 2.5 ns.
+     - open: cmti_dynamic of the transfer bench at sf_1v60_m40c with each
+       edge's extreme logged
+   * - R6
+     - The first dynamic bench passed a receiver that is blind while VSW
+       moves, because a later edge after the ramp could deliver the set.
+     - blocks cmti_dynamic
+     - The burst starts 0.1 ns into the ramp, the SET or RESET net must be
+       asserted by an edge wholly inside the ramp, and a ramp too short to
+       hold an edge counts as failed.
+     - open: a test-bug patch that gates SET and RESET while VSW moves must
+       fail the transfer bench
+   * - R7
+     - Halving the hold source divides the trip slew by about 2.2, so a
+       design at the 50 V/ns stretch keeps about 23 V/ns and the IUP
+       half-width fault cannot fail cmti_static.
+     - blocks sign-off if the stretch is met
+     - Nominal compensation and IUP and IDWN at the least current that
+       meets the binding rows with a margin of 1.3 to 2. No fix keeps the
+       design whole and catches the fault at the stretch, so an uncaught
+       fault stays pending with its figure.
+     - open: the two fault runs, and the sizer's half-IUP prediction
+       against one hold run at tt
+   * - R8
+     - With CCM open the hold bench trips at its first step, where no
+       figure was defined, and a measure that finds nothing voids the run.
+     - blocks the CCM fault
+     - The hold bench prints 0 when the first step fails and 200 with a
+       note when no step fails.
+     - open: the hold bench's own tests of both ends
+   * - R9
+     - About 135 ngspice processes and 45800 simulated ns do not fit in
+       60 minutes on 2 cores.
+     - breaks the 60-minute CI
+     - The hold bench presets once per latch state and alternates ramp
+       polarity, and the dynamic ladder is one waveform that stops at its
+       first failure.
+     - open: sign-off timing on the first extracted benches, CI under
+       taskset -c 0,1
+   * - R10
+     - With VDDH rising and no burst, SET and RESET are asserted together
+       and the NOR latch resolves by mismatch.
+     - degrades the safe state (OUT low)
+     - A power-on reset holds RESET and masks SET until VDDH and the bias
+       are up.
+     - open: VDDH ramps of 100 ns and 10 us with VSW at 0 and 9 V, with
+       the power-on reset
+   * - R11
+     - An inverter on SET1, which rests low, asserts SET at rest, so the
+       latch sees S = R = 1 and never sets.
+     - blocks every row
+     - A low-threshold buffer on SET1 and a high-threshold inverter on
+       SET2, OR-ed into DET, which rests low.
+     - tests/test_rx_path_op.py: operating point of both paths at tt (SET
+       and RESET low at rest) and one set burst at tt (SET asserted,
+       RESET low)
+
+Suspected in the first review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - Id
+     - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - X rose 0.37 V above VDDH at 20 V/ns and 1.27 V at 50 V/ns (ff 125 C,
+       1.98 V), forward-biasing the source junction of the pfet follower.
+       The parasitic PNP is in neither the models nor the extraction.
+     - may degrade cmti_static
+     - None yet. The hold bench will print the largest excursion of X.
+     - open: hold bench
+   * - S2
+     - A constant-gm bias with a poly resistor spreads IUP and IDWN by 0.77
+       to 1.40 over the corners while the signal and ICM do not follow.
+     - degrades every CMTI row
+     - The sizer will model the bias spread at every corner.
+     - open: bias generator and sizer
+   * - S3
+     - The probe's input stages ran 36 to 41 uA each against 5 uA budgeted.
+     - degrades iq
+     - The replica sets the follower current (17.6 uA at tt, 1.8 V).
+     - open: iq of the hold bench at every corner
+   * - S4
+     - At 50 V/ns and the high capacitor corner ICM reaches 3.0 mA, where
+       Vsg is already 1.30 V at sf -40 C and 1.6 V.
+     - may limit cmti_static_stretch
+     - Injection at X leaves the copies more headroom.
+     - open: copy-saturation run
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - No bench raises VDDH from zero, so the start-up of the constant-gm
+       bias and the power-on reset are never tested, and an operating
+       point can find the working bias state even if the start-up circuit
+       does nothing.
+     - may leave OUT high at power-up or lose every burst
+     - The PWM runs of the transfer bench start from VDDH = VSSH with no
+       preset, with a fast and a slow supply rise, and OUT high before the
+       first set burst counts as a missed edge.
+     - open: transfer bench (not built yet)
+   * - C2
+     - Top-plate routes of equal length give each net the same stray
+       capacitance to the low side, but the CCM current is divided by m,
+       so its stray is divided too and the copy falls short of the set
+       path's stray current (3 fF of 100 fF leaves 60 uA in M1 at
+       20 V/ns).
+     - degrades cmti_static after extraction
+     - Every capacitor unit has the same local top-plate connection, so the
+       stray of each top-plate net scales with its unit count. The routes
+       from the array to the receiver belong to the ccls_rx layout.
+     - cap_array extraction (figures in the closing report of this
+       layout); open for the ccls_rx routes

@@ -1,0 +1,44 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech/combined/sky130.lib.spice"
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+class SimulationError(Exception):
+    pass
+
+
+def figures(text):
+    """Every 'name = number' line of an ngspice log; a garbled value is an error."""
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise SimulationError(f"unparsed figure line: {line.strip()}") from None
+    return values
+
+
+def run(deck_template, folder, expected, **paths):
+    deck = Path(folder) / "deck.spice"
+    text = Path(deck_template).read_text()
+    for key, value in (paths | {"models": MODELS}).items():
+        text = text.replace("{" + key + "}", str(value))
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=300)
+    log = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"^Error|error:", log, re.MULTILINE):
+        raise SimulationError(f"ngspice failed ({result.returncode}):\n{log[-2000:]}")
+    values = figures(result.stdout)
+    missing = [name for name in expected if name not in values]
+    if missing:
+        raise SimulationError(f"ngspice printed no {', '.join(missing)}:\n{log[-2000:]}")
+    return values

@@ -1,0 +1,70 @@
+# ortolan-sizer
+
+ortolan-sizer is a Python tool that sizes capacitor-coupled level-shifter
+receivers from a written target. It is proved on one receiver, ccls_rx,
+which it sizes, lays out and signs off on SKY130 1.8 V devices.
+
+ccls_rx is the receiver of a capacitor-coupled level shifter whose
+floating 1.8 V domain rides on the switching node of a half bridge. Three
+MIM capacitors cross the isolation: CSET and CRST carry the set and reset
+bursts of the transmitter, and CCM senses the slew of the switching node so
+that the receiver can cancel the common-mode current. The receiver detects
+the bursts with current mirrors and stores the state in an SR latch. The
+design is described in doc/ccls_rx.rst, and doc/design_review.rst holds the
+review table of the plan.
+
+The sizing tool itself is not written yet. Until it is, the sizes are kept
+by hand in design/ccls_rx.sizing.yaml, which is the one source of device
+sizes for the netlists and the layouts.
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `make signoff` | builds every netlist and layout from source and runs `signoff run signoff/ccls_rx.toml` |
+| `make test` | installs what the tests need and runs them with pytest |
+
+`make netlists` and `make layouts` build one view alone. Everything built
+goes under build/.
+
+## Sign-off
+
+`signoff` is the project's sign-off command. It judges the built netlists
+and layouts against the specification in signoff/ccls_rx.limits.toml (a
+locked copy) over every corner, runs DRC, LVS and parasitic extraction,
+and simulates the benches on the extracted netlists. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in signoff/pending, the list of rows,
+cells and faults not met or not built yet.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| signoff | sign-off of every cell and row |
+| xschem 3.4 | schematics and symbols, netlisted in batch |
+| ngspice 45 | operating-point and transient runs |
+| Magic 8.3 | device generation, extraction for LVS and parasitics |
+| netgen | LVS, run by signoff |
+| KLayout 0.30 (Python module) | placement and wiring of the layouts |
+| Python 3.11 with PyYAML | the ortolan package |
+| pytest | tests |
+
+The SKY130 process kit (sky130A) is read from `$PDK_ROOT`. Every package
+that the plan names is served on this project's machines: PyYAML, pytest
+and klayout from PyPI, and the EDA tools above, OpenVAF among them, as
+installed programs. Dask, which the plan names for large sweeps, is served
+by PyPI but not installed, because the worst-case search that would use it
+is not written yet.
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| ortolan/ | the Python package and its command line |
+| design/ | the sizing file |
+| xschem/ | schematics and symbols |
+| layout/ | the Magic device script and the klayout.db placement scripts |
+| signoff/ | sign-off configuration, the locked limits copy and the pending list |
+| doc/ | the design description and the review table |
+| tests/ | tests, with cases/ written here and faults/ for planted bugs |
