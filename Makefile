@@ -8,7 +8,7 @@ SIZING := design/ccls_rx.sizing.yaml
 CELLS := cap_array rx_path
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/balance_tb.spice
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all netlists layouts signoff test clean
@@ -25,11 +25,17 @@ build/sizes/%.devices.tcl: build/sizes/xschem_sizes.tcl
 # netlists
 netlists: $(NETLISTS)
 
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --preinit "source build/sizes/xschem_sizes.tcl"
+
 build/netlist/%.spice: xschem/%.sch xschem/%.sym build/sizes/xschem_sizes.tcl xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile xschem/xschemrc --preinit "source build/sizes/xschem_sizes.tcl" \
-	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) $<
-	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
+	$(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
+
+build/netlist/%_tb.spice: xschem/%_tb.sch $(CELLS:%=xschem/%.sch) build/sizes/xschem_sizes.tcl xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
+	@grep -q '^\.end' $@ || { echo "xschem wrote no testbench into $@"; rm -f $@; exit 1; }
 
 # layouts
 layouts: $(LAYOUTS)

@@ -195,5 +195,7 @@ Second reading of the plan
      - Every capacitor unit has the same local top-plate connection, so the
        stray of each top-plate net scales with its unit count. The routes
        from the array to the receiver belong to the ccls_rx layout.
-     - cap_array extraction (figures in the closing report of this
-       layout); open for the ccls_rx routes
+     - the balance testbench (xschem/balance_tb.sch), run by the sign-off
+       as the own rows ccm_balance_set and ccm_balance_rst on the
+       extracted cap_array at every corner, and tests/test_balance.py; open
+       for the ccls_rx routes

@@ -25,6 +25,9 @@ def xschem_sizes(sizing):
                   f"{name}.l {_tcl_number(caps.unit.l_um)}",
                   f"{name}.mf {units}"]
     lines.append(f"array set cap_array {{{' '.join(pairs)}}}")
+
+    ratios = " ".join(f"{key} {_tcl_number(value)}" for key, value in sizing.ratios.items())
+    lines.append(f"array set ratios {{{ratios}}}")
     return "\n".join(lines) + "\n"
 
 

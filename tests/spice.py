@@ -42,3 +42,13 @@ def run(deck_template, folder, expected, **paths):
     if missing:
         raise SimulationError(f"ngspice printed no {', '.join(missing)}:\n{log[-2000:]}")
     return values
+
+
+def with_models(netlist, folder, corner="tt", extra=""):
+    """A deck of a built testbench netlist with the kit models and extra lines ahead of its end."""
+    lines = Path(netlist).read_text().splitlines()
+    end = max(index for index, line in enumerate(lines) if line.strip().lower() == ".end")
+    body = lines[1:end] + extra.splitlines() + lines[end:]
+    deck = Path(folder) / "bench.spice"
+    deck.write_text("\n".join([lines[0], f".lib {{models}} {corner}", *body]) + "\n")
+    return deck
