@@ -1,7 +1,7 @@
 # draws every device of one cell with the kit's generators, one GDS each
 # environment: DEVICES (list written by ortolan export), CELL (prefix of the device cells), OUT (folder)
 
-set style(mosfet) {guard 1 full_metal 1 topc 1 botc 0 viagb 100}
+set style(mosfet) {guard 1 full_metal 1 topc 1 botc 0 viagb 100 viasrc -25 viadrn -25}
 set style(mim) {}
 
 proc draw {name generator parameters} {

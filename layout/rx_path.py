@@ -7,7 +7,7 @@ import klayout.db as db
 from layout import geometry
 from ortolan import sizing
 
-# device, drain, gate and source, left to right; every body is on its row's rail
+# device, drain, gate and source from left to right, with every body on its row's rail
 PFET_ROW = (
     ("MCP", "VDDH", "VBP", "VDDH"),
     ("MRA", "VBN", "PB", "VDDH"),
@@ -41,14 +41,14 @@ NFET_ROW = (
     ("MOIN", "DET", "DETB", "VSSH"),
 )
 
-# nfet row alignment: MNI straddles the MPI/M1 boundary, the detectors line
-# up under their pfets
+# MNI straddles the boundary of MPI and M1, and the detectors line up under
+# their pfets
 CENTRED_ON_BOUNDARY = {"MNI": ("MPI", "M1")}
 ALIGNED_LEFT = {"MB1N": "MB1P"}
 
 RAILS = {"pfet": "VDDH", "nfet": "VSSH"}
 
-# via1 and via2 pads: narrow side, long side
+# via pads as narrow and long side
 VIA1_CUT_UM = 0.15
 VIA1_PAD_UM = (0.26, 0.32)
 VIA2_CUT_UM = 0.20
@@ -57,8 +57,9 @@ MCON_UM = 0.17
 LICON_UM = 0.17
 
 STRAP_UM = 0.26
-TRACK_UM = 0.40
-TRACK_PITCH_UM = 0.70
+TRACK_UM = 0.34
+TRACK_PITCH_UM = 0.64
+TRACK_MIN_UM = 1.00
 TRACK_OVERHANG_UM = 0.30
 TRACK_GAP_UM = 1.00
 # straps of two different nets that enter the channel from opposite rows
@@ -66,14 +67,14 @@ TRACK_GAP_UM = 1.00
 STRAP_CLEARANCE_UM = 0.45
 CHANNEL_MARGIN_UM = 0.40
 
-DEVICE_GAP_UM = 0.50
+DEVICE_GAP_UM = 0.40
 RING_TAP_UM = 0.29
 RING_LI_UM = 0.33
 RING_MET1_UM = 0.40
 IMPLANT_OVER_TAP_UM = 0.125
 CONTACT_PITCH_UM = 0.50
 IMPLANT_SPACE_UM = 0.40
-NWELL_CLEARANCE_UM = 0.60
+NWELL_CLEARANCE_UM = 0.40
 # n-well ring over the deep n-well edge, outside and inside
 NWELL_OUTSIDE_DNWELL_UM = 0.50
 NWELL_INSIDE_DNWELL_UM = 1.10
@@ -127,13 +128,8 @@ class Strap:
 @dataclass
 class Floorplan:
     devices: dict
-    channel_bottom_um: float = 0.0
     channel_top_um: float = 0.0
     tracks: dict = field(default_factory=dict)
-    channel_straps: list = field(default_factory=list)
-    rail_straps: list = field(default_factory=list)
-    pfet_rail_um: float = 0.0
-    rail_vias_um: dict = field(default_factory=dict)
     track_extent: dict = field(default_factory=dict)
     nwell_ring: db.DBox = None
     ptap_ring: db.DBox = None
@@ -269,14 +265,12 @@ def row_lefts(devices):
     return pfet_lefts, pack(devices, nfets, start, targets)
 
 
-def set_row(devices, lefts, mirror, rail_um):
+def set_row(devices, lefts, mirror, edge_um):
+    """Places a row with every device's channel side on edge_um."""
     for name, left in lefts.items():
         device = devices[name]
         x = geometry.snap(left - device.bbox.left)
-        if mirror:
-            y = geometry.snap(rail_um + device.ring.bottom)
-        else:
-            y = geometry.snap(rail_um - device.ring.bottom)
+        y = geometry.snap(edge_um + device.bbox.top if mirror else edge_um - device.bbox.top)
         device.transform = db.DTrans(0, mirror, x, y)
 
 
@@ -287,33 +281,20 @@ def place_devices(top, devices):
     set_row(devices, pfet_lefts, True, 0.0)
     plan = Floorplan(devices)
 
+    # the channel needs only the x of each strap, so the pfets wait at 0
+    # until its height is known
     pins = [(strap.net, strap.x_um, "top" if strap.direction < 0 else "bottom")
-            for device in devices.values() for strap in device_straps(device)
-            if strap.net not in RAILS.values()]
+            for strap in channel_straps(devices)]
     plan.tracks, count = assign_tracks(pins)
 
-    nfets = [device for device in devices.values() if device.polarity == "nfet"]
-    pfets = [device for device in devices.values() if device.polarity == "pfet"]
-    plan.channel_bottom_um = max(device.outline().top for device in nfets)
-    floor_um = IMPLANT_SPACE_UM + 2 * IMPLANT_OVER_TAP_UM + RING_TAP_UM + NWELL_CLEARANCE_UM + CHANNEL_MARGIN_UM
+    ring_um = IMPLANT_SPACE_UM + 2 * IMPLANT_OVER_TAP_UM + RING_TAP_UM + NWELL_CLEARANCE_UM + CHANNEL_MARGIN_UM
     tracks_um = 2 * CHANNEL_MARGIN_UM + (count - 1) * TRACK_PITCH_UM + TRACK_UM
-    plan.channel_top_um = geometry.snap(plan.channel_bottom_um + max(tracks_um, floor_um))
-    lowest = max(device.bbox.top - device.ring.bottom for device in pfets)
-    plan.pfet_rail_um = geometry.snap(plan.channel_top_um + lowest)
-    set_row(devices, pfet_lefts, True, plan.pfet_rail_um)
-    plan.rail_vias_um = {
-        -1: min(device.box(device.ring_metal).bottom for device in nfets) - VIA1_PAD_UM[1] / 2,
-        1: max(device.box(device.ring_metal).top for device in pfets) + VIA1_PAD_UM[1] / 2,
-    }
+    plan.channel_top_um = geometry.snap(max(tracks_um, ring_um))
+    set_row(devices, pfet_lefts, True, plan.channel_top_um)
 
     for device in devices.values():
         offset = device.transform.disp
         geometry.place(top, device.cell, offset.x, offset.y, mirror=device.transform.is_mirror())
-        for strap in device_straps(device):
-            if strap.net in RAILS.values():
-                plan.rail_straps.append(strap)
-            else:
-                plan.channel_straps.append(strap)
     return plan
 
 
@@ -358,8 +339,9 @@ def assign_tracks(pins):
 
 # routing inside the devices
 
-def device_straps(device):
-    return [gate_strap(device)] + column_straps(device)
+def channel_straps(devices):
+    return [strap for device in devices.values() for strap in [gate_strap(device)] + column_straps(device)
+            if strap.net != device.rail]
 
 
 def gate_strap(device):
@@ -392,35 +374,42 @@ def route_devices(top, plan):
             rect(top, "met1", db.DBox(bar.left, bar.bottom, ring.right + VIA1_PAD_UM[1] / 2, bar.top))
             via1(top, ring.right, bar.center().y, met1_long="x")
             rows.append(bar.center().y)
-        vertical(top, "met2", ring.right, min(rows), max(rows), STRAP_UM)
+        if len(rows) > 1:
+            vertical(top, "met2", ring.right, min(rows), max(rows), STRAP_UM)
         for strap in column_straps(device):
             via1(top, strap.x_um, strap.y_um)
 
 
 def route_channel(top, plan):
+    crossing = channel_straps(plan.devices)
     for net, track in plan.tracks.items():
         y = track_y(plan, track)
-        straps = sorted((strap for strap in plan.channel_straps if strap.net == net), key=lambda strap: strap.x_um)
+        straps = sorted((strap for strap in crossing if strap.net == net), key=lambda strap: strap.x_um)
         last = None
         for strap in straps:
             vertical(top, "met2", strap.x_um, strap.y_um, y, STRAP_UM)
-            # two straps of one net from opposite rows can land closer than
-            # via2 spacing allows: join them in met2 and keep the first via
+            # join close straps of one net in met2 under a single via2,
+            # because straps from opposite rows can land closer than via2
+            # spacing allows
             if last is not None and strap.x_um - last < STRAP_CLEARANCE_UM:
                 horizontal(top, "met2", y, last, strap.x_um, VIA2_MET2_PAD_UM[1])
             else:
                 via2(top, strap.x_um, y)
                 last = strap.x_um
         low, high = straps[0].x_um, straps[-1].x_um
-        horizontal(top, "met3", y, low - TRACK_OVERHANG_UM, high + TRACK_OVERHANG_UM, TRACK_UM)
+        reach = max(TRACK_OVERHANG_UM, (TRACK_MIN_UM - (high - low)) / 2)
+        horizontal(top, "met3", y, low - reach, high + reach, TRACK_UM)
         plan.track_extent[net] = (low, high, y)
 
 
 def route_rails(top, plan):
-    for strap in plan.rail_straps:
-        y = plan.rail_vias_um[strap.direction]
-        vertical(top, "met2", strap.x_um, strap.y_um, y, STRAP_UM)
-        via1(top, strap.x_um, y)
+    for device in plan.devices.values():
+        metal = device.box(device.ring_metal)
+        y = metal.top + VIA1_PAD_UM[1] / 2 if device.facing < 0 else metal.bottom - VIA1_PAD_UM[1] / 2
+        for strap in column_straps(device):
+            if strap.net == device.rail:
+                vertical(top, "met2", strap.x_um, strap.y_um, y, STRAP_UM)
+                via1(top, strap.x_um, y)
 
 
 # rings and wells
@@ -428,6 +417,8 @@ def route_rails(top, plan):
 def tap_ring(top, lines, implant):
     """Tap ring on the centre lines given, with licon, li, mcon and met1 all round."""
     half = RING_TAP_UM / 2
+    grow_li = (RING_LI_UM - RING_TAP_UM) / 2
+    grow_met1 = (RING_MET1_UM - RING_TAP_UM) / 2
     sides = (
         db.DBox(lines.left - half, lines.bottom - half, lines.right + half, lines.bottom + half),
         db.DBox(lines.left - half, lines.top - half, lines.right + half, lines.top + half),
@@ -437,8 +428,6 @@ def tap_ring(top, lines, implant):
     for side in sides:
         rect(top, "tap", side)
         rect(top, implant, side.enlarged(IMPLANT_OVER_TAP_UM, IMPLANT_OVER_TAP_UM))
-        grow_li = (RING_LI_UM - RING_TAP_UM) / 2
-        grow_met1 = (RING_MET1_UM - RING_TAP_UM) / 2
         rect(top, "li1", side.enlarged(grow_li, grow_li))
         rect(top, "met1", side.enlarged(grow_met1, grow_met1))
 
@@ -492,12 +481,13 @@ def draw_rings(top, plan):
     tap_ring(top, ntap, "nsdm")
     plan.nwell_ring = ntap
 
-    # rails joining the device rings and the rail straps to the outer rings
-    half = RING_MET1_UM / 2
-    nfet_metal = min(device.box(device.ring_metal).top for device in nfets)
-    pfet_metal = max(device.box(device.ring_metal).bottom for device in pfets)
-    rect(top, "met1", db.DBox(ptap.left, ptap.bottom - half, ptap.right, nfet_metal))
-    rect(top, "met1", db.DBox(ntap.left, pfet_metal, ntap.right, ntap.top + half))
+    # each device ring joins the outer ring on its rail side
+    for device in nfets:
+        metal = device.box(device.ring_metal)
+        rect(top, "met1", db.DBox(metal.left, ptap.bottom, metal.right, metal.top))
+    for device in pfets:
+        metal = device.box(device.ring_metal)
+        rect(top, "met1", db.DBox(metal.left, metal.bottom, metal.right, ntap.top))
 
 
 def region(box):
