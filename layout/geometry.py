@@ -132,3 +132,12 @@ def read_device(layout, path):
 def bbox_um(cell):
     b = cell.bbox()
     return b.left * DBU_UM, b.bottom * DBU_UM, b.right * DBU_UM, b.top * DBU_UM
+
+
+def ring(cell, name, x1, y1, x2, y2, width):
+    """Closed ring of the given width centred on the outline of the box (x1, y1) to (x2, y2)."""
+    half = width / 2
+    rect(cell, name, x1 - half, y1 - half, x2 + half, y1 + half)
+    rect(cell, name, x1 - half, y2 - half, x2 + half, y2 + half)
+    rect(cell, name, x1 - half, y1 - half, x1 + half, y2 + half)
+    rect(cell, name, x2 - half, y1 - half, x2 + half, y2 + half)
