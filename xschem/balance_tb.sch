@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {VSSH and the top plates ramp 9 V in 1 ns while every low-side net stays at 0} -260 -260 0 0 0.4 0.4 {}
+T {VSSH and the top plates ramp 9 V in 1 ns while the low-side nets stay at rest} -260 -260 0 0 0.4 0.4 {}
 C {cap_array.sym} 0 0 0 0 {name=xcap}
 C {lab_pin.sym} -90 -30 0 0 {name=l1 sig_type=std_logic lab=0}
 C {lab_pin.sym} -90 -10 0 0 {name=l2 sig_type=std_logic lab=0}
-C {lab_pin.sym} -90 10 0 0 {name=l3 sig_type=std_logic lab=0}
+C {lab_pin.sym} -90 10 0 0 {name=l3 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} -90 30 0 0 {name=l4 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 90 -30 0 1 {name=l5 sig_type=std_logic lab=XSET}
 C {lab_pin.sym} 90 -10 0 1 {name=l6 sig_type=std_logic lab=XRST}
@@ -25,6 +25,9 @@ C {lab_pin.sym} 500 -70 0 0 {name=l13 sig_type=std_logic lab=VSSH}
 C {vsource.sym} 300 100 0 0 {name=vssh value="pwl(0 0 1n 9)" savecurrent=false}
 C {lab_pin.sym} 300 70 0 0 {name=l14 sig_type=std_logic lab=VSSH}
 C {lab_pin.sym} 300 130 0 0 {name=l15 sig_type=std_logic lab=0}
+C {vsource.sym} 400 100 0 0 {name=vcc value=\{vdd\} savecurrent=false}
+C {lab_pin.sym} 400 70 0 0 {name=l16 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 400 130 0 0 {name=l17 sig_type=std_logic lab=0}
 C {vsource.sym} 600 -100 0 0 {name=vratio value="tcleval($ratios(ccm_m))" savecurrent=false}
 C {lab_pin.sym} 600 -130 0 0 {name=l26 sig_type=std_logic lab=RATIO}
 C {lab_pin.sym} 600 -70 0 0 {name=l27 sig_type=std_logic lab=0}
