@@ -305,8 +305,8 @@ def track_y(plan, index):
 def assign_tracks(pins):
     """Left-edge channel routing with vertical constraints.
 
-    pins are (net, x_um, side) with side "top" or "bottom"; returns the track
-    of each net, counted from the top, and the number of tracks.
+    Each pin is (net, x_um, side), with side "top" or "bottom". Returns the
+    track of each net, counted from the top, and the number of tracks.
     """
     spans = {}
     for net, x, _ in pins:
