@@ -42,6 +42,7 @@ layouts: $(LAYOUTS)
 
 build/layout/%/devices.done: build/sizes/%.devices.tcl layout/devices.tcl
 	@rm -rf $(@D)/devices
+	@mkdir -p $(@D)
 	DEVICES=build/sizes/$*.devices.tcl CELL=$* OUT=$(@D)/devices \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl > $(@D)/devices.log 2>&1
 	@touch $@
