@@ -118,6 +118,49 @@ Layout
 
 Each device is drawn by the kit's Magic generators from the sizing file
 (layout/devices.tcl) and placed and wired by a klayout.db script for each
-cell (layout/cap_array.py, layout/rx_path.py). rx_path lies in one deep
-n-well, ringed by an n-well ring on VDDH and a p+ ring on VSSH. Every port
-is labelled on metal in the top cell.
+cell (layout/cap_array.py, layout/rx_path.py). Every transistor has its own
+tap ring, and its gate is contacted on the side facing the routing channel.
+Every port is labelled on metal in the top cell.
+
+The capacitor array is a 4 by 6 grid of units at a pitch of 9.6 um by
+6.4 um. Each core unit has the same met4 stub from its top plate to its own
+lane in the channel on its left, with a ground shield between neighbouring
+lanes, and each point-symmetric pair of units joins below the array on a
+met3 bar of the same length. The top-plate ports leave at the bottom edge
+between ground stubs (XCM has one stub for each of its two pairs). The
+bottom plates drop to met2 lanes under their columns and join the VPS, VPR
+and VCC bars at the top edge. The dummy plates join the met3 ground rails,
+which a via stack ties to the p+ substrate ring.
+
+rx_path has two rows, the pfets on top and the nfets below, with their
+channel sides facing one horizontal routing channel. Each source or drain
+column leaves on its own met2 strap, and each net has one met3 track in the
+channel. The followers MNI and MPI sit beside the mirror diodes M1 and M5
+so that X, P and N stay short. The deep n-well covers both rows, its n-well
+ring lies 0.5 um outside and 1.1 um inside its edge with an n+ ring on
+VDDH, and a p+ ring on VSSH lines the isolated p-well. X, NB, PB and DET
+are labelled on their met3 tracks inside the cell.
+
+.. list-table:: Cell sizes (sign-off run of .ci/run at commit e75911c)
+   :header-rows: 1
+
+   * - Cell
+     - Width (um)
+     - Height (um)
+     - Area (um2)
+   * - cap_array
+     - 56.66
+     - 36.73
+     - 2081.1
+   * - rx_path
+     - 87.10
+     - 25.73
+     - 2241.1
+
+The extracted top-plate nets carry about 10.6 fF of stray capacitance to
+the low side for each unit, about a fifth of the unit itself. It scales
+with the unit count, so the balance testbench reads CCM against m CSET
+within 0.12 % and against m CRST within 0.07 % at every corner (same run).
+On the extracted rx_path, X, P and N carry 15.3 fF, 16.6 fF and 15.9 fF of
+wiring and junction capacitance to other nets (signoff extract of commit
+fcadcd8).
