@@ -1,8 +1,6 @@
 import pytest
 
-pytest.importorskip("klayout.db")
-
-from layout import rx_path  # noqa: E402
+from layout import rx_path
 
 
 def test_disjoint_nets_share_a_track():
