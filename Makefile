@@ -8,7 +8,7 @@ SIZING := design/ccls_rx.sizing.yaml
 CELLS := cap_array rx_path
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/balance_tb.spice
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/balance_tb.spice build/netlist/rest_tb.spice
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all netlists layouts signoff test clean

@@ -48,7 +48,11 @@ rx_path is instantiated once for the set path and once for the reset path.
 ====== ====== ==============================================================
 Port   Kind   Description
 ====== ====== ==============================================================
-X      inout  top plate of CSET or CRST, and the compensation injection node
+X      inout  top plate of CSET or CRST
+A1     inout  PMOS mirror input (Aset1 or Arst1), where the compensation copy
+              sources current
+A2     inout  NMOS mirror input (Aset2 or Arst2), where the compensation copy
+              sinks current
 NB     input  gate bias of the NMOS unit current sources (IDWN, replica sink)
 PB     input  gate bias of the PMOS unit current sources (IUP, replica source)
 DET    output SET or RESET, high while either decision node is tripped
@@ -57,9 +61,9 @@ VSSH   ground floating ground
 ====== ====== ==============================================================
 
 The input stage at X is a class-AB common-gate pair. The nfet follower MNI
-passes current drawn out of X from the PMOS mirror diode M1 (node P), and
+passes current drawn out of X from the PMOS mirror diode M1 (node A1), and
 the pfet follower MPI passes current pushed into X to the NMOS mirror diode
-M5 (node N). M2 copies M1 at ratio k into SET1, which IDWN (MDN) holds low,
+M5 (node A2). M2 copies M1 at ratio k into SET1, which IDWN (MDN) holds low,
 and M6 copies M5 at ratio k out of SET2, which IUP (MUP) holds high. The
 quiescent current of the followers is the standing current of M1 and M5,
 so both mirrors stay biased at rest.
@@ -85,19 +89,28 @@ Common-mode compensation
 A VSW ramp moves the floating domain against the bottom plates, so every
 capacitor carries ICM = C dVSW/dt with the same sign. CCM is m times CSET
 (m = 2), and its own class-AB input stage carries m ICM. Its PMOS diode
-current is copied at (1 + e)/m into the top-plate nodes X of both paths, and
-its NMOS diode current likewise, with e = 0 (nominal compensation). A rising
-ramp draws ICM out of X and the PMOS copy supplies it, and a falling ramp
-pushes ICM into X and the NMOS copy removes it, so the followers and mirrors
-carry only the residual.
+current is copied at (1 + e)/m into A1 of both paths, and its NMOS diode
+current likewise into A2, with e = 0 (nominal compensation). A rising ramp
+draws ICM out of X through MNI, and the PMOS copy supplies it at A1 in
+place of M1. A falling ramp pushes ICM through MPI, and the NMOS copy
+removes it at A2 in place of M5. The mirrors then carry only the
+residual. The compensation stage is not drawn yet.
 
-The copies inject at X rather than at the mirror inputs P and N. At the
-fast hot corners a lightly biased lvt diode holds P only about 0.3 V below
-VDDH, which leaves a copy drained into P in triode at milliamp currents.
-X rests near the middle of the supply, so each copy keeps more than 0.5 V
-across it at every corner. The residual, the lag and the headroom limits
-act on X exactly as they acted on the mirror inputs, because whatever the
-copy does not cancel passes the followers into the mirrors.
+The copies inject at the mirror inputs A1 and A2. A copy that outlasts the
+ramp then only lifts A1 towards VDDH (or pulls A2 towards VSSH) and turns
+its own diode off, so the tail of the compensation cannot reach the other
+mirror. Injection at X was tried and dropped for that reason: the tail
+passes the opposite follower and trips the opposite decision node (review
+finding X1). At the fast hot corners A1 rests only about 0.2 V below
+VDDH, so the copy design of the compensation stage must keep the copy
+saturated there (review finding R3), which is still open.
+
+M1 and M2 have a length of 0.5 um rather than the 0.35 um minimum. At the
+fast hot corners M1 runs below threshold with only 0.13 V across it, and a
+0.35 um M2 at 1.3 V then copies more than three times its share, which
+lifted SET1 to a third of the supply and asserted DET at rest at
+ff_1v98_125c. At 0.5 um SET1 rests below 5 % of the supply at every
+corner.
 
 Capacitor array
 ---------------
@@ -136,12 +149,12 @@ rx_path has two rows, the pfets on top and the nfets below, with their
 channel sides facing one horizontal routing channel. Each source or drain
 column leaves on its own met2 strap, and each net has one met3 track in the
 channel. The followers MNI and MPI sit beside the mirror diodes M1 and M5
-so that X, P and N stay short. The deep n-well covers both rows, its n-well
+so that X, A1 and A2 stay short. The deep n-well covers both rows, its n-well
 ring lies 0.5 um outside and 1.1 um inside its edge with an n+ ring on
-VDDH, and a p+ ring on VSSH lines the isolated p-well. X, NB, PB and DET
+VDDH, and a p+ ring on VSSH lines the isolated p-well. X, A1, A2, NB, PB and DET
 are labelled on their met3 tracks inside the cell.
 
-.. list-table:: Cell sizes (sign-off run of .ci/run at commit e75911c)
+.. list-table:: Cell sizes (sign-off run in the working tree of the commit that adds A1 and A2)
    :header-rows: 1
 
    * - Cell
@@ -153,14 +166,14 @@ are labelled on their met3 tracks inside the cell.
      - 36.73
      - 2081.1
    * - rx_path
-     - 87.10
+     - 88.75
      - 25.73
-     - 2241.1
+     - 2283.5
 
 The extracted top-plate nets carry about 10.6 fF of stray capacitance to
 the low side for each unit, about a fifth of the unit itself. It scales
 with the unit count, so the balance testbench reads CCM against m CSET
 within 0.12 % and against m CRST within 0.07 % at every corner (same run).
-On the extracted rx_path, X, P and N carry 15.3 fF, 16.6 fF and 15.9 fF of
-wiring and junction capacitance to other nets (signoff extract of commit
-fcadcd8).
+Before M1 and M2 were lengthened, X, A1 and A2 of the extracted rx_path
+carried 15.3 fF, 16.6 fF and 15.9 fF of wiring and junction capacitance to
+other nets (signoff extract of commit fcadcd8).

@@ -10,8 +10,11 @@ that will add it, and the case stays open in signoff/pending under
 R1 to R11 and S1 to S4 come from the review of the first plan, whose runs
 used the one-path probe of the plan with ideal bias references. C1 and C2
 come from a second reading of the plan, in which nothing was simulated. X1
-onwards come from the review of the changed plan, which moved the
-compensation injection to the top-plate node X.
+to X5 come from the review of a changed plan that moved the compensation
+injection to the top-plate node X. Its runs used the hand-sized rx_path
+netlist, a stand-in compensation stage made of the rx_path input stage
+scaled by m with copies into X, ideal 5 uA bias references and no junction
+capacitance.
 
 Findings of the first plan
 --------------------------
@@ -50,8 +53,10 @@ Findings of the first plan
        fs 125 C and falls into triode, so a 20 V/ns ramp peaks the set
        node at 1.52 V.
      - blocks cmti_static
-     - The copies inject at the top-plate node X, which rests near the
-       middle of the supply (0.69 V above VSSH at tt, 1.8 V).
+     - None yet. Injection at X would give the copies headroom but fails
+       X1, so the copies inject at A1 and A2 again, and the compensation
+       stage must keep them saturated there (a level-shifted mirror input
+       or a higher-threshold diode, chosen by the sizing study).
      - open: DC run sinking C S from X and Y at every corner, with
        comp_input
    * - R4
@@ -124,7 +129,9 @@ Findings of the first plan
        SET2, OR-ed into DET, which rests low.
      - tests/test_rx_path_op.py: operating point of both paths at tt (SET
        and RESET low at rest) and one set burst at tt (SET asserted,
-       RESET low)
+       RESET low). The rest testbench (xschem/rest_tb.sch) holds DET,
+       SET1 and SET2 at rest on the extracted rx_path at every corner as
+       the own sign-off rows rest_det, rest_set1 and rest_set2
 
 Suspected in the first review
 -----------------------------
@@ -160,7 +167,7 @@ Suspected in the first review
      - At 50 V/ns and the high capacitor corner ICM reaches 3.0 mA, where
        Vsg is already 1.30 V at sf -40 C and 1.6 V.
      - may limit cmti_static_stretch
-     - Injection at X leaves the copies more headroom.
+     - None yet (see R3).
      - open: copy-saturation run
 
 Second reading of the plan
@@ -199,3 +206,76 @@ Second reading of the plan
        as the own rows ccm_balance_set and ccm_balance_rst on the
        extracted cap_array at every corner, and tests/test_balance.py; open
        for the ccls_rx routes
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - X1
+     - With the copies at X, a copy that outlasts the ramp passes the
+       opposite follower into the other mirror. An ideal copy decaying with
+       50 ps after a 20 V/ns ramp asserts DET in both paths (SET2 falls to
+       0.63 V), and the stand-in stage at 5 V/ns asserts both DETs 0.4 ns
+       after the rising ramp, where injection at the mirror inputs left
+       SET2 at 1.79 V.
+     - blocks pwm_missed and cmti_static
+     - The copies inject at the mirror inputs A1 and A2, where the mirror
+       diode turns off under a tail. rx_path has A1 and A2 as ports.
+     - open: hold bench and the PWM pattern with VSW following OUT
+   * - X2
+     - A copy drained into a node far from its diode's drain voltage
+       copies 0.46 to 0.64 of its diode during 5 to 50 V/ns ramps instead
+       of 0.5, and 1.59 at rest (ff 125 C, 1.98 V, copy at 0.8 V). The
+       residual that trips DET allows only 2 to 4 % at 20 V/ns.
+     - blocks cmti_static and cmti_static_mc
+     - None yet. The compensation stage must hold each copy at its
+       diode's drain voltage (a cascode or a longer length), because the
+       error changes sign with supply and current and no fixed e can
+       cancel it.
+     - open: comp_input and the copy-saturation run
+   * - X3
+     - At ff 125 C, 1.98 V the stand-in copies carry 82.6 uA and 32.9 uA at
+       rest instead of 30.9 uA, and the two paths with the stand-in stage
+       draw 403 uA without bias, latch or power-on reset.
+     - blocks iq
+     - None yet. The same fix as X2, and a lower standing current in the
+       compensation stage, counted in the iq budget.
+     - open: iq of the hold bench
+   * - X4
+     - A compensation stage of the same kind as the path's input stage
+       lags its path, because its diode node carries gate width 80 plus
+       two 40 um copies for 2 ICM against 55 um for ICM in the path. At
+       10 V/ns, tt, a rising ramp lifts SET1 to 1.24 to 1.29 V and asserts
+       DET with either injection point.
+     - blocks cmti_static
+     - None yet. The compensation stage needs less gate area for each
+       ampere on its diode node than the path's mirror, and its catch-up
+       charge must be shown below about 50 fC at 20 V/ns.
+     - open: lag step run, with comp_input
+   * - X5
+     - At the fast hot corners M1 runs below threshold with about 0.13 V
+       across it, and a 0.35 um M2 at 1.3 V copies far more than k: I(M2)
+       36.5 uA against IDWN 40 uA at ff 125 C, 1.98 V. The rest testbench
+       of this project then found DET asserted at rest at ff_1v98_125c
+       (SET1 at 33 % of the supply).
+     - blocks every row at the fast hot corners
+     - M1 and M2 are 0.5 um long, which leaves SET1 below 5 % of the
+       supply at rest at every corner on the extracted rx_path. The
+       tolerated residual still depends on the drain-voltage mismatch,
+       which the sizing study must budget.
+     - rest testbench rows rest_det, rest_set1 and rest_set2 at every
+       corner; the residual budget is open with the sizer
+
+Suspected in the review of the changed plan: with a 2 by 4 core every
+capacitor unit lies on the edge of the core, so CSET and CRST may not see
+the same share of the dummy edge as CCM. The balance testbench measures
+exactly this ratio on the extracted array and reads 0.12 % for CSET and
+0.07 % for CRST at every corner.

@@ -12,9 +12,9 @@ PFET_ROW = (
     ("MCP", "VDDH", "VBP", "VDDH"),
     ("MRA", "VBN", "PB", "VDDH"),
     ("MRP", "VBP", "VBP", "XR"),
-    ("MPI", "N", "VBP", "X"),
-    ("M1", "P", "P", "VDDH"),
-    ("M2", "SET1", "P", "VDDH"),
+    ("MPI", "A2", "VBP", "X"),
+    ("M1", "A1", "A1", "VDDH"),
+    ("M2", "SET1", "A1", "VDDH"),
     ("MUP", "SET2", "PB", "VDDH"),
     ("MB1P", "SET1B", "SET1", "VDDH"),
     ("MB2P", "D1", "SET1B", "VDDH"),
@@ -29,9 +29,9 @@ NFET_ROW = (
     ("MRB", "VBP", "NB", "VSSH"),
     ("MRX", "XR", "XR", "VSSH"),
     ("MRN", "VBN", "VBN", "XR"),
-    ("M6", "SET2", "N", "VSSH"),
-    ("M5", "N", "N", "VSSH"),
-    ("MNI", "P", "VBN", "X"),
+    ("M6", "SET2", "A2", "VSSH"),
+    ("M5", "A2", "A2", "VSSH"),
+    ("MNI", "A1", "VBN", "X"),
     ("MDN", "SET1", "NB", "VSSH"),
     ("MB1N", "SET1B", "SET1", "VSSH"),
     ("MB2N", "D1", "SET1B", "VSSH"),
@@ -497,7 +497,7 @@ def region(box):
 # labels
 
 def label_ports(top, plan):
-    for net in ("X", "NB", "PB", "DET"):
+    for net in ("X", "A1", "A2", "NB", "PB", "DET"):
         low, high, y = plan.track_extent[net]
         geometry.label(top, "met3", geometry.snap((low + high) / 2), y, net, PIN_UM)
     ntap, ptap = plan.nwell_ring, plan.ptap_ring

@@ -26,6 +26,13 @@ def xschem_sizes(sizing):
                   f"{name}.mf {units}"]
     lines.append(f"array set cap_array {{{' '.join(pairs)}}}")
 
+    currents = sizing.currents
+    pairs = [f"unit_ua {_tcl_number(currents['unit_ua'])}"]
+    for key in ("unit_nfet", "unit_pfet"):
+        device = currents[key]
+        pairs += [f"{key}.w {_tcl_number(device.w_um)}", f"{key}.l {_tcl_number(device.l_um)}"]
+    lines.append(f"array set currents {{{' '.join(pairs)}}}")
+
     ratios = " ".join(f"{key} {_tcl_number(value)}" for key, value in sizing.ratios.items())
     lines.append(f"array set ratios {{{ratios}}}")
     return "\n".join(lines) + "\n"

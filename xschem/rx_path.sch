@@ -5,11 +5,13 @@ V {}
 S {}
 E {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=X}
-C {opin.sym} -400 -280 0 0 {name=p2 lab=DET}
-C {ipin.sym} -400 -260 0 0 {name=p3 lab=NB}
-C {ipin.sym} -400 -240 0 0 {name=p4 lab=PB}
-C {iopin.sym} -400 -220 0 0 {name=p5 lab=VDDH}
-C {iopin.sym} -400 -200 0 0 {name=p6 lab=VSSH}
+C {iopin.sym} -400 -280 0 0 {name=p2 lab=A1}
+C {iopin.sym} -400 -260 0 0 {name=p3 lab=A2}
+C {opin.sym} -400 -240 0 0 {name=p4 lab=DET}
+C {ipin.sym} -400 -220 0 0 {name=p5 lab=NB}
+C {ipin.sym} -400 -200 0 0 {name=p6 lab=PB}
+C {iopin.sym} -400 -180 0 0 {name=p7 lab=VDDH}
+C {iopin.sym} -400 -160 0 0 {name=p8 lab=VSSH}
 T {replica and decoupling} -80 -460 0 0 0.4 0.4 {}
 T {input stage and mirrors} 420 -460 0 0 0.4 0.4 {}
 T {hold sources} 720 -460 0 0 0.4 0.4 {}
@@ -78,17 +80,17 @@ C {lab_pin.sym} 160 300 0 0 {name=l27 sig_type=std_logic lab=VBP}
 N 220 300 240 300 {lab=VDDH}
 C {lab_pin.sym} 240 300 2 0 {name=l28 sig_type=std_logic lab=VDDH}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -300 0 0 {name=M1 L="tcleval($rx_path(M1.l))" W="tcleval($rx_path(M1.w))" nf="tcleval($rx_path(M1.nf))" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 520 -270 520 -240 {lab=P}
-C {lab_pin.sym} 520 -240 1 0 {name=l29 sig_type=std_logic lab=P}
+N 520 -270 520 -240 {lab=A1}
+C {lab_pin.sym} 520 -240 1 0 {name=l29 sig_type=std_logic lab=A1}
 N 520 -330 520 -360 {lab=VDDH}
 C {lab_pin.sym} 520 -360 3 0 {name=l30 sig_type=std_logic lab=VDDH}
-N 480 -300 460 -300 {lab=P}
-C {lab_pin.sym} 460 -300 0 0 {name=l31 sig_type=std_logic lab=P}
+N 480 -300 460 -300 {lab=A1}
+C {lab_pin.sym} 460 -300 0 0 {name=l31 sig_type=std_logic lab=A1}
 N 520 -300 540 -300 {lab=VDDH}
 C {lab_pin.sym} 540 -300 2 0 {name=l32 sig_type=std_logic lab=VDDH}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -100 0 0 {name=MNI L="tcleval($rx_path(MNI.l))" W="tcleval($rx_path(MNI.w))" nf="tcleval($rx_path(MNI.nf))" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-N 520 -130 520 -160 {lab=P}
-C {lab_pin.sym} 520 -160 3 0 {name=l33 sig_type=std_logic lab=P}
+N 520 -130 520 -160 {lab=A1}
+C {lab_pin.sym} 520 -160 3 0 {name=l33 sig_type=std_logic lab=A1}
 N 520 -70 520 -40 {lab=X}
 C {lab_pin.sym} 520 -40 1 0 {name=l34 sig_type=std_logic lab=X}
 N 480 -100 460 -100 {lab=VBN}
@@ -96,8 +98,8 @@ C {lab_pin.sym} 460 -100 0 0 {name=l35 sig_type=std_logic lab=VBN}
 N 520 -100 540 -100 {lab=VSSH}
 C {lab_pin.sym} 540 -100 2 0 {name=l36 sig_type=std_logic lab=VSSH}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 100 0 0 {name=MPI L="tcleval($rx_path(MPI.l))" W="tcleval($rx_path(MPI.w))" nf="tcleval($rx_path(MPI.nf))" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 520 130 520 160 {lab=N}
-C {lab_pin.sym} 520 160 1 0 {name=l37 sig_type=std_logic lab=N}
+N 520 130 520 160 {lab=A2}
+C {lab_pin.sym} 520 160 1 0 {name=l37 sig_type=std_logic lab=A2}
 N 520 70 520 40 {lab=X}
 C {lab_pin.sym} 520 40 3 0 {name=l38 sig_type=std_logic lab=X}
 N 480 100 460 100 {lab=VBP}
@@ -105,12 +107,12 @@ C {lab_pin.sym} 460 100 0 0 {name=l39 sig_type=std_logic lab=VBP}
 N 520 100 540 100 {lab=VDDH}
 C {lab_pin.sym} 540 100 2 0 {name=l40 sig_type=std_logic lab=VDDH}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 300 0 0 {name=M5 L="tcleval($rx_path(M5.l))" W="tcleval($rx_path(M5.w))" nf="tcleval($rx_path(M5.nf))" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-N 520 270 520 240 {lab=N}
-C {lab_pin.sym} 520 240 3 0 {name=l41 sig_type=std_logic lab=N}
+N 520 270 520 240 {lab=A2}
+C {lab_pin.sym} 520 240 3 0 {name=l41 sig_type=std_logic lab=A2}
 N 520 330 520 360 {lab=VSSH}
 C {lab_pin.sym} 520 360 1 0 {name=l42 sig_type=std_logic lab=VSSH}
-N 480 300 460 300 {lab=N}
-C {lab_pin.sym} 460 300 0 0 {name=l43 sig_type=std_logic lab=N}
+N 480 300 460 300 {lab=A2}
+C {lab_pin.sym} 460 300 0 0 {name=l43 sig_type=std_logic lab=A2}
 N 520 300 540 300 {lab=VSSH}
 C {lab_pin.sym} 540 300 2 0 {name=l44 sig_type=std_logic lab=VSSH}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=M2 L="tcleval($rx_path(M2.l))" W="tcleval($rx_path(M2.w))" nf="tcleval($rx_path(M2.nf))" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -118,8 +120,8 @@ N 820 -270 820 -240 {lab=SET1}
 C {lab_pin.sym} 820 -240 1 0 {name=l45 sig_type=std_logic lab=SET1}
 N 820 -330 820 -360 {lab=VDDH}
 C {lab_pin.sym} 820 -360 3 0 {name=l46 sig_type=std_logic lab=VDDH}
-N 780 -300 760 -300 {lab=P}
-C {lab_pin.sym} 760 -300 0 0 {name=l47 sig_type=std_logic lab=P}
+N 780 -300 760 -300 {lab=A1}
+C {lab_pin.sym} 760 -300 0 0 {name=l47 sig_type=std_logic lab=A1}
 N 820 -300 840 -300 {lab=VDDH}
 C {lab_pin.sym} 840 -300 2 0 {name=l48 sig_type=std_logic lab=VDDH}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=MDN L="tcleval($rx_path(MDN.l))" W="tcleval($rx_path(MDN.w))" nf="tcleval($rx_path(MDN.nf))" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -145,8 +147,8 @@ N 820 270 820 240 {lab=SET2}
 C {lab_pin.sym} 820 240 3 0 {name=l57 sig_type=std_logic lab=SET2}
 N 820 330 820 360 {lab=VSSH}
 C {lab_pin.sym} 820 360 1 0 {name=l58 sig_type=std_logic lab=VSSH}
-N 780 300 760 300 {lab=N}
-C {lab_pin.sym} 760 300 0 0 {name=l59 sig_type=std_logic lab=N}
+N 780 300 760 300 {lab=A2}
+C {lab_pin.sym} 760 300 0 0 {name=l59 sig_type=std_logic lab=A2}
 N 820 300 840 300 {lab=VSSH}
 C {lab_pin.sym} 840 300 2 0 {name=l60 sig_type=std_logic lab=VSSH}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=MB1P L="tcleval($rx_path(MB1P.l))" W="tcleval($rx_path(MB1P.w))" nf="tcleval($rx_path(MB1P.nf))" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

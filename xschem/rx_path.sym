@@ -7,24 +7,30 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -70 -40 70 -40 70 40 -70 40 -70 -40 {}
+P 4 5 -70 -60 70 -60 70 60 -70 60 -70 -60 {}
+L 7 -70 -40 -90 -40 {}
+B 5 -92.5 -42.5 -87.5 -37.5 {name=X dir=inout}
+T {X} -65 -46 0 0 0.2 0.2 {}
 L 7 -70 -20 -90 -20 {}
-B 5 -92.5 -22.5 -87.5 -17.5 {name=X dir=inout}
-T {X} -65 -26 0 0 0.2 0.2 {}
+B 5 -92.5 -22.5 -87.5 -17.5 {name=A1 dir=inout}
+T {A1} -65 -26 0 0 0.2 0.2 {}
 L 7 -70 0 -90 0 {}
-B 5 -92.5 -2.5 -87.5 2.5 {name=NB dir=in}
-T {NB} -65 -6 0 0 0.2 0.2 {}
+B 5 -92.5 -2.5 -87.5 2.5 {name=A2 dir=inout}
+T {A2} -65 -6 0 0 0.2 0.2 {}
 L 7 -70 20 -90 20 {}
-B 5 -92.5 17.5 -87.5 22.5 {name=PB dir=in}
-T {PB} -65 14 0 0 0.2 0.2 {}
+B 5 -92.5 17.5 -87.5 22.5 {name=NB dir=in}
+T {NB} -65 14 0 0 0.2 0.2 {}
+L 7 -70 40 -90 40 {}
+B 5 -92.5 37.5 -87.5 42.5 {name=PB dir=in}
+T {PB} -65 34 0 0 0.2 0.2 {}
+L 7 70 -40 90 -40 {}
+B 5 87.5 -42.5 92.5 -37.5 {name=DET dir=out}
+T {DET} 65 -46 0 1 0.2 0.2 {}
 L 7 70 -20 90 -20 {}
-B 5 87.5 -22.5 92.5 -17.5 {name=DET dir=out}
-T {DET} 65 -26 0 1 0.2 0.2 {}
+B 5 87.5 -22.5 92.5 -17.5 {name=VDDH dir=inout}
+T {VDDH} 65 -26 0 1 0.2 0.2 {}
 L 7 70 0 90 0 {}
-B 5 87.5 -2.5 92.5 2.5 {name=VDDH dir=inout}
-T {VDDH} 65 -6 0 1 0.2 0.2 {}
-L 7 70 20 90 20 {}
-B 5 87.5 17.5 92.5 22.5 {name=VSSH dir=inout}
-T {VSSH} 65 14 0 1 0.2 0.2 {}
-T {@symname} -60 -60 0 0 0.25 0.25 {}
-T {@name} -60 45 0 0 0.25 0.25 {}
+B 5 87.5 -2.5 92.5 2.5 {name=VSSH dir=inout}
+T {VSSH} 65 -6 0 1 0.2 0.2 {}
+T {@symname} -60 -80 0 0 0.25 0.25 {}
+T {@name} -60 65 0 0 0.25 0.25 {}

@@ -18,8 +18,8 @@ crst xrst vpr 100f
 vps vps 0 1.8
 vpr vpr 0 1.8
 
-xset xset nb pb set vddh vssh rx_path
-xrst xrst nb pb reset vddh vssh rx_path
+xset xset aset1 aset2 nb pb set vddh vssh rx_path
+xrst xrst arst1 arst2 nb pb reset vddh vssh rx_path
 
 .control
 set num_threads=1
