@@ -154,7 +154,7 @@ ring lies 0.5 um outside and 1.1 um inside its edge with an n+ ring on
 VDDH, and a p+ ring on VSSH lines the isolated p-well. X, A1, A2, NB, PB and DET
 are labelled on their met3 tracks inside the cell.
 
-.. list-table:: Cell sizes (sign-off run in the working tree of the commit that adds A1 and A2)
+.. list-table:: Cell sizes (sign-off run of .ci/run at commit 808344a)
    :header-rows: 1
 
    * - Cell
@@ -173,7 +173,7 @@ are labelled on their met3 tracks inside the cell.
 The extracted top-plate nets carry about 10.6 fF of stray capacitance to
 the low side for each unit, about a fifth of the unit itself. It scales
 with the unit count, so the balance testbench reads CCM against m CSET
-within 0.12 % and against m CRST within 0.07 % at every corner (same run).
+within 0.12 % and against m CRST within 0.07 % at every corner (sign-off run of .ci/run at commit 808344a).
 Before M1 and M2 were lengthened, X, A1 and A2 of the extracted rx_path
 carried 15.3 fF, 16.6 fF and 15.9 fF of wiring and junction capacitance to
 other nets (signoff extract of commit fcadcd8).
