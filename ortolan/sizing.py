@@ -1,3 +1,4 @@
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -52,14 +53,12 @@ class Sizing:
         return self.cells[cell][name]
 
 
-REQUIRED_DEVICES = {
-    "rx_path": (
-        "MNI", "MPI", "MRA", "MRN", "MRX", "MRP", "MRB", "MCN", "MCP",
-        "M1", "M2", "M5", "M6", "MDN", "MUP",
-        "MB1N", "MB1P", "MB2N", "MB2P", "MIN", "MIP",
-        "MON1", "MON2", "MOP1", "MOP2", "MOIN", "MOIP",
-    ),
-}
+SCHEMATICS = Path(__file__).resolve().parent.parent / "xschem"
+
+# a device size in a schematic reads tcleval($cell(NAME.w)); the capacitor
+# array, the bias units and the ratios have their own sections
+DEVICE_REFERENCE = re.compile(r"\$(\w+)\((\w+)\.(?:w|l|nf)\)")
+OWN_SECTIONS = ("cap_array", "currents", "ratios")
 
 RATIO_KEYS = ("mirror_k", "ccm_m", "copy", "copy_error_e")
 CURRENT_KEYS = ("unit_ua", "idwn_ua", "iup_ua")
@@ -167,7 +166,19 @@ def _check_decoupling(sizing, where):
                 f"below {DECAP_AREA_RATIO}")
 
 
-def load(path):
+def required_devices(folder=SCHEMATICS):
+    """Every device that the schematics size from the sizing file, by cell."""
+    required = {}
+    for schematic in sorted(Path(folder).glob("*.sch")):
+        for cell, name in DEVICE_REFERENCE.findall(schematic.read_text()):
+            if cell not in OWN_SECTIONS:
+                required.setdefault(cell, set()).add(name)
+    if not required:
+        raise SizingError(f"{folder}: no schematic sizes a device from the sizing file")
+    return required
+
+
+def load(path, schematics=SCHEMATICS):
     path = Path(path)
     where = str(path)
     if not path.is_file():
@@ -211,15 +222,18 @@ def load(path):
 
     cells_section = _section(data, "cells", where)
     cells = {}
-    for cell, required in REQUIRED_DEVICES.items():
+    for cell, required in sorted(required_devices(schematics).items()):
         entries = _section(cells_section, cell, f"{where}: cells")
-        missing = [name for name in required if name not in entries]
+        missing = sorted(name for name in required if name not in entries)
         if missing:
             raise SizingError(f"{where}: cell {cell} is missing device(s) {', '.join(missing)}")
         extra = [name for name in entries if name not in required]
         if extra:
-            raise SizingError(f"{where}: cell {cell} has unknown device(s) {', '.join(extra)}")
-        cells[cell] = {name: _device(name, entries[name], f"{where}: {cell}") for name in required}
+            raise SizingError(f"{where}: cell {cell} has device(s) {', '.join(extra)} that no schematic uses")
+        cells[cell] = {name: _device(name, entry, f"{where}: {cell}") for name, entry in entries.items()}
+    unused = sorted(set(cells_section) - set(cells))
+    if unused:
+        raise SizingError(f"{where}: cell(s) {', '.join(unused)} are in no schematic")
 
     sizing = Sizing(data["kit"], ratios, currents, capacitors, cells)
     _check_ratios(sizing, where)

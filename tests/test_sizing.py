@@ -138,3 +138,14 @@ def test_export_leaves_nothing_on_refusal(tmp_path):
     data = copy.deepcopy(default_data())
     data["cells"]["rx_path"]["MRX"]["w_um"] = 0
     refused(tmp_path, data, "MRX w_um")
+
+
+def test_device_that_no_schematic_uses(tmp_path):
+    data = default_data()
+    data["cells"]["rx_path"]["MSPARE"] = {"model": "nfet_01v8", "w_um": 1, "l_um": 0.15, "nf": 1}
+    refused(tmp_path, data, "MSPARE that no schematic uses")
+
+
+def test_schematics_without_sizes_fail(tmp_path):
+    with pytest.raises(sizing.SizingError, match="no schematic sizes a device"):
+        sizing.load(DEFAULT, schematics=tmp_path)
