@@ -5,11 +5,12 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PDK_ROOT PDK
 
 SIZING := design/ccls_rx.sizing.yaml
-CELLS := cap_array rx_path
+CELLS := cap_array rx_path latch
+DRAWN := cap_array rx_path
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/balance_tb.spice build/netlist/rest_tb.spice
-LAYOUTS := $(CELLS:%=build/gds/%.gds)
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: all netlists layouts signoff test clean
 .DELETE_ON_ERROR:
