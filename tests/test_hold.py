@@ -1,0 +1,175 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from ortolan import hold
+from tests import spice
+
+CASES = Path(__file__).resolve().parent / "cases"
+BENCH = spice.ROOT / "build" / "netlist" / "hold_tb.spice"
+SUPPLY_V = 1.8
+CASE_NAMES = [f"cmti_{state}_{polarity}_vns" for state in hold.STATES for polarity in hold.POLARITIES]
+
+
+def ramp(state, polarity, slew_vns):
+    section = next(section for section in hold.schedule() if section.state == state)
+    return next(each for each in section.ramps if (each.polarity, each.slew_vns) == (polarity, slew_vns))
+
+
+def vssh_at(time_ns):
+    level = 0.0
+    for section in hold.schedule():
+        for each in section.ramps:
+            low, high = (0, hold.SWING_V) if each.polarity == "rise" else (hold.SWING_V, 0)
+            if time_ns < each.start_ns:
+                return level
+            if time_ns <= each.end_ns:
+                return low + (high - low) * (time_ns - each.start_ns) / (each.end_ns - each.start_ns)
+            level = high
+    return level
+
+
+def write_waves(folder, flips=(), iq_ua=None, plates=(), end_ns=None):
+    """Synthetic waveforms of a run: each burst sets its state 1 ns after it starts, flips are (time_ns, high)."""
+    sections = hold.schedule()
+    iq_ua = iq_ua or {"high": 100, "low": 100}
+    events = sorted([(section.burst_ns + 1, section.state == "high") for section in sections] + list(flips))
+    end_ns = end_ns or sections[-1].end_ns
+    marks = {time for section in sections for each in section.ramps for time in (each.start_ns, each.end_ns)}
+    marks |= {time + offset for time, _ in events for offset in (-1e-3, 1e-3)}
+    marks |= {time for time, _, _ in plates}
+    marks |= {end_ns, *(index * 0.05 for index in range(int(end_ns / 0.05) + 1))}
+    rows = [" ".join(hold.COLUMNS)]
+    for time_ns in sorted(time for time in marks if 0 <= time <= end_ns):
+        vssh = vssh_at(time_ns)
+        high = False
+        for event_ns, after in events:
+            high = after if event_ns <= time_ns else high
+        state = next(section.state for section in sections if time_ns < section.end_ns or section is sections[-1])
+        levels = {name: vssh + SUPPLY_V / 2 for name in hold.TOP_PLATES}
+        levels |= {name: vssh + volts for time, name, volts in plates if time == time_ns}
+        values = [time_ns * 1e-9, vssh + SUPPLY_V * high, vssh, vssh + SUPPLY_V,
+                  *(levels[name] for name in hold.TOP_PLATES), -1e-6 * iq_ua[state]]
+        rows.append(" ".join(f"{value:.9e}" for value in values))
+    (Path(folder) / hold.WAVES).write_text("\n".join(rows) + "\n")
+
+
+def measure(folder):
+    done = subprocess.run([sys.executable, "-m", "ortolan.hold", "measure", str(folder)],
+                          cwd=spice.ROOT, capture_output=True, text=True, timeout=120)
+    notes = [line for line in done.stdout.splitlines() if line.startswith("note: ")]
+    return done.returncode, spice.figures(done.stdout), notes
+
+
+def test_ladder_runs_out(tmp_path):
+    write_waves(tmp_path)
+    code, figures, notes = measure(tmp_path)
+    assert code == 0
+    assert [figures[name] for name in CASE_NAMES] == [200] * 4
+    assert figures["cmti_static_vns"] == 200
+    assert sum("ladder ran out" in note for note in notes) == 2
+
+
+def test_first_step_fails(tmp_path):
+    first = ramp("high", "rise", 10)
+    write_waves(tmp_path, flips=[((first.start_ns + first.end_ns) / 2, False)])
+    code, figures, notes = measure(tmp_path)
+    assert code == 0
+    assert figures["cmti_high_rise_vns"] == 0
+    assert figures["cmti_high_fall_vns"] == 0
+    assert figures["cmti_low_rise_vns"] == 200
+    assert figures["cmti_static_vns"] == 0
+    assert any("fall case of the high state was not tested past 0 V/ns" in note for note in notes)
+
+
+@pytest.mark.parametrize("after_ns, expected_vns", [(4.9, 20), (5.1, 30)])
+def test_flip_just_inside_and_outside_window(tmp_path, after_ns, expected_vns):
+    tested = ramp("high", "rise", 30)
+    write_waves(tmp_path, flips=[(tested.end_ns + after_ns, False)])
+    code, figures, notes = measure(tmp_path)
+    assert code == 0
+    assert figures["cmti_high_rise_vns"] == expected_vns
+    assert figures["cmti_high_fall_vns"] == 20
+    assert any("outside the 5 ns window" in note for note in notes) == (after_ns > hold.WINDOW_NS)
+
+
+@pytest.mark.parametrize("high_fail_vns, low_fail_vns, least_vns", [(50, 100, 30), (100, 30, 20)])
+def test_least_of_four(tmp_path, high_fail_vns, low_fail_vns, least_vns):
+    high_ramp, low_ramp = ramp("high", "rise", high_fail_vns), ramp("low", "fall", low_fail_vns)
+    write_waves(tmp_path, flips=[(high_ramp.end_ns, False), (low_ramp.end_ns, True)])
+    code, figures, _ = measure(tmp_path)
+    steps = hold.LADDER_VNS
+    assert code == 0
+    assert figures["cmti_high_rise_vns"] == steps[steps.index(high_fail_vns) - 1]
+    assert figures["cmti_low_fall_vns"] == steps[steps.index(low_fail_vns) - 1]
+    assert figures["cmti_low_rise_vns"] == low_fail_vns
+    assert figures["cmti_static_vns"] == least_vns == min(figures[name] for name in CASE_NAMES)
+
+
+@pytest.mark.parametrize("iq_ua", [{"high": 150, "low": 90}, {"high": 90, "low": 150}])
+def test_iq_is_the_larger_state(tmp_path, iq_ua):
+    write_waves(tmp_path, iq_ua=iq_ua)
+    code, figures, _ = measure(tmp_path)
+    assert code == 0
+    assert figures["iq_high_ua"] == pytest.approx(iq_ua["high"])
+    assert figures["iq_low_ua"] == pytest.approx(iq_ua["low"])
+    assert figures["iq_ua"] == pytest.approx(150)
+
+
+@pytest.mark.parametrize("plate, volts, expected_v", [("v(xdut.xrst)", SUPPLY_V + 0.4, 0.4), ("v(xdut.xcm)", -0.3, 0.3)])
+def test_excursion_beyond_either_rail(tmp_path, plate, volts, expected_v):
+    inside = ramp("low", "fall", 75)
+    burst_ns = hold.schedule()[0].burst_ns + 0.5
+    write_waves(tmp_path, plates=[(inside.end_ns, plate, volts), (burst_ns, plate, 3 * volts)])
+    code, figures, _ = measure(tmp_path)
+    assert code == 0
+    assert figures["x_excursion_v"] == pytest.approx(expected_v)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "cut", "stale"])
+def test_damaged_waveform_fails(tmp_path, damage):
+    if damage == "garbled":
+        shutil.copy(CASES / "hold_waves_garbled.txt", tmp_path / hold.WAVES)
+    elif damage == "cut":
+        write_waves(tmp_path, end_ns=hold.stop_ns() / 2)
+    elif damage == "stale":
+        write_waves(tmp_path)
+        path = tmp_path / hold.WAVES
+        lines = path.read_text().splitlines()
+        late = [" ".join([line.split()[0], *(f"{float(word) * 1.1:.9e}" for word in line.split()[1:])]) for line in lines[1:]]
+        path.write_text("\n".join([lines[0], *late]) + "\n")
+    code, figures, _ = measure(tmp_path)
+    assert code != 0
+    assert figures == {}
+
+
+def bench():
+    if not BENCH.is_file():
+        pytest.fail(f"{BENCH} is missing: run make build/netlist/hold_tb.spice first")
+    return BENCH.read_text()
+
+
+def test_netlist_follows_schedule():
+    lines = bench().replace("\n+ ", " ").splitlines()
+    for name, node in (("vssh", "VSSH"), ("vps", "VPS"), ("vpr", "VPR")):
+        assert f"{name} {node} 0 {hold.source(name)}" in lines
+    assert any(line.startswith(f"tran 10p {hold.stop_ns():.10g}n ") for line in lines)
+
+
+def test_standin_end_to_end(tmp_path):
+    top = bench().split("**.ends")[0]
+    deck = tmp_path / "bench.spice"
+    deck.write_text(f"{top}\n.param vdd={SUPPLY_V}\n.include {CASES / 'ccls_rx_standin.spice'}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout[-2000:]
+    code, figures, notes = measure(tmp_path)
+    assert code == 0
+    assert [figures[name] for name in CASE_NAMES] == [30, 30, 75, 50]
+    assert figures["cmti_static_vns"] == 30
+    assert figures["iq_ua"] == pytest.approx(120, rel=0.01)
+    assert figures["iq_low_ua"] == pytest.approx(80, rel=0.01)
+    assert figures["x_excursion_v"] == pytest.approx(0.75, rel=0.03)
+    assert len(notes) == 4
