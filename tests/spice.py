@@ -12,6 +12,14 @@ class SimulationError(Exception):
     pass
 
 
+def netlist(name):
+    """A netlist that make built under build/netlist; a missing one is an error."""
+    path = ROOT / "build" / "netlist" / f"{name}.spice"
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing: run make netlists first")
+    return path
+
+
 def figures(text):
     """Every 'name = number' line of an ngspice log; a garbled value is an error."""
     values = {}

@@ -2,14 +2,11 @@ import pytest
 
 from tests import spice
 
-BENCH = spice.ROOT / "build" / "netlist" / "balance_tb.spice"
 FIGURES = ("ccm_balance_set_pct", "ccm_balance_rst_pct")
 
 
 def run(tmp_path, extra=""):
-    if not BENCH.is_file():
-        pytest.fail(f"{BENCH} is missing: run make netlists first")
-    deck = spice.with_models(BENCH, tmp_path, extra=".param vdd=1.8\n" + extra)
+    deck = spice.with_models(spice.netlist("balance_tb"), tmp_path, extra=".param vdd=1.8\n" + extra)
     return spice.run(deck, tmp_path, FIGURES + ("cset_ff", "ccm_ff"))
 
 

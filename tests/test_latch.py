@@ -4,16 +4,13 @@ import pytest
 
 from tests import spice
 
-NETLIST = spice.ROOT / "build" / "netlist" / "latch.spice"
 DECK = Path(__file__).resolve().parent / "cases" / "latch.spice"
 FIGURES = ("out_por_v", "out_set_v", "out_reset_v", "out_masked_v")
 
 
 @pytest.fixture(scope="module")
 def states(tmp_path_factory):
-    if not NETLIST.is_file():
-        pytest.fail(f"{NETLIST} is missing: run make netlists first")
-    return spice.run(DECK, tmp_path_factory.mktemp("latch"), FIGURES, netlist=NETLIST)
+    return spice.run(DECK, tmp_path_factory.mktemp("latch"), FIGURES, netlist=spice.netlist("latch"))
 
 
 def test_power_on_reset_holds_out_low(states):

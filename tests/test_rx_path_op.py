@@ -4,16 +4,13 @@ import pytest
 
 from tests import spice
 
-NETLIST = spice.ROOT / "build" / "netlist" / "rx_path.spice"
 DECK = Path(__file__).resolve().parent / "cases" / "rx_path_op.spice"
 EXPECTED = ("set_v", "reset_v", "set1_v", "set2_v", "x_v", "vdd_v")
 
 
 @pytest.fixture(scope="module")
 def rest(tmp_path_factory):
-    if not NETLIST.is_file():
-        pytest.fail(f"{NETLIST} is missing: run make netlists first")
-    return spice.run(DECK, tmp_path_factory.mktemp("rx_path_op"), EXPECTED, netlist=NETLIST)
+    return spice.run(DECK, tmp_path_factory.mktemp("rx_path_op"), EXPECTED, netlist=spice.netlist("rx_path"))
 
 
 def test_set_and_reset_low_at_rest(rest):
@@ -48,9 +45,8 @@ BURST = Path(__file__).resolve().parent / "cases" / "rx_path_burst.spice"
 
 @pytest.fixture(scope="module")
 def burst(tmp_path_factory):
-    if not NETLIST.is_file():
-        pytest.fail(f"{NETLIST} is missing: run make netlists first")
-    return spice.run(BURST, tmp_path_factory.mktemp("rx_path_burst"), ("set_max_v", "reset_max_v", "set_end_v", "set_delay_ns", "vdd_v"), netlist=NETLIST)
+    figures = ("set_max_v", "reset_max_v", "set_end_v", "set_delay_ns", "vdd_v")
+    return spice.run(BURST, tmp_path_factory.mktemp("rx_path_burst"), figures, netlist=spice.netlist("rx_path"))
 
 
 def test_set_burst_asserts_set_only(burst):
