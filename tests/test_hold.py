@@ -9,7 +9,6 @@ from ortolan import hold
 from tests import spice
 
 CASES = Path(__file__).resolve().parent / "cases"
-BENCH = spice.ROOT / "build" / "netlist" / "hold_tb.spice"
 SUPPLY_V = 1.8
 CASE_NAMES = [f"cmti_{state}_{polarity}_vns" for state in hold.STATES for polarity in hold.POLARITIES]
 
@@ -147,9 +146,7 @@ def test_damaged_waveform_fails(tmp_path, damage):
 
 
 def bench():
-    if not BENCH.is_file():
-        pytest.fail(f"{BENCH} is missing: run make build/netlist/hold_tb.spice first")
-    return BENCH.read_text()
+    return spice.netlist("hold_tb").read_text()
 
 
 def test_netlist_follows_schedule():
