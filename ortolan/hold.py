@@ -20,8 +20,7 @@ VSSH_TOLERANCE_V = 0.01
 
 STATES = ("high", "low")
 POLARITIES = ("rise", "fall")
-BURSTS = {"high": "vps", "low": "vpr"}
-WAVES = "hold_waves.txt"
+BURST_LEVELS = {"vps": "{vddl * hold_high}", "vpr": "{vddl * (1 - hold_high)}"}
 TOP_PLATES = ("v(xdut.xset)", "v(xdut.xrst)", "v(xdut.xcm)")
 COLUMNS = ("time", "v(out)", "v(vssh)", "v(vddh)", *TOP_PLATES, "i(vdd)")
 
@@ -32,7 +31,6 @@ class HoldError(Exception):
 
 @dataclasses.dataclass(frozen=True)
 class Ramp:
-    state: str
     polarity: str
     slew_vns: float
     start_ns: float
@@ -43,57 +41,48 @@ class Ramp:
     def window_end_ns(self):
         return self.end_ns + WINDOW_NS
 
-
-@dataclasses.dataclass(frozen=True)
-class Section:
-    state: str
-    start_ns: float
-    burst_ns: float
-    ramps: tuple
-    end_ns: float
+    @property
+    def levels_v(self):
+        return (0.0, SWING_V) if self.polarity == "rise" else (SWING_V, 0.0)
 
 
-def schedule():
-    sections, start_ns = [], 0.0
-    for state in STATES:
-        burst_ns = start_ns + BURST_DELAY_NS
-        time_ns = burst_ns + 2 * PULSES * PULSE_NS + SETTLE_NS
-        steps = [(slew, polarity) for slew in LADDER_VNS for polarity in POLARITIES]
-        ramps = []
-        for index, (slew, polarity) in enumerate(steps):
-            end_ns = time_ns + SWING_V / slew
-            quiet_end_ns = end_ns + WINDOW_NS + QUIET_NS
-            ramps.append(Ramp(state, polarity, slew, time_ns, end_ns, quiet_end_ns))
-            time_ns = quiet_end_ns
-        sections.append(Section(state, start_ns, burst_ns, tuple(ramps), time_ns))
-        start_ns = time_ns
-    return sections
+def ramps():
+    """The ladder of one latch state, the same in both runs: each step rises and then falls."""
+    found, time_ns = [], BURST_DELAY_NS + 2 * PULSES * PULSE_NS + SETTLE_NS
+    for slew_vns in LADDER_VNS:
+        for polarity in POLARITIES:
+            end_ns = time_ns + SWING_V / slew_vns
+            found.append(Ramp(polarity, slew_vns, time_ns, end_ns, end_ns + WINDOW_NS + QUIET_NS))
+            time_ns = found[-1].quiet_end_ns
+    return tuple(found)
+
+
+def start_ns():
+    return ramps()[0].start_ns
 
 
 def stop_ns():
-    return schedule()[-1].end_ns
+    return ramps()[-1].quiet_end_ns
 
 
-def _pwl(points):
-    return "pwl(" + " ".join(f"{time_ns:.10g}n {level}" for time_ns, level in points) + ")"
+def waves_file(state):
+    return f"hold_{state}.txt"
 
 
 def source(name):
-    """The PWL of one testbench source: vssh carries the ramps, vps and vpr the preset bursts."""
-    points = [(0.0, 0)]
-    for section in schedule():
-        if name == "vssh":
-            for ramp in section.ramps:
-                low, high = (0, SWING_V) if ramp.polarity == "rise" else (SWING_V, 0)
-                points += [(ramp.start_ns, f"{low:g}"), (ramp.end_ns, f"{high:g}")]
-        elif name == BURSTS[section.state]:
-            for pulse in range(PULSES):
-                rise_ns = section.burst_ns + 2 * pulse * PULSE_NS
-                points += [(rise_ns, 0), (rise_ns + EDGE_NS, "{vddl}"),
-                           (rise_ns + PULSE_NS, "{vddl}"), (rise_ns + PULSE_NS + EDGE_NS, 0)]
-        elif name not in BURSTS.values():
-            raise HoldError(f"no source {name} in the hold schedule")
-    return _pwl(points)
+    """The PWL of a testbench source: vssh carries the ladder, vps and vpr the preset burst of their state."""
+    points = [(0.0, "0")]
+    if name == "vssh":
+        for ramp in ramps():
+            points += [(ramp.start_ns, f"{ramp.levels_v[0]:g}"), (ramp.end_ns, f"{ramp.levels_v[1]:g}")]
+    elif name in BURST_LEVELS:
+        for pulse in range(PULSES):
+            rise_ns = BURST_DELAY_NS + 2 * pulse * PULSE_NS
+            points += [(rise_ns, "0"), (rise_ns + EDGE_NS, BURST_LEVELS[name]),
+                       (rise_ns + PULSE_NS, BURST_LEVELS[name]), (rise_ns + PULSE_NS + EDGE_NS, "0")]
+    else:
+        raise HoldError(f"no source {name} in the hold schedule")
+    return "pwl(" + " ".join(f"{time_ns:.10g}n {level}" for time_ns, level in points) + ")"
 
 
 def read_waves(path):
@@ -105,9 +94,8 @@ def read_waves(path):
         raise HoldError(f"{path} does not start with the columns {' '.join(COLUMNS)}")
     columns = {name: [] for name in COLUMNS}
     for number, line in enumerate(lines[1:], 2):
-        words = line.split()
         try:
-            values = [float(word) for word in words]
+            values = [float(word) for word in line.split()]
         except ValueError:
             values = []
         if len(values) != len(COLUMNS) or not all(map(math.isfinite, values)):
@@ -122,6 +110,8 @@ def read_waves(path):
 
 
 class Waves:
+    """One run's waveforms, with OUT as a fraction of the floating supply and the times at which it crossed half."""
+
     def __init__(self, columns):
         self.columns = columns
         self.time_ns = columns["time"]
@@ -131,9 +121,8 @@ class Waves:
         self.level = [(out - vssh) / volts for out, vssh, volts in zip(columns["v(out)"], columns["v(vssh)"], supply)]
         self.changes = []
         for index in range(1, len(self.level)):
-            before, after = self.level[index - 1] > 0.5, self.level[index] > 0.5
-            if before != after:
-                self.changes.append((self._crossing_ns(index), after))
+            if (self.level[index - 1] > 0.5) != (self.level[index] > 0.5):
+                self.changes.append(self._crossing_ns(index))
 
     def _crossing_ns(self, index):
         time_a, time_b = self.time_ns[index - 1], self.time_ns[index]
@@ -153,18 +142,10 @@ class Waves:
         return values[index - 1] + (values[index] - values[index - 1]) * (time_ns - time_a) / (time_b - time_a)
 
     def high_at(self, time_ns):
-        high = self.level[0] > 0.5
-        for change_ns, after in self.changes:
-            if change_ns > time_ns:
-                break
-            high = after
-        return high
+        return self.at("v(out)", time_ns) - self.at("v(vssh)", time_ns) > 0.5 * (self.at("v(vddh)", time_ns) - self.at("v(vssh)", time_ns))
 
     def first_change(self, from_ns, to_ns):
-        for change_ns, _ in self.changes:
-            if from_ns < change_ns <= to_ns:
-                return change_ns
-        return None
+        return next((change_ns for change_ns in self.changes if from_ns < change_ns <= to_ns), None)
 
     def mean(self, name, from_ns, to_ns):
         times = [from_ns] + [time for time in self.time_ns if from_ns < time < to_ns] + [to_ns]
@@ -175,73 +156,70 @@ class Waves:
     def excursion_v(self, from_ns, to_ns):
         first = bisect.bisect_left(self.time_ns, from_ns)
         last = bisect.bisect_right(self.time_ns, to_ns)
-        largest = None
-        for index in range(first, last):
-            vddh, vssh = self.columns["v(vddh)"][index], self.columns["v(vssh)"][index]
-            for name in TOP_PLATES:
-                plate = self.columns[name][index]
-                beyond = max(plate - vddh, vssh - plate)
-                largest = beyond if largest is None else max(largest, beyond)
-        return largest
+        beyond = [max(self.columns[name][index] - self.columns["v(vddh)"][index],
+                      self.columns["v(vssh)"][index] - self.columns[name][index])
+                  for index in range(first, last) for name in TOP_PLATES]
+        return max(beyond, default=None)
 
 
-def check_schedule(waves, sections):
-    """The waveform must follow this schedule to its end, so a stale netlist or a cut run fails."""
-    end_ns = sections[-1].end_ns
-    if waves.time_ns[-1] < end_ns - 1e-3:
-        raise HoldError(f"the waveform ends at {waves.time_ns[-1]:.3f} ns, before the schedule's end at {end_ns:.3f} ns")
-    for section in sections:
-        for ramp in section.ramps:
-            low, high = (0, SWING_V) if ramp.polarity == "rise" else (SWING_V, 0)
-            for time_ns, expected in ((ramp.start_ns, low), (ramp.end_ns, high)):
-                found = waves.at("v(vssh)", time_ns)
-                if abs(found - expected) > VSSH_TOLERANCE_V:
-                    raise HoldError(f"VSSH is {found:.3f} V at {time_ns:.3f} ns where the schedule has {expected:g} V: "
-                                    "the netlist does not follow this schedule")
+def check_run(waves, state):
+    """A run ends early only because the latch left its state; VSSH must follow the schedule up to there."""
+    end_ns, held = waves.time_ns[-1], state == "high"
+    if end_ns < stop_ns() - 1e-3 and (waves.level[-1] > 0.5) == held:
+        raise HoldError(f"the run of the {state} state ends at {end_ns:.3f} ns with the latch still {state}, "
+                        f"before the schedule's end at {stop_ns():.3f} ns")
+    if end_ns < start_ns():
+        raise HoldError(f"the run of the {state} state ends at {end_ns:.3f} ns, before the first ramp")
+    for ramp in ramps():
+        for time_ns, expected_v in zip((ramp.start_ns, ramp.end_ns), ramp.levels_v):
+            if time_ns > end_ns:
+                return
+            found_v = waves.at("v(vssh)", time_ns)
+            if abs(found_v - expected_v) > VSSH_TOLERANCE_V:
+                raise HoldError(f"VSSH is {found_v:.3f} V at {time_ns:.3f} ns where the schedule has {expected_v:g} V: "
+                                "the netlist does not follow this schedule")
 
 
-def judge(waves, section):
-    """The last step that each polarity passed in one latch state, its rest current, the ramps judged and notes."""
-    state, ramps = section.state, section.ramps
+def judge(waves, state):
+    """The last step that each polarity passed in one latch state, the ramps judged and notes."""
+    ladder = ramps()
     passed = dict.fromkeys(POLARITIES, 0)
-    notes = []
-    iq_ua = -1e6 * waves.mean("i(vdd)", ramps[0].start_ns - IQ_WINDOW_NS, ramps[0].start_ns)
-    burst = "set" if state == "high" else "reset"
-    if waves.high_at(ramps[0].start_ns) != (state == "high"):
-        notes.append(f"the {burst} burst left the latch out of the {state} state, so no {state} case was tested")
-        return passed, iq_ua, ramps[:len(POLARITIES)], notes
+    if waves.high_at(ladder[0].start_ns) != (state == "high"):
+        burst = "set" if state == "high" else "reset"
+        return passed, ladder[:len(POLARITIES)], [f"the {burst} burst left the latch out of the {state} state, so no {state} case was tested"]
 
-    for index, ramp in enumerate(ramps):
+    for index, ramp in enumerate(ladder):
         flip_ns = waves.first_change(ramp.start_ns, ramp.window_end_ns)
         if flip_ns is not None:
             other = POLARITIES[1 - POLARITIES.index(ramp.polarity)]
             when = "during the ramp" if flip_ns <= ramp.end_ns else f"{flip_ns - ramp.end_ns:.2f} ns after its end"
-            notes.append(f"the {ramp.polarity} ramp at {ramp.slew_vns:g} V/ns flipped the {state} state {when}")
-            notes.append(f"the {other} case of the {state} state was not tested past {passed[other]:g} V/ns, "
-                         "because the latch had left that state")
-            return passed, iq_ua, ramps[:index + 1], notes
+            return passed, ladder[:index + 1], [
+                f"the {ramp.polarity} ramp at {ramp.slew_vns:g} V/ns flipped the {state} state {when}",
+                f"the {other} case of the {state} state was not tested past {passed[other]:g} V/ns, because the latch had left that state"]
         passed[ramp.polarity] = ramp.slew_vns
 
         late_ns = waves.first_change(ramp.window_end_ns, ramp.quiet_end_ns)
         if late_ns is not None:
-            notes.append(f"the latch left the {state} state {late_ns - ramp.end_ns:.2f} ns after the {ramp.polarity} ramp "
-                         f"at {ramp.slew_vns:g} V/ns, outside the {WINDOW_NS:g} ns window, so no later {state} case was tested")
-            return passed, iq_ua, ramps[:index + 1], notes
+            return passed, ladder[:index + 1], [
+                f"the latch left the {state} state {late_ns - ramp.end_ns:.2f} ns after the {ramp.polarity} ramp at {ramp.slew_vns:g} V/ns, "
+                f"outside the {WINDOW_NS:g} ns window, so no later {state} case was tested"]
 
-    notes.append(f"the {state} state held through every step, and the ladder ran out at {LADDER_VNS[-1]:g} V/ns")
-    return passed, iq_ua, ramps, notes
+    return passed, ladder, [f"the {state} state held through every step, and the ladder ran out at {LADDER_VNS[-1]:g} V/ns"]
 
 
 def measure(folder):
-    """Every figure of the hold bench from the waveform file in the run folder, and the notes."""
-    sections = schedule()
-    waves = Waves(read_waves(Path(folder) / WAVES))
-    check_schedule(waves, sections)
+    """Every figure of the hold bench from the waveform files of both runs, and the notes."""
+    runs = {}
+    for state in STATES:
+        runs[state] = Waves(read_waves(Path(folder) / waves_file(state)))
+        check_run(runs[state], state)
+
     figures, iq_ua, excursions, notes = {}, {}, [], []
-    for section in sections:
-        passed, iq_ua[section.state], judged, found = judge(waves, section)
+    for state, waves in runs.items():
+        passed, judged, found = judge(waves, state)
         for polarity in POLARITIES:
-            figures[f"cmti_{section.state}_{polarity}_vns"] = passed[polarity]
+            figures[f"cmti_{state}_{polarity}_vns"] = passed[polarity]
+        iq_ua[state] = -1e6 * waves.mean("i(vdd)", start_ns() - IQ_WINDOW_NS, start_ns())
         excursions += [waves.excursion_v(ramp.start_ns, ramp.window_end_ns) for ramp in judged]
         notes += found
     figures["cmti_static_vns"] = min(figures.values())
@@ -250,7 +228,7 @@ def measure(folder):
     figures["iq_ua"] = max(iq_ua.values())
     excursions = [value for value in excursions if value is not None]
     if not excursions:
-        raise HoldError("the waveform holds no sample inside a judged ramp")
+        raise HoldError("neither run holds a sample inside a judged ramp")
     figures["x_excursion_v"] = max(excursions)
     return figures, notes
 
@@ -259,17 +237,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ortolan.hold")
     commands = parser.add_subparsers(dest="command", required=True)
     source_parser = commands.add_parser("source", help="print the PWL of a testbench source")
-    source_parser.add_argument("name", choices=["vssh", *BURSTS.values()])
-    commands.add_parser("stop", help="print the end of the transient in ns")
-    measure_parser = commands.add_parser("measure", help="print the figures of a run")
+    source_parser.add_argument("name", choices=["vssh", *BURST_LEVELS])
+    commands.add_parser("start", help="print the start of the first ramp in ns")
+    commands.add_parser("stop", help="print the end of each run in ns")
+    measure_parser = commands.add_parser("measure", help="print the figures of a run folder")
     measure_parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     arguments = parser.parse_args(argv)
 
     if arguments.command == "source":
         print(source(arguments.name))
         return 0
-    if arguments.command == "stop":
-        print(f"{stop_ns():.10g}")
+    if arguments.command in ("start", "stop"):
+        print(f"{(start_ns if arguments.command == 'start' else stop_ns)():.10g}")
         return 0
     if not arguments.folder:
         print("hold: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)

@@ -13,47 +13,48 @@ SUPPLY_V = 1.8
 CASE_NAMES = [f"cmti_{state}_{polarity}_vns" for state in hold.STATES for polarity in hold.POLARITIES]
 
 
-def ramp(state, polarity, slew_vns):
-    section = next(section for section in hold.schedule() if section.state == state)
-    return next(each for each in section.ramps if (each.polarity, each.slew_vns) == (polarity, slew_vns))
+def ramp(polarity, slew_vns):
+    return next(each for each in hold.ramps() if (each.polarity, each.slew_vns) == (polarity, slew_vns))
 
 
 def vssh_at(time_ns):
-    level = 0.0
-    for section in hold.schedule():
-        for each in section.ramps:
-            low, high = (0, hold.SWING_V) if each.polarity == "rise" else (hold.SWING_V, 0)
-            if time_ns < each.start_ns:
-                return level
-            if time_ns <= each.end_ns:
-                return low + (high - low) * (time_ns - each.start_ns) / (each.end_ns - each.start_ns)
-            level = high
-    return level
+    level_v = 0.0
+    for each in hold.ramps():
+        low_v, high_v = each.levels_v
+        if time_ns < each.start_ns:
+            return level_v
+        if time_ns <= each.end_ns:
+            return low_v + (high_v - low_v) * (time_ns - each.start_ns) / (each.end_ns - each.start_ns)
+        level_v = high_v
+    return level_v
 
 
-def write_waves(folder, flips=(), iq_ua=None, plates=(), end_ns=None):
-    """Synthetic waveforms of a run: each burst sets its state 1 ns after it starts, flips are (time_ns, high)."""
-    sections = hold.schedule()
-    iq_ua = iq_ua or {"high": 100, "low": 100}
-    events = sorted([(section.burst_ns + 1, section.state == "high") for section in sections] + list(flips))
-    end_ns = end_ns or sections[-1].end_ns
-    marks = {time for section in sections for each in section.ramps for time in (each.start_ns, each.end_ns)}
-    marks |= {time + offset for time, _ in events for offset in (-1e-3, 1e-3)}
-    marks |= {time for time, _, _ in plates}
-    marks |= {end_ns, *(index * 0.05 for index in range(int(end_ns / 0.05) + 1))}
-    rows = [" ".join(hold.COLUMNS)]
-    for time_ns in sorted(time for time in marks if 0 <= time <= end_ns):
-        vssh = vssh_at(time_ns)
-        high = False
-        for event_ns, after in events:
-            high = after if event_ns <= time_ns else high
-        state = next(section.state for section in sections if time_ns < section.end_ns or section is sections[-1])
-        levels = {name: vssh + SUPPLY_V / 2 for name in hold.TOP_PLATES}
-        levels |= {name: vssh + volts for time, name, volts in plates if time == time_ns}
-        values = [time_ns * 1e-9, vssh + SUPPLY_V * high, vssh, vssh + SUPPLY_V,
-                  *(levels[name] for name in hold.TOP_PLATES), -1e-6 * iq_ua[state]]
-        rows.append(" ".join(f"{value:.9e}" for value in values))
-    (Path(folder) / hold.WAVES).write_text("\n".join(rows) + "\n")
+def write_waves(folder, flips=None, iq_ua=None, plates=(), end_ns=None, preset=True):
+    """Synthetic runs: the burst sets each state 1 ns after it starts, and a run ends just after its flip, as the deck stops it."""
+    flips, iq_ua = flips or {}, iq_ua or {"high": 100, "low": 100}
+    for state in hold.STATES:
+        held = state == "high"
+        events = [(hold.BURST_DELAY_NS + 1, held if preset else not held)]
+        last_ns = end_ns or hold.stop_ns()
+        if state in flips:
+            events.append((flips[state], not held))
+            last_ns = min(last_ns, flips[state] + 1e-3)
+        marks = {time for each in hold.ramps() for time in (each.start_ns, each.end_ns)}
+        marks |= {time + offset for time, _ in events for offset in (-1e-3, 1e-3)}
+        marks |= {time for run, time, _, _ in plates if run == state}
+        marks |= {last_ns, *(index * 0.05 for index in range(int(last_ns / 0.05) + 1))}
+        rows = [" ".join(hold.COLUMNS)]
+        for time_ns in sorted(time for time in marks if 0 <= time <= last_ns):
+            vssh = vssh_at(time_ns)
+            high = not held
+            for event_ns, after in events:
+                high = after if event_ns <= time_ns else high
+            levels = {name: vssh + SUPPLY_V / 2 for name in hold.TOP_PLATES}
+            levels |= {name: vssh + volts for run, time, name, volts in plates if (run, time) == (state, time_ns)}
+            values = [time_ns * 1e-9, vssh + SUPPLY_V * high, vssh, vssh + SUPPLY_V,
+                      *(levels[name] for name in hold.TOP_PLATES), -1e-6 * iq_ua[state]]
+            rows.append(" ".join(f"{value:.9e}" for value in values))
+        (Path(folder) / hold.waves_file(state)).write_text("\n".join(rows) + "\n")
 
 
 def measure(folder):
@@ -73,8 +74,8 @@ def test_ladder_runs_out(tmp_path):
 
 
 def test_first_step_fails(tmp_path):
-    first = ramp("high", "rise", 10)
-    write_waves(tmp_path, flips=[((first.start_ns + first.end_ns) / 2, False)])
+    first = ramp("rise", 10)
+    write_waves(tmp_path, flips={"high": (first.start_ns + first.end_ns) / 2})
     code, figures, notes = measure(tmp_path)
     assert code == 0
     assert figures["cmti_high_rise_vns"] == 0
@@ -84,10 +85,17 @@ def test_first_step_fails(tmp_path):
     assert any("fall case of the high state was not tested past 0 V/ns" in note for note in notes)
 
 
+def test_failed_preset_tests_no_case(tmp_path):
+    write_waves(tmp_path, preset=False, flips={"high": hold.start_ns() + 1e-3, "low": hold.start_ns() + 1e-3})
+    code, figures, notes = measure(tmp_path)
+    assert code == 0
+    assert [figures[name] for name in CASE_NAMES] == [0] * 4
+    assert sum("burst left the latch out" in note for note in notes) == 2
+
+
 @pytest.mark.parametrize("after_ns, expected_vns", [(4.9, 20), (5.1, 30)])
 def test_flip_just_inside_and_outside_window(tmp_path, after_ns, expected_vns):
-    tested = ramp("high", "rise", 30)
-    write_waves(tmp_path, flips=[(tested.end_ns + after_ns, False)])
+    write_waves(tmp_path, flips={"high": ramp("rise", 30).end_ns + after_ns})
     code, figures, notes = measure(tmp_path)
     assert code == 0
     assert figures["cmti_high_rise_vns"] == expected_vns
@@ -97,8 +105,7 @@ def test_flip_just_inside_and_outside_window(tmp_path, after_ns, expected_vns):
 
 @pytest.mark.parametrize("high_fail_vns, low_fail_vns, least_vns", [(50, 100, 30), (100, 30, 20)])
 def test_least_of_four(tmp_path, high_fail_vns, low_fail_vns, least_vns):
-    high_ramp, low_ramp = ramp("high", "rise", high_fail_vns), ramp("low", "fall", low_fail_vns)
-    write_waves(tmp_path, flips=[(high_ramp.end_ns, False), (low_ramp.end_ns, True)])
+    write_waves(tmp_path, flips={"high": ramp("rise", high_fail_vns).end_ns, "low": ramp("fall", low_fail_vns).end_ns})
     code, figures, _ = measure(tmp_path)
     steps = hold.LADDER_VNS
     assert code == 0
@@ -120,9 +127,8 @@ def test_iq_is_the_larger_state(tmp_path, iq_ua):
 
 @pytest.mark.parametrize("plate, volts, expected_v", [("v(xdut.xrst)", SUPPLY_V + 0.4, 0.4), ("v(xdut.xcm)", -0.3, 0.3)])
 def test_excursion_beyond_either_rail(tmp_path, plate, volts, expected_v):
-    inside = ramp("low", "fall", 75)
-    burst_ns = hold.schedule()[0].burst_ns + 0.5
-    write_waves(tmp_path, plates=[(inside.end_ns, plate, volts), (burst_ns, plate, 3 * volts)])
+    burst_ns = hold.BURST_DELAY_NS + 0.5
+    write_waves(tmp_path, plates=[("low", ramp("fall", 75).end_ns, plate, volts), ("high", burst_ns, plate, 3 * volts)])
     code, figures, _ = measure(tmp_path)
     assert code == 0
     assert figures["x_excursion_v"] == pytest.approx(expected_v)
@@ -130,16 +136,16 @@ def test_excursion_beyond_either_rail(tmp_path, plate, volts, expected_v):
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "cut", "stale"])
 def test_damaged_waveform_fails(tmp_path, damage):
-    if damage == "garbled":
-        shutil.copy(CASES / "hold_waves_garbled.txt", tmp_path / hold.WAVES)
-    elif damage == "cut":
-        write_waves(tmp_path, end_ns=hold.stop_ns() / 2)
+    write_waves(tmp_path, end_ns=hold.stop_ns() / 2 if damage == "cut" else None)
+    path = tmp_path / hold.waves_file("low")
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        shutil.copy(CASES / "hold_waves_garbled.txt", path)
     elif damage == "stale":
-        write_waves(tmp_path)
-        path = tmp_path / hold.WAVES
         lines = path.read_text().splitlines()
-        late = [" ".join([line.split()[0], *(f"{float(word) * 1.1:.9e}" for word in line.split()[1:])]) for line in lines[1:]]
-        path.write_text("\n".join([lines[0], *late]) + "\n")
+        later = [" ".join([line.split()[0], *(f"{float(word) * 1.1:.9e}" for word in line.split()[1:])]) for line in lines[1:]]
+        path.write_text("\n".join([lines[0], *later]) + "\n")
     code, figures, _ = measure(tmp_path)
     assert code != 0
     assert figures == {}
@@ -153,7 +159,8 @@ def test_netlist_follows_schedule():
     lines = bench().replace("\n+ ", " ").splitlines()
     for name, node in (("vssh", "VSSH"), ("vps", "VPS"), ("vpr", "VPR")):
         assert f"{name} {node} 0 {hold.source(name)}" in lines
-    assert any(line.startswith(f"tran 10p {hold.stop_ns():.10g}n ") for line in lines)
+    assert sum(line.startswith(f"tran 10p {hold.stop_ns():.10g}n ") for line in lines) == 2
+    assert sum(line.startswith(f"stop when time > {hold.start_ns():.10g}n ") for line in lines) == 2
 
 
 def test_standin_end_to_end(tmp_path):
