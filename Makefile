@@ -7,9 +7,10 @@ export PDK_ROOT PDK
 SIZING := design/ccls_rx.sizing.yaml
 CELLS := cap_array rx_path latch
 DRAWN := cap_array rx_path
+BENCHES := balance rest hold
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/balance_tb.spice build/netlist/rest_tb.spice
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/netlist/%_tb.spice)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: all netlists layouts signoff test clean
@@ -33,7 +34,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym build/sizes/xschem_sizes.tcl xs
 	$(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
 
-build/netlist/%_tb.spice: xschem/%_tb.sch $(CELLS:%=xschem/%.sch) build/sizes/xschem_sizes.tcl xschem/xschemrc
+build/netlist/%_tb.spice: xschem/%_tb.sch $(wildcard xschem/*.sch xschem/*.sym ortolan/*.py) build/sizes/xschem_sizes.tcl xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\.end' $@ || { echo "xschem wrote no testbench into $@"; rm -f $@; exit 1; }
