@@ -18,6 +18,7 @@ FLAVORS = {
     "pfet_01v8": Flavor("pmos", 0.42, 0.15),
     "pfet_01v8_lvt": Flavor("pmos", 0.42, 0.35),
     "cap_mim_m3_1": Flavor("mim", 2.0, 2.0, 30.0, 30.0),
+    "res_high_po_0p35": Flavor("res", 0.35, 0.5, 0.35),
 }
 
 KITS = ("sky130A",)
