@@ -34,11 +34,19 @@ cap_array  CSET, CRST and CCM as cap_mim_m3_1 units in a common-centroid
            pattern inside a ring of dummy units, with a p+ substrate ring
 rx_path    one receiver path from the top-plate node X to the detector
            output DET, in its own deep n-well
-ccls_rx    the whole receiver (not drawn yet)
+comp_input the CCM input stage and the copies into A1 and A2 of both paths
+bias       constant-gm reference with a poly resistor and a start-up
+           circuit, giving NB and PB
+por        power-on reset, high until VDDH and the bias are up
+latch      NOR latch with POR on its reset side and SET masked by POR,
+           and the output buffer
+ccls_rx    the whole receiver
 ========== ===================================================================
 
-The compensation input stage, the bias generator, the power-on reset, the
-latch and the output buffer are not drawn yet.
+cap_array and rx_path have layouts. The other cells have schematics only,
+and ccls_rx is signed off on its schematic until it is drawn. The bias
+generator and the power-on reset are described in doc/reports/bias.md and
+the compensation stage in doc/reports/compensation.md.
 
 Receiver path
 -------------

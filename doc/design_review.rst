@@ -103,7 +103,9 @@ Findings of the first plan
      - blocks the CCM fault
      - The hold bench prints 0 when the first step fails and 200 with a
        note when no step fails.
-     - open: the hold bench's own tests of both ends
+     - tests/test_hold.py (both ends of the ladder on synthetic waveforms
+       and on a stand-in receiver); the hold bench printed 0 at every
+       125 C corner in the sign-off run on the schematic
    * - R9
      - About 135 ngspice processes and 45800 simulated ns do not fit in
        60 minutes on 2 cores.
@@ -118,9 +120,11 @@ Findings of the first plan
        and the NOR latch resolves by mismatch.
      - degrades the safe state (OUT low)
      - A power-on reset holds RESET and masks SET until VDDH and the bias
-       are up.
-     - open: VDDH ramps of 100 ns and 10 us with VSW at 0 and 9 V, with
-       the power-on reset
+       are up (xschem/por.sch, xschem/latch.sch).
+     - xschem/powerup_tb.sch (VDDH ramps of 100 ns and 10 us with VSW at 0
+       and 9 V) at tt; xschem/bias_tb.sch at every corner for the POR
+       margin (doc/reports/bias.md); open at the other corners and over
+       samples
    * - R11
      - An inverter on SET1, which rests low, asserts SET at rest, so the
        latch sees S = R = 1 and never sets.
@@ -150,14 +154,18 @@ Suspected in the first review
        1.98 V), forward-biasing the source junction of the pfet follower.
        The parasitic PNP is in neither the models nor the extraction.
      - may degrade cmti_static
-     - None yet. The hold bench will print the largest excursion of X.
-     - open: hold bench
+     - None yet. The hold bench prints the largest excursion of XSET, XRST
+       and XCM beyond the rails (x_excursion_v): up to 1.24 V at the -40 C
+       corners in the sign-off run on the schematic.
+     - hold bench figure; the junction itself is open
    * - S2
      - A constant-gm bias with a poly resistor spreads IUP and IDWN by 0.77
        to 1.40 over the corners while the signal and ICM do not follow.
      - degrades every CMTI row
-     - The sizer will model the bias spread at every corner.
-     - open: bias generator and sizer
+     - The bias generator is drawn (xschem/bias.sch). Its unit current
+       spreads from 0.75 to 1.34 times the tt value over the corners
+       (doc/reports/bias.md). The sizer will model the spread.
+     - xschem/bias_tb.sch at every corner; open for the sizer
    * - S3
      - The probe's input stages ran 36 to 41 uA each against 5 uA budgeted.
      - degrades iq

@@ -25,7 +25,19 @@ sizes for the netlists and the layouts.
 | `make test` | installs what the tests need and runs them with pytest |
 
 `make netlists` and `make layouts` build one view alone. Everything built
-goes under build/.
+goes under build/. The testbenches are xschem schematics in xschem/ named
+`*_tb.sch`, and `signoff sim signoff/ccls_rx.toml hold --corner tt
+--schematic` runs one of the sign-off's benches at one corner.
+
+| Testbench | Prints |
+|---|---|
+| hold | static CMTI of both latch states and both ramp polarities, iq and the top-plate excursion |
+| rest | DET, SET1 and SET2 of one path at rest |
+| balance | CCM against m CSET and m CRST with the strays of the capacitor array |
+| bias | unit currents, bias current and power-on reset margins |
+| powerup | OUT during VDDH rises of 100 ns and 10 us with VSW at 0 and 9 V |
+| copy | current left in the path mirrors when C S is drawn from the top plates |
+| lag | catch-up charge of the compensation after a current step |
 
 ## Sign-off
 
