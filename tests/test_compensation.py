@@ -5,7 +5,8 @@ from tests import spice
 COPY_FIGURES = tuple(
     [f"{name}_ua" for name in ("m1_rest", "m5_rest", "copy_p_rest", "copy_n_rest", "comp_iq", "iq")]
     + [f"residual_{device}{push}_{slew}_ua" for slew in (20, 50) for push in ("", "_push") for device in ("m1", "m5")]
-    + [f"copy_margin_{side}_{slew}_mv" for slew in (20, 50) for side in ("p", "n")])
+    + [f"copy_margin_{side}_{slew}_mv" for slew in (20, 50) for side in ("p", "n")]
+    + [f"xcm{push}_{slew}_v" for slew in (20, 50) for push in ("", "_push")])
 LAG_FIGURES = ("lag_charge_fc", "lag_peak_m1_ua", "lag_set1_peak_pct", "lag_charge_m5_fc", "lag_peak_m5_ua",
                "lag_set2_min_pct", "lag_det_peak_pct")
 
@@ -46,6 +47,7 @@ def test_copies_carry_the_ramp_at_tt(copy_tt):
     assert 0 < copy_tt["copy_p_rest_ua"] < copy_tt["m1_rest_ua"]
     assert 0 < copy_tt["copy_n_rest_ua"] < copy_tt["m5_rest_ua"]
     assert copy_tt["comp_iq_ua"] < copy_tt["iq_ua"]
+    assert copy_tt["xcm_20_v"] < copy_tt["xcm_push_20_v"]
 
 
 def test_lifted_copies_leave_the_ramp_in_the_mirrors(tmp_path):

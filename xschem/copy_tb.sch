@@ -100,9 +100,11 @@ let residual_m5 = 1e6 * (@m.xset.xm5.msky130_fd_pr__nfet_01v8_lvt[id] - $m5_rest
 let margin_set = abs(@m.xcomp.xmps.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcomp.xmps.msky130_fd_pr__pfet_01v8[vdsat])
 let margin_rst = abs(@m.xcomp.xmpr.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcomp.xmpr.msky130_fd_pr__pfet_01v8[vdsat])
 let margin = 500 * (margin_set + margin_rst - abs(margin_set - margin_rst))
+let xcm = v(xcm)
 echo \\"residual_m1_20_ua = $&residual_m1\\"
 echo \\"residual_m5_20_ua = $&residual_m5\\"
 echo \\"copy_margin_p_20_mv = $&margin\\"
+echo \\"xcm_20_v = $&xcm\\"
 
 * 20 V/ns pushed into X
 alterparam slew_vns = 20
@@ -114,9 +116,11 @@ let residual_m5 = 1e6 * (@m.xset.xm5.msky130_fd_pr__nfet_01v8_lvt[id] - $m5_rest
 let margin_set = abs(@m.xcomp.xmns.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcomp.xmns.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let margin_rst = abs(@m.xcomp.xmnr.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcomp.xmnr.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let margin = 500 * (margin_set + margin_rst - abs(margin_set - margin_rst))
+let xcm = v(xcm)
 echo \\"residual_m1_push_20_ua = $&residual_m1\\"
 echo \\"residual_m5_push_20_ua = $&residual_m5\\"
 echo \\"copy_margin_n_20_mv = $&margin\\"
+echo \\"xcm_push_20_v = $&xcm\\"
 
 * 50 V/ns sunk from X
 alterparam slew_vns = 50
@@ -128,9 +132,11 @@ let residual_m5 = 1e6 * (@m.xset.xm5.msky130_fd_pr__nfet_01v8_lvt[id] - $m5_rest
 let margin_set = abs(@m.xcomp.xmps.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcomp.xmps.msky130_fd_pr__pfet_01v8[vdsat])
 let margin_rst = abs(@m.xcomp.xmpr.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcomp.xmpr.msky130_fd_pr__pfet_01v8[vdsat])
 let margin = 500 * (margin_set + margin_rst - abs(margin_set - margin_rst))
+let xcm = v(xcm)
 echo \\"residual_m1_50_ua = $&residual_m1\\"
 echo \\"residual_m5_50_ua = $&residual_m5\\"
 echo \\"copy_margin_p_50_mv = $&margin\\"
+echo \\"xcm_50_v = $&xcm\\"
 
 * 50 V/ns pushed into X
 alterparam slew_vns = 50
@@ -142,7 +148,9 @@ let residual_m5 = 1e6 * (@m.xset.xm5.msky130_fd_pr__nfet_01v8_lvt[id] - $m5_rest
 let margin_set = abs(@m.xcomp.xmns.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcomp.xmns.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let margin_rst = abs(@m.xcomp.xmnr.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcomp.xmnr.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let margin = 500 * (margin_set + margin_rst - abs(margin_set - margin_rst))
+let xcm = v(xcm)
 echo \\"residual_m1_push_50_ua = $&residual_m1\\"
 echo \\"residual_m5_push_50_ua = $&residual_m5\\"
 echo \\"copy_margin_n_50_mv = $&margin\\"
+echo \\"xcm_push_50_v = $&xcm\\"
 .endc"}
