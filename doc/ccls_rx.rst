@@ -102,7 +102,10 @@ current likewise into A2, with e = 0 (nominal compensation). A rising ramp
 draws ICM out of X through MNI, and the PMOS copy supplies it at A1 in
 place of M1. A falling ramp pushes ICM through MPI, and the NMOS copy
 removes it at A2 in place of M5. The mirrors then carry only the
-residual. The compensation stage is not drawn yet.
+residual. The compensation stage (comp_input) holds the drain of each
+diode device at the level of A1 or A2 through a cascode biased from a
+replica of M1 or M5, so that a copy still copies its diode when it runs in
+triode (doc/reports/compensation.md).
 
 The copies inject at the mirror inputs A1 and A2. A copy that outlasts the
 ramp then only lifts A1 towards VDDH (or pulls A2 towards VSSH) and turns
@@ -110,8 +113,8 @@ its own diode off, so the tail of the compensation cannot reach the other
 mirror. Injection at X was tried and dropped for that reason: the tail
 passes the opposite follower and trips the opposite decision node (review
 finding X1). At the fast hot corners A1 rests only about 0.2 V below
-VDDH, so the copy design of the compensation stage must keep the copy
-saturated there (review finding R3), which is still open.
+VDDH, so the copies of the compensation stage run in triode there at
+milliamp currents (review finding R3).
 
 M1 and M2 have a length of 0.5 um rather than the 0.35 um minimum. At the
 fast hot corners M1 runs below threshold with only 0.13 V across it, and a

@@ -46,19 +46,24 @@ Findings of the first plan
      - CCM = m CSET with m = 2 and copies of (1 + e)/m = 0.5, which raises
        the current density of the compensation diode. The lag charge will
        be calibrated on the probe in the sizer.
-     - open: lag step run at ss, sf, ff and fs at -40 and 125 C, and the
-       hold bench at 20 V/ns
+     - xschem/lag_tb.sch at every corner: at most 41 fC passes M1 and 37 fC
+       passes M5 during the catch-up, and DET stays low
+       (doc/reports/compensation.md); the hold bench at 20 V/ns
    * - R3
      - A copy drained into the PMOS mirror input sees only about 0.32 V at
        fs 125 C and falls into triode, so a 20 V/ns ramp peaks the set
        node at 1.52 V.
      - blocks cmti_static
-     - None yet. Injection at X would give the copies headroom but fails
-       X1, so the copies inject at A1 and A2 again, and the compensation
-       stage must keep them saturated there (a level-shifted mirror input
-       or a higher-threshold diode, chosen by the sizing study).
-     - open: DC run sinking C S from X and Y at every corner, with
-       comp_input
+     - The copies inject at A1 and A2 (injection at X fails X1). The
+       compensation stage holds the drain of each diode device at the A1
+       or A2 level through a cascode biased from a replica of M1 or M5, so a
+       copy in triode still copies its diode, and it overcompensates
+       slightly, so M1 and M5 turn off during a ramp. The PMOS copies run
+       in triode at 12 corners, and their gate drives XCM to 0.71 V below
+       VSSH at 20 V/ns.
+     - xschem/copy_tb.sch at every corner: M1 and M5 stay below their rest
+       current at 20 V/ns, and at most 22.4 uA is left at 50 V/ns
+       (doc/reports/compensation.md)
    * - R4
      - A 1.2 copy blinds a path after a falling 20 V/ns ramp: 1.55 ns later
        an edge moves SET2 by 0.35 V instead of 0.90 V, and the path needs
@@ -95,8 +100,11 @@ Findings of the first plan
        meets the binding rows with a margin of 1.3 to 2. No fix keeps the
        design whole and catches the fault at the stretch, so an uncaught
        fault stays pending with its figure.
-     - open: the two fault runs, and the sizer's half-IUP prediction
-       against one hold run at tt
+     - the two [[fault]] entries of the sign-off (tests/faults/), which
+       cannot catch anything while cmti_static fails on the schematic; at
+       tt IUP at half width leaves 50 V/ns, as this finding predicts, and
+       CCM open gives 0 V/ns (doc/reports/hold.md); open for the sizer's
+       half-IUP prediction
    * - R8
      - With CCM open the hold bench trips at its first step, where no
        figure was defined, and a measure that finds nothing voids the run.
@@ -113,8 +121,10 @@ Findings of the first plan
      - The hold bench presets once per latch state and alternates ramp
        polarity, and the dynamic ladder is one waveform that stops at its
        first failure.
-     - open: sign-off timing on the first extracted benches, CI under
-       taskset -c 0,1
+     - the hold bench costs about 11 to 13 s of model loading and 9 s of
+       simulation at tt, and the whole sign-off run with 19 corners, 40
+       samples and both faults 24 processor-minutes (doc/reports/hold.md);
+       open for the transfer bench and the extracted netlists
    * - R10
      - With VDDH rising and no burst, SET and RESET are asserted together
        and the NOR latch resolves by mismatch.
@@ -122,9 +132,10 @@ Findings of the first plan
      - A power-on reset holds RESET and masks SET until VDDH and the bias
        are up (xschem/por.sch, xschem/latch.sch).
      - xschem/powerup_tb.sch (VDDH ramps of 100 ns and 10 us with VSW at 0
-       and 9 V) at tt; xschem/bias_tb.sch at every corner for the POR
-       margin (doc/reports/bias.md); open at the other corners and over
-       samples
+       and 9 V) at tt, where OUT peaks at 25.4 % of the supply
+       (doc/reports/hold.md); xschem/bias_tb.sch at every corner for the
+       POR margin (doc/reports/bias.md); open at the other corners and
+       over samples
    * - R11
      - An inverter on SET1, which rests low, asserts SET at rest, so the
        latch sees S = R = 1 and never sets.
@@ -155,8 +166,8 @@ Suspected in the first review
        The parasitic PNP is in neither the models nor the extraction.
      - may degrade cmti_static
      - None yet. The hold bench prints the largest excursion of XSET, XRST
-       and XCM beyond the rails (x_excursion_v): up to 1.24 V at the -40 C
-       corners in the sign-off run on the schematic.
+       and XCM beyond the rails (x_excursion_v): up to 1.27 V in the
+       sign-off run on the schematic (doc/reports/hold.md).
      - hold bench figure; the junction itself is open
    * - S2
      - A constant-gm bias with a poly resistor spreads IUP and IDWN by 0.77
@@ -244,19 +255,19 @@ Review of the changed plan
        of 0.5, and 1.59 at rest (ff 125 C, 1.98 V, copy at 0.8 V). The
        residual that trips DET allows only 2 to 4 % at 20 V/ns.
      - blocks cmti_static and cmti_static_mc
-     - None yet. The compensation stage must hold each copy at its
-       diode's drain voltage (a cascode or a longer length), because the
-       error changes sign with supply and current and no fixed e can
-       cancel it.
-     - open: comp_input and the copy-saturation run
+     - The cascodes of the compensation stage hold each diode device at
+       the drain voltage of its copies.
+     - xschem/copy_tb.sch at every corner (doc/reports/compensation.md)
    * - X3
      - At ff 125 C, 1.98 V the stand-in copies carry 82.6 uA and 32.9 uA at
        rest instead of 30.9 uA, and the two paths with the stand-in stage
        draw 403 uA without bias, latch or power-on reset.
      - blocks iq
-     - None yet. The same fix as X2, and a lower standing current in the
-       compensation stage, counted in the iq budget.
-     - open: iq of the hold bench
+     - The copies take 16 to 51 % of the rest current of M1 and M5, and
+       comp_input draws about 57 uA of its own at ff_1v98_125c. The whole
+       receiver meets iq on the schematic (248 uA at fs_1v98_125c).
+     - hold bench iq on the schematic (doc/reports/hold.md); open on an
+       extracted netlist
    * - X4
      - A compensation stage of the same kind as the path's input stage
        lags its path, because its diode node carries gate width 80 plus
@@ -264,10 +275,10 @@ Review of the changed plan
        10 V/ns, tt, a rising ramp lifts SET1 to 1.24 to 1.29 V and asserts
        DET with either injection point.
      - blocks cmti_static
-     - None yet. The compensation stage needs less gate area for each
-       ampere on its diode node than the path's mirror, and its catch-up
-       charge must be shown below about 50 fC at 20 V/ns.
-     - open: lag step run, with comp_input
+     - The compensation diode node carries 21 um2 of gate for each ICM
+       against 27.5 um2 on A1 (9 against 9.6 on the NMOS side).
+     - xschem/lag_tb.sch at every corner: catch-up charge at most 41 fC
+       (doc/reports/compensation.md)
    * - X5
      - At the fast hot corners M1 runs below threshold with about 0.13 V
        across it, and a 0.35 um M2 at 1.3 V copies far more than k: I(M2)
