@@ -1,11 +1,14 @@
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech/combined/sky130.lib.spice"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+LIMITS = ROOT / "signoff" / "ccls_rx.limits.toml"
+RESCAP = {"high": "h", "low": "l"}
 
 
 class SimulationError(Exception):
@@ -60,3 +63,23 @@ def with_models(netlist, folder, corner="tt", extra=""):
     deck = Path(folder) / "bench.spice"
     deck.write_text("\n".join([lines[0], f".lib {{models}} {corner}", *body]) + "\n")
     return deck
+
+
+def section(corner):
+    """The library section of a corner; the kit moves resistors and capacitors only about tt."""
+    if "res" not in corner and "cap" not in corner:
+        return corner["process"]
+    if corner["process"] != "tt":
+        raise ValueError(f"{corner['name']}: resistor and capacitor corners exist only about tt")
+    try:
+        return RESCAP[corner["res"]] + RESCAP[corner["cap"]]
+    except KeyError as error:
+        raise ValueError(f"{corner['name']}: no library section for {error}") from None
+
+
+def corners():
+    """The corners of the locked limits, each checked for a library section."""
+    found = tomllib.loads(LIMITS.read_text())["corner"]
+    for corner in found:
+        section(corner)
+    return found

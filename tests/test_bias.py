@@ -62,7 +62,7 @@ def test_por_that_never_falls_fails(tmp_path):
     ({"name": "tt_rclow_1v98_m40c", "process": "tt", "res": "low", "cap": "low"}, "ll"),
 ])
 def test_corner_sections(corner, section):
-    assert bias_corners.section(corner) == section
+    assert spice.section(corner) == section
 
 
 @pytest.mark.parametrize("corner", [
@@ -72,4 +72,4 @@ def test_corner_sections(corner, section):
 ])
 def test_corner_without_a_section_is_refused(corner):
     with pytest.raises(ValueError, match=corner["name"]):
-        bias_corners.section(corner)
+        spice.section(corner)
