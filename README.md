@@ -62,12 +62,12 @@ cells and faults not met or not built yet.
 | Python 3.11 with PyYAML | the ortolan package |
 | pytest | tests |
 
-The SKY130 process kit (sky130A) is read from `$PDK_ROOT`. Every package
-that the plan names is served on this project's machines: PyYAML, pytest
-and klayout from PyPI, and the EDA tools above, OpenVAF among them, as
-installed programs. Dask, which the plan names for large sweeps, is served
-by PyPI but not installed, because the worst-case search that would use it
-is not written yet.
+The SKY130 process kit (sky130A) is read from `$PDK_ROOT`. PyYAML, pytest
+and klayout are installed from PyPI by `make test`, and the EDA tools
+above, OpenVAF among them, are installed programs of the project's
+machines. Dask, which the plan names for large sweeps, appears in the PyPI
+package list of this machine but is not installed, because the worst-case
+search that would use it is not written yet.
 
 ## Layout of the repository
 
@@ -75,6 +75,7 @@ is not written yet.
 |---|---|
 | ortolan/ | the Python package and its command line |
 | design/ | the sizing file |
+| doc/reports/ | reports of the bias, compensation and hold runs |
 | xschem/ | schematics and symbols |
 | layout/ | the Magic device script and the klayout.db placement scripts |
 | signoff/ | sign-off configuration, the locked limits copy and the pending list |
