@@ -13,8 +13,11 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/netlist/%_tb.spice)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 
+SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
+
 .PHONY: all netlists layouts signoff test clean
 .DELETE_ON_ERROR:
+.SECONDARY:
 
 all: signoff
 
@@ -29,12 +32,13 @@ netlists: $(NETLISTS)
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --preinit "source build/sizes/xschem_sizes.tcl"
 
-build/netlist/%.spice: xschem/%.sch xschem/%.sym build/sizes/xschem_sizes.tcl xschem/xschemrc
+# netlists are hierarchical, so each one follows every schematic and symbol
+build/netlist/%.spice: xschem/%.sch xschem/%.sym $(SCHEMATICS) build/sizes/xschem_sizes.tcl xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
 
-build/netlist/%_tb.spice: xschem/%_tb.sch $(wildcard xschem/*.sch xschem/*.sym ortolan/*.py) build/sizes/xschem_sizes.tcl xschem/xschemrc
+build/netlist/%_tb.spice: xschem/%_tb.sch $(SCHEMATICS) $(wildcard ortolan/*.py) build/sizes/xschem_sizes.tcl xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\.end' $@ || { echo "xschem wrote no testbench into $@"; rm -f $@; exit 1; }
