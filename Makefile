@@ -7,7 +7,7 @@ export PDK_ROOT PDK
 SIZING := design/ccls_rx.sizing.yaml
 CELLS := cap_array rx_path latch bias por comp_input ccls_rx
 DRAWN := cap_array rx_path
-BENCHES := balance rest hold bias powerup copy lag
+BENCHES := balance rest hold transfer bias powerup copy lag
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/netlist/%_tb.spice)

@@ -1,10 +1,11 @@
 import argparse
 import bisect
 import dataclasses
-import math
 import os
 import sys
 from pathlib import Path
+
+from ortolan import waves
 
 LADDER_VNS = (10, 20, 30, 50, 75, 100, 150, 200)
 SWING_V = 9.0
@@ -25,7 +26,7 @@ TOP_PLATES = ("v(xdut.xset)", "v(xdut.xrst)", "v(xdut.xcm)")
 COLUMNS = ("time", "v(out)", "v(vssh)", "v(vddh)", *TOP_PLATES, "i(vdd)")
 
 
-class HoldError(Exception):
+class HoldError(waves.WaveError):
     pass
 
 
@@ -86,72 +87,21 @@ def source(name):
 
 
 def read_waves(path):
-    path = Path(path)
-    if not path.is_file():
-        raise HoldError(f"{path} is missing")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines or tuple(lines[0].split()) != COLUMNS:
-        raise HoldError(f"{path} does not start with the columns {' '.join(COLUMNS)}")
-    columns = {name: [] for name in COLUMNS}
-    for number, line in enumerate(lines[1:], 2):
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            values = []
-        if len(values) != len(COLUMNS) or not all(map(math.isfinite, values)):
-            raise HoldError(f"{path}:{number}: unparsed line: {line.strip()[:80]}")
-        for name, value in zip(COLUMNS, values):
-            columns[name].append(value)
-    times = columns["time"]
-    if len(times) < 2 or any(later < earlier for earlier, later in zip(times, times[1:])):
-        raise HoldError(f"{path} holds no rising time axis")
-    columns["time"] = [time * 1e9 for time in times]
-    return columns
+    return waves.read(path, COLUMNS)
 
 
-class Waves:
-    """One run's waveforms, with OUT as a fraction of the floating supply and the times at which it crossed half."""
+class Waves(waves.Waves):
+    """One hold run, with the times at which OUT crossed half the supply."""
 
     def __init__(self, columns):
-        self.columns = columns
-        self.time_ns = columns["time"]
-        supply = [vddh - vssh for vddh, vssh in zip(columns["v(vddh)"], columns["v(vssh)"])]
-        if min(supply) <= 0:
-            raise HoldError("VDDH is not above VSSH throughout the run")
-        self.level = [(out - vssh) / volts for out, vssh, volts in zip(columns["v(out)"], columns["v(vssh)"], supply)]
-        self.changes = []
-        for index in range(1, len(self.level)):
-            if (self.level[index - 1] > 0.5) != (self.level[index] > 0.5):
-                self.changes.append(self._crossing_ns(index))
-
-    def _crossing_ns(self, index):
-        time_a, time_b = self.time_ns[index - 1], self.time_ns[index]
-        level_a, level_b = self.level[index - 1], self.level[index]
-        return time_a + (time_b - time_a) * (0.5 - level_a) / (level_b - level_a)
-
-    def at(self, name, time_ns):
-        times, values = self.time_ns, self.columns[name]
-        index = bisect.bisect_left(times, time_ns)
-        if index == 0:
-            return values[0]
-        if index == len(times):
-            return values[-1]
-        time_a, time_b = times[index - 1], times[index]
-        if time_b == time_a:
-            return values[index]
-        return values[index - 1] + (values[index] - values[index - 1]) * (time_ns - time_a) / (time_b - time_a)
+        super().__init__(columns)
+        self.changes = self.crossings("v(out)")
 
     def high_at(self, time_ns):
-        return self.at("v(out)", time_ns) - self.at("v(vssh)", time_ns) > 0.5 * (self.at("v(vddh)", time_ns) - self.at("v(vssh)", time_ns))
+        return self.level_at("v(out)", time_ns) > 0.5
 
     def first_change(self, from_ns, to_ns):
         return next((change_ns for change_ns in self.changes if from_ns < change_ns <= to_ns), None)
-
-    def mean(self, name, from_ns, to_ns):
-        times = [from_ns] + [time for time in self.time_ns if from_ns < time < to_ns] + [to_ns]
-        values = [self.at(name, time) for time in times]
-        area = sum((b - a) * (u + v) / 2 for a, b, u, v in zip(times, times[1:], values, values[1:]))
-        return area / (to_ns - from_ns)
 
     def excursion_v(self, from_ns, to_ns):
         first = bisect.bisect_left(self.time_ns, from_ns)
@@ -162,10 +112,10 @@ class Waves:
         return max(beyond, default=None)
 
 
-def check_run(waves, state):
+def check_run(run, state):
     """A run ends early only because the latch left its state; VSSH must follow the schedule up to there."""
-    end_ns, held = waves.time_ns[-1], state == "high"
-    if end_ns < stop_ns() - 1e-3 and (waves.level[-1] > 0.5) == held:
+    end_ns, held = run.time_ns[-1], state == "high"
+    if end_ns < stop_ns() - 1e-3 and (run.level("v(out)", -1) > 0.5) == held:
         raise HoldError(f"the run of the {state} state ends at {end_ns:.3f} ns with the latch still {state}, "
                         f"before the schedule's end at {stop_ns():.3f} ns")
     if end_ns < start_ns():
@@ -174,22 +124,22 @@ def check_run(waves, state):
         for time_ns, expected_v in zip((ramp.start_ns, ramp.end_ns), ramp.levels_v):
             if time_ns > end_ns:
                 return
-            found_v = waves.at("v(vssh)", time_ns)
+            found_v = run.at("v(vssh)", time_ns)
             if abs(found_v - expected_v) > VSSH_TOLERANCE_V:
                 raise HoldError(f"VSSH is {found_v:.3f} V at {time_ns:.3f} ns where the schedule has {expected_v:g} V: "
                                 "the netlist does not follow this schedule")
 
 
-def judge(waves, state):
+def judge(run, state):
     """The last step that each polarity passed in one latch state, the ramps judged and notes."""
     ladder = ramps()
     passed = dict.fromkeys(POLARITIES, 0)
-    if waves.high_at(ladder[0].start_ns) != (state == "high"):
+    if run.high_at(ladder[0].start_ns) != (state == "high"):
         burst = "set" if state == "high" else "reset"
         return passed, ladder[:len(POLARITIES)], [f"the {burst} burst left the latch out of the {state} state, so no {state} case was tested"]
 
     for index, ramp in enumerate(ladder):
-        flip_ns = waves.first_change(ramp.start_ns, ramp.window_end_ns)
+        flip_ns = run.first_change(ramp.start_ns, ramp.window_end_ns)
         if flip_ns is not None:
             other = POLARITIES[1 - POLARITIES.index(ramp.polarity)]
             when = "during the ramp" if flip_ns <= ramp.end_ns else f"{flip_ns - ramp.end_ns:.2f} ns after its end"
@@ -198,7 +148,7 @@ def judge(waves, state):
                 f"the {other} case of the {state} state was not tested past {passed[other]:g} V/ns, because the latch had left that state"]
         passed[ramp.polarity] = ramp.slew_vns
 
-        late_ns = waves.first_change(ramp.window_end_ns, ramp.quiet_end_ns)
+        late_ns = run.first_change(ramp.window_end_ns, ramp.quiet_end_ns)
         if late_ns is not None:
             return passed, ladder[:index + 1], [
                 f"the latch left the {state} state {late_ns - ramp.end_ns:.2f} ns after the {ramp.polarity} ramp at {ramp.slew_vns:g} V/ns, "
@@ -215,12 +165,12 @@ def measure(folder):
         check_run(runs[state], state)
 
     figures, iq_ua, excursions, notes = {}, {}, [], []
-    for state, waves in runs.items():
-        passed, judged, found = judge(waves, state)
+    for state, run in runs.items():
+        passed, judged, found = judge(run, state)
         for polarity in POLARITIES:
             figures[f"cmti_{state}_{polarity}_vns"] = passed[polarity]
-        iq_ua[state] = -1e6 * waves.mean("i(vdd)", start_ns() - IQ_WINDOW_NS, start_ns())
-        excursions += [waves.excursion_v(ramp.start_ns, ramp.window_end_ns) for ramp in judged]
+        iq_ua[state] = -1e6 * run.mean("i(vdd)", start_ns() - IQ_WINDOW_NS, start_ns())
+        excursions += [run.excursion_v(ramp.start_ns, ramp.window_end_ns) for ramp in judged]
         notes += found
     figures["cmti_static_vns"] = min(figures.values())
     for state in STATES:
@@ -255,7 +205,7 @@ def main(argv=None):
         return 1
     try:
         figures, notes = measure(arguments.folder)
-    except HoldError as error:
+    except waves.WaveError as error:
         print(f"hold: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -4,8 +4,14 @@ import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
-HOLD_COLUMNS = ("cmti_high_rise_vns", "cmti_high_fall_vns", "cmti_low_rise_vns", "cmti_low_fall_vns",
-                "cmti_static_vns", "iq_ua", "x_excursion_v")
+RECOVERY = re.compile(r"^recovery_(\w+)_delay_ns$")
+COLUMNS = {
+    "hold": ("cmti_high_rise_vns", "cmti_high_fall_vns", "cmti_low_rise_vns", "cmti_low_fall_vns",
+             "cmti_static_vns", "iq_ua", "x_excursion_v"),
+    "transfer": ("delay_set_ns", "delay_reset_ns", "pwm_missed_rest_edges", "pwm_missed_follow_edges",
+                 "cmti_dynamic_rise_set_vns", "cmti_dynamic_rise_reset_vns", "cmti_dynamic_fall_set_vns",
+                 "cmti_dynamic_fall_reset_vns", "recovery_missed_cases"),
+}
 
 
 class ReportError(Exception):
@@ -44,13 +50,38 @@ def table(folder, columns):
     return "\n".join(lines) + "\n"
 
 
+def recovery_table(folder):
+    """The slowest and the fastest delivered recovery case of each run."""
+    runs = sorted((path for path in Path(folder).iterdir() if path.is_dir()), key=lambda path: run_order(path.name))
+    if not runs:
+        raise ReportError(f"{folder} holds no run folders")
+    lines = ["| Run | slowest case | delay_ns | fastest case | delay_ns |", "|---|---|--:|---|--:|"]
+    for run in runs:
+        log = run / "post.log"
+        if not log.is_file():
+            raise ReportError(f"{log} is missing")
+        delays = {}
+        for name, value in figures(log).items():
+            match = RECOVERY.match(name)
+            if match:
+                delays[match.group(1)] = float(value)
+        if not delays:
+            raise ReportError(f"{log} has no recovery case")
+        slowest, fastest = max(delays, key=delays.get), min(delays, key=delays.get)
+        lines.append(f"| {run.name} | {slowest} | {delays[slowest]:.3f} | {fastest} | {delays[fastest]:.3f} |")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ortolan.report")
-    parser.add_argument("bench", choices=["hold"])
+    parser.add_argument("bench", choices=[*sorted(COLUMNS), "recovery"])
     parser.add_argument("folder")
     arguments = parser.parse_args(argv)
     try:
-        sys.stdout.write(table(arguments.folder, HOLD_COLUMNS))
+        if arguments.bench == "recovery":
+            sys.stdout.write(recovery_table(arguments.folder))
+        else:
+            sys.stdout.write(table(arguments.folder, COLUMNS[arguments.bench]))
     except ReportError as error:
         print(f"report: {error}", file=sys.stderr)
         return 1

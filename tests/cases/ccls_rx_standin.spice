@@ -16,12 +16,12 @@ rcm XCM VSSH 50
 
 * slew of VSSH in V/ns, and the burst edges with the ramp cancelled
 bslew SLEW GND v = (v(VSSH) - v(XCM)) / 10p / 1e9
-bset SET GND v = abs(v(XSET) - v(XCM)) > 0.05 || v(SLEW) < -trip_fall_vns ? 1 : 0
-breset RESET GND v = abs(v(XRST) - v(XCM)) > 0.05 || v(SLEW) > trip_rise_vns ? 1 : 0
+bset SET VSSH v = v(VDDH, VSSH) * (abs(v(XSET) - v(XCM)) > 0.05 || v(SLEW) < -trip_fall_vns ? 1 : 0)
+breset RESET VSSH v = v(VDDH, VSSH) * (abs(v(XRST) - v(XCM)) > 0.05 || v(SLEW) > trip_rise_vns ? 1 : 0)
 
 * latch state from 0 to 1, regenerating towards either end
 cstate STATE GND 10f
-bstate GND STATE i = 1m * (v(SET) * (1 - v(STATE)) - v(RESET) * v(STATE)) + 2m * v(STATE) * (1 - v(STATE)) * (v(STATE) - 0.5)
+bstate GND STATE i = 1m * (v(SET, VSSH) / v(VDDH, VSSH) * (1 - v(STATE)) - v(RESET, VSSH) / v(VDDH, VSSH) * v(STATE)) + 2m * v(STATE) * (1 - v(STATE)) * (v(STATE) - 0.5)
 rstate STATE GND 1g
 
 bout OUT VSSH v = v(STATE) * v(VDDH, VSSH)
