@@ -72,16 +72,20 @@ Findings of the first plan
      - Nominal compensation (e = 0). M1 and M5 carry the followers'
        quiescent current (17.6 uA at tt, 1.8 V) as standing current, and
        the replica bias nodes are decoupled.
-     - open: bursts at 0, 1.5, 3.5 and 7.5 ns after 5 and 20 V/ns ramps in
-       the transfer bench
+     - the recovery cases of the transfer bench (bursts 0, 1.5, 3.5 and
+       7.5 ns after 5 and 20 V/ns ramps of both polarities) and its PWM
+       pattern with VSW following OUT, at every corner and both values of
+       vddl: every case delivered, the slowest in 1.887 ns at ss_1v60_125c,
+       and no edge lost (doc/reports/transfer.md)
    * - R5
      - With the first edge mid-ramp at sf -40 C, 1.6 V, 5 V/ns, the edges
        inside a rising ramp are cancelled and only the third edge trips,
        at 2.5 ns.
      - blocks cmti_dynamic
      - Pulses of 0.625 ns high and low, so four edges fall inside 2.5 ns.
-     - open: cmti_dynamic of the transfer bench at sf_1v60_m40c with each
-       edge's extreme logged
+     - cmti_dynamic of the transfer bench, 5 V/ns at sf_1v60_m40c and at
+       every other corner (doc/reports/transfer.md); open for the extreme
+       of each edge, which the bench does not log yet
    * - R6
      - The first dynamic bench passed a receiver that is blind while VSW
        moves, because a later edge after the ramp could deliver the set.
@@ -89,8 +93,11 @@ Findings of the first plan
      - The burst starts 0.1 ns into the ramp, the SET or RESET net must be
        asserted by an edge wholly inside the ramp, and a ramp too short to
        hold an edge counts as failed.
-     - open: a test-bug patch that gates SET and RESET while VSW moves must
-       fail the transfer bench
+     - tests/test_transfer.py applies tests/faults/gate_while_moving.patch,
+       which holds SET and RESET low while VSW moves, and the transfer
+       bench at tt then gives 0 V/ns against 5 V/ns without it; the tests
+       of the bench's measurement cover an assertion just after the ramp
+       and an edge that ends just after it
    * - R7
      - Halving the hold source divides the trip slew by about 2.2, so a
        design at the 50 V/ns stretch keeps about 23 V/ns and the IUP
@@ -121,10 +128,9 @@ Findings of the first plan
      - The hold bench presets once per latch state and alternates ramp
        polarity, and the dynamic ladder is one waveform that stops at its
        first failure.
-     - the hold bench costs about 11 to 13 s of model loading and 9 s of
-       simulation at tt, and the whole sign-off run with 19 corners, 40
-       samples and both faults 24 processor-minutes (doc/reports/hold.md);
-       open for the transfer bench and the extracted netlists
+     - the run times of every bench at tt and the whole sign-off run on two
+       cores (doc/reports/timing.md); open for the extracted netlists, as
+       ccls_rx has no layout yet
    * - R10
      - With VDDH rising and no burst, SET and RESET are asserted together
        and the NOR latch resolves by mismatch.
@@ -248,7 +254,10 @@ Review of the changed plan
      - blocks pwm_missed and cmti_static
      - The copies inject at the mirror inputs A1 and A2, where the mirror
        diode turns off under a tail. rx_path has A1 and A2 as ports.
-     - open: hold bench and the PWM pattern with VSW following OUT
+     - the hold bench at every corner, where no latch flipped after a
+       falling ramp, and the PWM pattern with VSW following OUT and the
+       recovery cases of the transfer bench, where no edge was lost and
+       every case was delivered (doc/reports/transfer.md)
    * - X2
      - A copy drained into a node far from its diode's drain voltage
        copies 0.46 to 0.64 of its diode during 5 to 50 V/ns ramps instead

@@ -32,6 +32,7 @@ goes under build/. The testbenches are xschem schematics in xschem/ named
 | Testbench | Prints |
 |---|---|
 | hold | static CMTI of both latch states and both ramp polarities, iq and the top-plate excursion |
+| transfer | delay, dynamic CMTI, edges lost in a PWM pattern at rest and with VSW following OUT, and bursts shortly after a ramp |
 | rest | DET, SET1 and SET2 of one path at rest |
 | balance | CCM against m CSET and m CRST with the strays of the capacitor array |
 | bias | unit currents, bias current and power-on reset margins |
@@ -75,7 +76,7 @@ search that would use it is not written yet.
 |---|---|
 | ortolan/ | the Python package and its command line |
 | design/ | the sizing file |
-| doc/reports/ | reports of the bias, compensation and hold runs |
+| doc/reports/ | reports of the bias, compensation, hold and transfer runs, the characterization and the sign-off time |
 | xschem/ | schematics and symbols |
 | layout/ | the Magic device script and the klayout.db placement scripts |
 | signoff/ | sign-off configuration, the locked limits copy and the pending list |
