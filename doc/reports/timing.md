@@ -1,0 +1,63 @@
+# Sign-off time
+
+CI must end within 60 minutes on two cores. This report gives the cost of
+each bench and of a whole run of `.ci/run`, measured on this machine.
+
+## Benches
+
+Each bench was run alone at tt on one core, from the decks of the sign-off
+run of commit 2b741da, with the sign-off's ngspice init file. Loading is
+the run of the same deck with its control block replaced by an operating
+point, so it holds the loading of the models, the parsing and the
+operating point.
+
+| Bench | Loading (s) | Whole run (s) | Simulated (ns) | s per simulated ns | Largest step |
+|---|--:|--:|--:|--:|---|
+| balance | 0.25 | 0.41 | operating points only | | |
+| rest | 1.46 | 1.67 | operating point only | | |
+| hold | 0.95 | 11.65 | 144.6 | 0.074 | 20 ps |
+| transfer | 0.72 | 41.88 | 1072.5 | 0.038 | 100 ps |
+
+Loading the kit's models takes about 1 s, far from the 10 s that the plan
+assumed, because the sign-off reads the continuous model files of the
+combined library. The transients dominate. The hold run stops once the
+latch leaves its state, so its length varies with the corner and sample (69 ns to
+193 ns for both states together in that sign-off run). The transfer run always covers its
+whole schedule unless the dynamic ladder fails its OUT check, and at tt it
+did not. The time step of the transfer bench is discussed in
+doc/reports/transfer.md.
+
+## A whole sign-off run
+
+A run of `signoff run signoff/ccls_rx.toml` simulates:
+
+| Item | Runs |
+|---|--:|
+| hold, 19 corners and 40 samples at tt | 59 |
+| transfer, 19 corners at vddl 1.6 V and 1.98 V | 38 |
+| rest and balance, 19 corners each | 38 |
+| the two specification faults (the cmti_static row alone) | 38 |
+
+The sign-off run of commit 2b741da on eight cores took 7 min 34 s of wall
+time and 54 min 12 s of processor time (`time signoff run
+signoff/ccls_rx.toml`), of which the spec group took 371 s and the faults
+group 91 s of wall time.
+
+## CI on two cores
+
+`.ci/run` of commit 4296044 on a clean clone in /work/clean, with an empty
+HOME and under `taskset -c 0,1`, passed in 2181 s (36 min 21 s). Other
+simulations ran on the remaining six cores of the machine during the
+measurement.
+
+| Step | Time (s) |
+|---|--:|
+| `make test` (128 tests) | 425 |
+| drc and pex of cap_array and rx_path | 123 |
+| spec group | 1461 |
+| faults group | 261 |
+| the rest (installs, netlists, layouts, lvs, lock) | about 311 |
+
+The bench time steps were not shortened further, because the run ends
+within 60 minutes. The extracted ccls_rx does not exist yet, and its
+parasitics will slow every hold and transfer run.
