@@ -23,7 +23,9 @@ STATES = ("high", "low")
 POLARITIES = ("rise", "fall")
 BURST_LEVELS = {"vps": "{vddl * hold_high}", "vpr": "{vddl * (1 - hold_high)}"}
 TOP_PLATES = ("v(xdut.xset)", "v(xdut.xrst)", "v(xdut.xcm)")
-COLUMNS = ("time", "v(out)", "v(vssh)", "v(vddh)", *TOP_PLATES, "i(vdd)")
+SOURCE_NODES = ("v(xdut.xset.set1)", "v(xdut.xrst.set1)")
+SINK_NODES = ("v(xdut.xset.set2)", "v(xdut.xrst.set2)")
+COLUMNS = ("time", "v(out)", "v(vssh)", "v(vddh)", *TOP_PLATES, "i(vdd)", *SOURCE_NODES, *SINK_NODES)
 
 
 class HoldError(waves.WaveError):
@@ -66,17 +68,50 @@ def stop_ns():
     return ramps()[-1].quiet_end_ns
 
 
+# figure: the decision nodes, whether the highest or the lowest level counts, and the windows
+DECISION_FIGURES = {
+    "set1_ramp_peak_pct": (SOURCE_NODES, True, "ramp"),
+    "set2_ramp_low_pct": (SINK_NODES, False, "ramp"),
+    "set1_burst_peak_pct": (SOURCE_NODES, True, "burst"),
+    "set2_burst_low_pct": (SINK_NODES, False, "burst"),
+}
+
+
+def burst_window():
+    return BURST_DELAY_NS, BURST_DELAY_NS + 2 * PULSES * PULSE_NS + SETTLE_NS / 2
+
+
 def waves_file(state):
     return f"hold_{state}.txt"
 
 
+def vssh_points():
+    """Corners of VSSH, ending flat after the last ramp because the pwl function extrapolates its last segment."""
+    points = [(0.0, 0.0)]
+    for ramp in ramps():
+        points += [(ramp.start_ns, ramp.levels_v[0]), (ramp.end_ns, ramp.levels_v[1])]
+    return points + [(stop_ns() + QUIET_NS, points[-1][1])]
+
+
+def vssh_v(time_ns):
+    """VSSH of the schedule at a time."""
+    points = vssh_points()
+    index = bisect.bisect_right([time for time, _ in points], time_ns)
+    if index == len(points):
+        return points[-1][1]
+    (time_a, level_a), (time_b, level_b) = points[index - 1], points[index]
+    return level_a + (level_b - level_a) * (time_ns - time_a) / (time_b - time_a)
+
+
 def source(name):
-    """The PWL of a testbench source: vssh carries the ladder, vps and vpr the preset burst of their state."""
+    """The waveform of a testbench source: vssh carries the ladder, vps and vpr the preset burst of their state.
+
+    VSSH is a behavioural source whose pwl function of time gives ngspice no breakpoints, because a
+    breakpoint at the end of a fast falling ramp stalled the transient under the sign-off's init file."""
     points = [(0.0, "0")]
     if name == "vssh":
-        for ramp in ramps():
-            points += [(ramp.start_ns, f"{ramp.levels_v[0]:g}"), (ramp.end_ns, f"{ramp.levels_v[1]:g}")]
-    elif name in BURST_LEVELS:
+        return "pwl(time, " + ", ".join(f"{time_ns:.10g}e-9, {level:g}" for time_ns, level in vssh_points()) + ")"
+    if name in BURST_LEVELS:
         for pulse in range(PULSES):
             rise_ns = BURST_DELAY_NS + 2 * pulse * PULSE_NS
             points += [(rise_ns, "0"), (rise_ns + EDGE_NS, BURST_LEVELS[name]),
@@ -103,6 +138,15 @@ class Waves(waves.Waves):
     def first_change(self, from_ns, to_ns):
         return next((change_ns for change_ns in self.changes if from_ns < change_ns <= to_ns), None)
 
+    def extreme_pct(self, names, from_ns, to_ns, highest):
+        """Highest or lowest level of the given nodes in the window, in percent of the floating supply."""
+        first = bisect.bisect_left(self.time_ns, from_ns)
+        last = bisect.bisect_right(self.time_ns, to_ns)
+        levels = [self.level(name, index) for index in range(first, last) for name in names]
+        if not levels:
+            return None
+        return 100 * (max(levels) if highest else min(levels))
+
     def excursion_v(self, from_ns, to_ns):
         first = bisect.bisect_left(self.time_ns, from_ns)
         last = bisect.bisect_right(self.time_ns, to_ns)
@@ -120,14 +164,11 @@ def check_run(run, state):
                         f"before the schedule's end at {stop_ns():.3f} ns")
     if end_ns < start_ns():
         raise HoldError(f"the run of the {state} state ends at {end_ns:.3f} ns, before the first ramp")
-    for ramp in ramps():
-        for time_ns, expected_v in zip((ramp.start_ns, ramp.end_ns), ramp.levels_v):
-            if time_ns > end_ns:
-                return
-            found_v = run.at("v(vssh)", time_ns)
-            if abs(found_v - expected_v) > VSSH_TOLERANCE_V:
-                raise HoldError(f"VSSH is {found_v:.3f} V at {time_ns:.3f} ns where the schedule has {expected_v:g} V: "
-                                "the netlist does not follow this schedule")
+    for time_ns, found_v in zip(run.time_ns, run.columns["v(vssh)"]):
+        expected_v = vssh_v(time_ns)
+        if abs(found_v - expected_v) > VSSH_TOLERANCE_V:
+            raise HoldError(f"VSSH is {found_v:.3f} V at {time_ns:.3f} ns where the schedule has {expected_v:.3f} V: "
+                            "the netlist does not follow this schedule")
 
 
 def judge(run, state):
@@ -165,12 +206,16 @@ def measure(folder):
         check_run(runs[state], state)
 
     figures, iq_ua, excursions, notes = {}, {}, [], []
+    decisions = {key: [] for key in DECISION_FIGURES}
     for state, run in runs.items():
         passed, judged, found = judge(run, state)
         for polarity in POLARITIES:
             figures[f"cmti_{state}_{polarity}_vns"] = passed[polarity]
         iq_ua[state] = -1e6 * run.mean("i(vdd)", start_ns() - IQ_WINDOW_NS, start_ns())
         excursions += [run.excursion_v(ramp.start_ns, ramp.window_end_ns) for ramp in judged]
+        for name, (nodes, highest, during) in DECISION_FIGURES.items():
+            windows = [(ramp.start_ns, ramp.window_end_ns) for ramp in judged] if during == "ramp" else [burst_window()]
+            decisions[name] += [run.extreme_pct(nodes, *window, highest) for window in windows]
         notes += found
     figures["cmti_static_vns"] = min(figures.values())
     for state in STATES:
@@ -180,6 +225,11 @@ def measure(folder):
     if not excursions:
         raise HoldError("neither run holds a sample inside a judged ramp")
     figures["x_excursion_v"] = max(excursions)
+    for name, (_, highest, _) in DECISION_FIGURES.items():
+        found = [value for value in decisions[name] if value is not None]
+        if not found:
+            raise HoldError(f"no run holds a sample for {name}")
+        figures[name] = max(found) if highest else min(found)
     return figures, notes
 
 

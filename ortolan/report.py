@@ -8,9 +8,10 @@ RECOVERY = re.compile(r"^recovery_(\w+)_delay_ns$")
 COLUMNS = {
     "hold": ("cmti_high_rise_vns", "cmti_high_fall_vns", "cmti_low_rise_vns", "cmti_low_fall_vns",
              "cmti_static_vns", "iq_ua", "x_excursion_v"),
+    "decisions": ("set1_ramp_peak_pct", "set1_burst_peak_pct", "set2_ramp_low_pct", "set2_burst_low_pct"),
     "transfer": ("delay_set_ns", "delay_reset_ns", "pwm_missed_rest_edges", "pwm_missed_follow_edges",
                  "cmti_dynamic_rise_set_vns", "cmti_dynamic_rise_reset_vns", "cmti_dynamic_fall_set_vns",
-                 "cmti_dynamic_fall_reset_vns", "recovery_missed_cases"),
+                 "cmti_dynamic_fall_reset_vns", "detector1_edges", "detector2_edges", "recovery_missed_cases"),
 }
 
 

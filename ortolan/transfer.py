@@ -1,4 +1,5 @@
 import argparse
+import bisect
 import dataclasses
 import functools
 import os
@@ -31,8 +32,11 @@ FOLLOW_TOLERANCE_V = 0.05
 KINDS = ("set", "reset")
 POLARITIES = ("rise", "fall")
 RUNS = ("main", "follow")
-COLUMNS = ("time", "v(out)", "v(vssh)", "v(vddh)", "v(xdut.set)", "v(xdut.reset)")
 DETECTORS = {"set": "v(xdut.set)", "reset": "v(xdut.reset)"}
+PATHS = {"set": "xset", "reset": "xrst"}
+PATH_NODES = ("set1", "set2", "d1", "d2")
+COLUMNS = ("time", "v(out)", "v(vssh)", "v(vddh)", *DETECTORS.values(),
+           *(f"v(xdut.{path}.{node})" for path in PATHS.values() for node in PATH_NODES))
 SOURCES = {"vps": "set", "vpr": "reset"}
 
 
@@ -300,11 +304,58 @@ def recovery(run):
     return delivered, notes
 
 
+def path_node(kind, node):
+    return f"v(xdut.{PATHS[kind]}.{node})"
+
+
+def edge_windows(burst):
+    """Each edge of a burst with the window in which its pulse must start: up to the next edge."""
+    starts = [start_ns for start_ns, _ in burst.edges] + [burst.edges[-1][0] + PULSE_NS]
+    return [(index % 2 == 0, start_ns, following_ns) for index, (start_ns, following_ns) in enumerate(zip(starts, starts[1:]))]
+
+
+def detected_edges(run, burst):
+    """Edges of a burst that the SET1 side (falling edges, D1) and the SET2 side (rising edges, D2) turned into a pulse."""
+    counts = {"d1": 0, "d2": 0}
+    for rising, start_ns, following_ns in edge_windows(burst):
+        node = "d2" if rising else "d1"
+        if run.crossings(path_node(burst.kind, node), start_ns, following_ns, rising=True):
+            counts[node] += 1
+    return counts
+
+
+def detectors(run):
+    """Least number of edges that each detector turned into a pulse over the bursts of the PWM pattern at rest, and notes."""
+    least, notes = {"d1": PULSES, "d2": PULSES}, []
+    for case in schedule().pwm:
+        counts = detected_edges(run, case.burst)
+        for node, count in counts.items():
+            least[node] = min(least[node], count)
+            if count == 0:
+                side = "SET1" if node == "d1" else "SET2"
+                notes.append(f"no edge of the {case.name} made a pulse on the {side} side")
+    return least, notes
+
+
+def edge_extremes(run, case):
+    """The extreme of the decision node that each edge of a case drives: SET1 highest on falling edges, SET2 lowest on rising edges."""
+    levels = []
+    for rising, start_ns, following_ns in edge_windows(case.burst):
+        node = path_node(case.burst.kind, "set2" if rising else "set1")
+        first = bisect.bisect_left(run.time_ns, start_ns)
+        last = bisect.bisect_right(run.time_ns, following_ns)
+        found = [run.level(node, index) for index in range(first, last)]
+        if not found:
+            return None
+        levels.append(100 * (min(found) if rising else max(found)))
+    return levels
+
+
 def judge_dynamic(run, case):
     """None if the case passed, else the reason."""
     burst, ramp = case.burst, case.ramp
-    if burst.deadline_ns > run.end_ns:
-        return "the run had stopped before its deadline"
+    if ramp.start_ns > run.end_ns:
+        return "the run had stopped before the case"
     if run.high_at(ramp.start_ns) == burst.sets:
         return f"OUT was already {'high' if burst.sets else 'low'} before the ramp"
     detector = DETECTORS[burst.kind]
@@ -316,6 +367,8 @@ def judge_dynamic(run, case):
     edge_start_ns, edge_end_ns = [edge for edge in burst.edges if edge[0] < asserted[0]][-1]
     if edge_end_ns > ramp.end_ns:
         return f"{burst.kind.upper()} was asserted by an edge that ends {edge_end_ns - ramp.end_ns:.3f} ns after the ramp"
+    if burst.deadline_ns > run.end_ns + CHECK_NS + CHECK_EDGE_NS:
+        return "the run had stopped before its deadline"
     change_ns = run.out_change(burst, burst.deadline_ns)
     if change_ns is None:
         return f"OUT did not change within {DEADLINE_NS:g} ns of the first edge"
@@ -361,6 +414,18 @@ def measure(folder):
         figures[f"pwm_missed_{label}_edges"] = missed
         notes += found
     figures["pwm_missed_edges"] = figures["pwm_missed_rest_edges"] + figures["pwm_missed_follow_edges"]
+
+    least, found = detectors(runs["main"])
+    figures["detector1_edges"] = least["d1"]
+    figures["detector2_edges"] = least["d2"]
+    notes += found
+
+    for case in schedule().dynamic[:2 * len(POLARITIES)]:
+        levels = edge_extremes(runs["main"], case)
+        if levels is not None:
+            rising = ", ".join(f"{level:.0f}" for level in levels[0::2])
+            falling = ", ".join(f"{level:.0f}" for level in levels[1::2])
+            notes.append(f"the {case.name}: SET2 lowest on the rising edges {rising} %, SET1 highest on the falling edges {falling} %")
 
     cases, least, found = dynamic(runs["main"])
     figures |= cases

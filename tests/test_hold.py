@@ -29,6 +29,11 @@ def vssh_at(time_ns):
     return level_v
 
 
+@pytest.mark.parametrize("time_ns", [0.0, 20.0, 20.45, 20.9, 27.35, 108.2225, 130.0])
+def test_schedule_level_matches_the_ramps(time_ns):
+    assert hold.vssh_v(time_ns) == pytest.approx(vssh_at(time_ns))
+
+
 def write_waves(folder, flips=None, iq_ua=None, plates=(), end_ns=None, preset=True):
     """Synthetic runs: the burst sets each state 1 ns after it starts, and a run ends just after its flip, as the deck stops it."""
     flips, iq_ua = flips or {}, iq_ua or {"high": 100, "low": 100}
@@ -50,9 +55,12 @@ def write_waves(folder, flips=None, iq_ua=None, plates=(), end_ns=None, preset=T
             for event_ns, after in events:
                 high = after if event_ns <= time_ns else high
             levels = {name: vssh + SUPPLY_V / 2 for name in hold.TOP_PLATES}
+            levels |= {name: vssh + SUPPLY_V * 0.05 for name in hold.SOURCE_NODES}
+            levels |= {name: vssh + SUPPLY_V * 0.95 for name in hold.SINK_NODES}
             levels |= {name: vssh + volts for run, time, name, volts in plates if (run, time) == (state, time_ns)}
             values = [time_ns * 1e-9, vssh + SUPPLY_V * high, vssh, vssh + SUPPLY_V,
-                      *(levels[name] for name in hold.TOP_PLATES), -1e-6 * iq_ua[state]]
+                      *(levels[name] for name in hold.TOP_PLATES), -1e-6 * iq_ua[state],
+                      *(levels[name] for name in hold.SOURCE_NODES + hold.SINK_NODES)]
             rows.append(" ".join(f"{value:.9e}" for value in values))
         (Path(folder) / hold.waves_file(state)).write_text("\n".join(rows) + "\n")
 
@@ -134,6 +142,22 @@ def test_excursion_beyond_either_rail(tmp_path, plate, volts, expected_v):
     assert figures["x_excursion_v"] == pytest.approx(expected_v)
 
 
+@pytest.mark.parametrize("peak, expected_pct", [([70.0, 40.0], 70.0), ([40.0, 70.0], 70.0)])
+def test_decision_peak_is_the_higher_path(tmp_path, peak, expected_pct):
+    burst_ns = hold.BURST_DELAY_NS + 0.5
+    plates = [("high", burst_ns, name, SUPPLY_V * pct / 100) for name, pct in zip(hold.SOURCE_NODES, peak)]
+    plates += [("low", ramp("rise", 20).start_ns + 0.1, hold.SOURCE_NODES[0], SUPPLY_V * 0.45),
+               ("low", ramp("fall", 30).start_ns + 0.1, hold.SINK_NODES[1], SUPPLY_V * 0.62),
+               ("high", burst_ns + 0.625, hold.SINK_NODES[0], SUPPLY_V * 0.21)]
+    write_waves(tmp_path, plates=plates)
+    code, figures, _ = measure(tmp_path)
+    assert code == 0
+    assert figures["set1_burst_peak_pct"] == pytest.approx(expected_pct)
+    assert figures["set1_ramp_peak_pct"] == pytest.approx(45.0)
+    assert figures["set2_ramp_low_pct"] == pytest.approx(62.0)
+    assert figures["set2_burst_low_pct"] == pytest.approx(21.0)
+
+
 @pytest.mark.parametrize("damage", ["missing", "garbled", "cut", "stale"])
 def test_damaged_waveform_fails(tmp_path, damage):
     write_waves(tmp_path, end_ns=hold.stop_ns() / 2 if damage == "cut" else None)
@@ -157,8 +181,9 @@ def bench():
 
 def test_netlist_follows_schedule():
     lines = bench().replace("\n+ ", " ").splitlines()
-    for name, node in (("vssh", "VSSH"), ("vps", "VPS"), ("vpr", "VPR")):
+    for name, node in (("vps", "VPS"), ("vpr", "VPR")):
         assert f"{name} {node} 0 {hold.source(name)}" in lines
+    assert f"bvssh VSSH 0 V = {hold.source('vssh')} m=1" in lines
     assert sum(line.startswith(f"tran 10p {hold.stop_ns():.10g}n ") for line in lines) == 2
     assert sum(line.startswith(f"stop when time > {hold.start_ns():.10g}n ") for line in lines) == 2
 

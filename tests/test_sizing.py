@@ -79,13 +79,13 @@ def test_width_below_kit_minimum(tmp_path):
 
 
 def test_width_at_kit_minimum_is_taken():
-    assert sizing.load(DEFAULT).device("rx_path", "MIN").w_um == 0.42
+    assert sizing.load(DEFAULT).device("rx_path", "MB1N").w_um == 0.42
 
 
 def test_finger_width_below_kit_minimum(tmp_path):
     data = default_data()
-    data["cells"]["rx_path"]["MIN"]["nf"] = 2
-    refused(tmp_path, data, "MIN finger width 0.21 um")
+    data["cells"]["rx_path"]["MB1N"]["nf"] = 2
+    refused(tmp_path, data, "MB1N finger width 0.21 um")
 
 
 def test_length_below_lvt_pfet_minimum(tmp_path):

@@ -17,6 +17,8 @@ STEP_NS = 0.1
 BLUR_NS = 1e-4
 PULSE_WIDTH_NS = 0.5
 NOMINAL = (0.15, 0.5)
+DETECTOR_DELAY_NS = 0.1
+DETECTOR_WIDTH_NS = 0.3
 CASE_NAMES = [f"cmti_dynamic_{polarity}_{kind}_vns" for polarity in transfer.POLARITIES for kind in transfer.KINDS]
 
 
@@ -25,15 +27,20 @@ class Levels:
 
     def __init__(self):
         self.events = []
+        self.ordered = None
 
     def switch(self, time_ns, state):
         self.events.append((time_ns, state))
+        self.ordered = None
 
     def pulse(self, start_ns, end_ns):
         self.events += [(start_ns, True), (end_ns, False)]
+        self.ordered = None
 
     def at(self, time_ns):
-        ordered = sorted(self.events)
+        if self.ordered is None:
+            self.ordered = sorted(self.events)
+        ordered = self.ordered
         index = bisect.bisect_right(ordered, (time_ns - BLUR_NS, True))
         level = float(ordered[index - 1][1]) if index else 0.0
         if index < len(ordered) and ordered[index][0] - BLUR_NS < time_ns:
@@ -80,16 +87,23 @@ def following_vssh(out, stop_ns):
 
 
 def simulate(behaviour, bursts, stop_ns, stop_on_checks):
-    """OUT, SET and RESET of a receiver whose bursts assert their detector and switch OUT as behaviour says."""
+    """OUT, SET, RESET and the path detectors of a receiver whose bursts act as behaviour says:
+    when SET or RESET is asserted, when OUT changes, and which edges make a detector pulse."""
     out, detectors = Levels(), {kind: Levels() for kind in transfer.KINDS}
+    paths = {(kind, node): Levels() for kind in transfer.KINDS for node in ("d1", "d2")}
     for burst in bursts:
         if burst.start_ns >= stop_ns:
             continue
-        assert_ns, change_ns = behaviour(burst)
+        assert_ns, change_ns, *pulsing = behaviour(burst)
+        pulsing = pulsing[0] if pulsing else range(2 * transfer.PULSES)
         if assert_ns is not None:
             detectors[burst.kind].pulse(burst.start_ns + assert_ns, burst.start_ns + assert_ns + PULSE_WIDTH_NS)
         if change_ns is not None:
             out.switch(burst.first_edge_ns + change_ns, burst.sets)
+        for index in pulsing:
+            start_ns = burst.edges[index][0] + DETECTOR_DELAY_NS
+            paths[burst.kind, "d2" if index % 2 == 0 else "d1"].pulse(start_ns, start_ns + DETECTOR_WIDTH_NS)
+    detectors |= paths
     end_ns = stop_ns
     if stop_on_checks:
         for time_ns, high in transfer.checks():
@@ -109,7 +123,9 @@ def write_run(folder, run, behaviour=None, vssh=None, end_ns=None, columns=trans
         out, detectors, stop_ns = simulate(behaviour, plan.bursts, plan.follow_stop_ns, False)
         vssh_at, vssh_marks = vssh or following_vssh(out, plan.follow_stop_ns)[0], following_vssh(out, plan.follow_stop_ns)[1]
     stop_ns = min(stop_ns, end_ns or stop_ns)
-    marks = out.marks() | detectors["set"].marks() | detectors["reset"].marks() | vssh_marks
+    marks = out.marks() | vssh_marks
+    for levels in detectors.values():
+        marks |= levels.marks()
     marks |= {time for time, _ in transfer.checks()} | {index * STEP_NS for index in range(int(stop_ns / STEP_NS) + 1)}
     rows = [" ".join(columns)]
     for time_ns in sorted(time for time in marks if 0 <= time <= stop_ns) + ([stop_ns] if stop_ns not in marks else []):
@@ -117,6 +133,11 @@ def write_run(folder, run, behaviour=None, vssh=None, end_ns=None, columns=trans
         values = {"time": time_ns * 1e-9, "v(out)": base + SUPPLY_V * out.at(time_ns), "v(vssh)": base,
                   "v(vddh)": base + SUPPLY_V, "v(xdut.set)": base + SUPPLY_V * detectors["set"].at(time_ns),
                   "v(xdut.reset)": base + SUPPLY_V * detectors["reset"].at(time_ns)}
+        for kind, path in transfer.PATHS.items():
+            d1, d2 = (detectors[kind, node].at(time_ns) for node in ("d1", "d2"))
+            values |= {f"v(xdut.{path}.d1)": base + SUPPLY_V * d1, f"v(xdut.{path}.d2)": base + SUPPLY_V * d2,
+                       f"v(xdut.{path}.set1)": base + SUPPLY_V * (0.05 + 0.9 * d1),
+                       f"v(xdut.{path}.set2)": base + SUPPLY_V * (0.95 - 0.9 * d2)}
         rows.append(" ".join(f"{values[name]:.12e}" for name in columns))
     (Path(folder) / transfer.waves_file(run)).write_text("\n".join(rows) + "\n")
 
@@ -197,6 +218,25 @@ def test_delay_is_the_worst_burst(tmp_path, slow):
     assert code == 0
     assert figures["delay_set_ns"] == pytest.approx(2.51, abs=1e-3)
     assert figures["delay_ns"] == pytest.approx(2.51, abs=1e-3)
+
+
+@pytest.mark.parametrize("pulsing, expected", [((1, 3, 5, 7), (4, 0)), ((0, 7), (1, 1)), ((0, 2, 4, 6, 5), (1, 4))])
+def test_edges_that_each_detector_turned_into_a_pulse(tmp_path, pulsing, expected):
+    weak = pwm_bursts()[3]
+    write_waves(tmp_path, lambda burst: (*NOMINAL, pulsing) if burst == weak else NOMINAL)
+    code, figures, notes = measure(tmp_path)
+    assert code == 0
+    assert (figures["detector1_edges"], figures["detector2_edges"]) == expected
+    assert any("on the SET2 side" in note for note in notes) == (expected[1] == 0)
+
+
+def test_edge_extremes_of_the_first_step(tmp_path):
+    write_waves(tmp_path)
+    code, _, notes = measure(tmp_path)
+    assert code == 0
+    logged = [note for note in notes if "SET1 highest on the falling edges" in note]
+    assert len(logged) == 4
+    assert "in the rise ramp at 5 V/ns: SET2 lowest on the rising edges 5, 5, 5, 5 %, SET1 highest on the falling edges 95, 95, 95, 95 %" in logged[0]
 
 
 def test_missed_edge_in_each_run(tmp_path):

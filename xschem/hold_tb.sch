@@ -17,7 +17,7 @@ C {lab_pin.sym} 90 10 0 1 {name=l7 sig_type=std_logic lab=OUT}
 C {vsource.sym} 300 -100 0 0 {name=vdd value=\{vdd\} savecurrent=false}
 C {lab_pin.sym} 300 -130 0 0 {name=l8 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 300 -70 0 0 {name=l9 sig_type=std_logic lab=VSSH}
-C {vsource.sym} 400 -100 0 0 {name=vssh value="tcleval([exec env PYTHONPATH=[file dirname [xschem get current_dirname]] python3 -m ortolan.hold source vssh])" savecurrent=false}
+C {bsource.sym} 400 -100 0 0 {name=bvssh VAR=V FUNC="tcleval([exec env PYTHONPATH=[file dirname [xschem get current_dirname]] python3 -m ortolan.hold source vssh])" m=1}
 C {lab_pin.sym} 400 -130 0 0 {name=l10 sig_type=std_logic lab=VSSH}
 C {lab_pin.sym} 400 -70 0 0 {name=l11 sig_type=std_logic lab=0}
 C {bsource.sym} 550 -100 0 0 {name=bheld VAR=V FUNC="(v(OUT,VSSH) / v(VDDH,VSSH) - 0.5) * (2 * hold_high - 1)" m=1}
@@ -41,16 +41,16 @@ C {code_shown.sym} -300 220 0 0 {name=control only_toplevel=false value="tcleval
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(vssh) v(vddh) v(xdut.xset) v(xdut.xrst) v(xdut.xcm) i(vdd) v(held)
+save v(out) v(vssh) v(vddh) v(xdut.xset) v(xdut.xrst) v(xdut.xcm) i(vdd) v(held) v(xdut.xset.set1) v(xdut.xrst.set1) v(xdut.xset.set2) v(xdut.xrst.set2)
 
 stop when time > [exec env PYTHONPATH=[file dirname [xschem get current_dirname]] python3 -m ortolan.hold start]n when v(held) < 0
 tran 10p [exec env PYTHONPATH=[file dirname [xschem get current_dirname]] python3 -m ortolan.hold stop]n 0 20p
-wrdata hold_high.txt v(out) v(vssh) v(vddh) v(xdut.xset) v(xdut.xrst) v(xdut.xcm) i(vdd)
+wrdata hold_high.txt v(out) v(vssh) v(vddh) v(xdut.xset) v(xdut.xrst) v(xdut.xcm) i(vdd) v(xdut.xset.set1) v(xdut.xrst.set1) v(xdut.xset.set2) v(xdut.xrst.set2)
 
 alterparam hold_high = 0
 reset
 stop when time > [exec env PYTHONPATH=[file dirname [xschem get current_dirname]] python3 -m ortolan.hold start]n when v(held) < 0
 tran 10p [exec env PYTHONPATH=[file dirname [xschem get current_dirname]] python3 -m ortolan.hold stop]n 0 20p
-wrdata hold_low.txt v(out) v(vssh) v(vddh) v(xdut.xset) v(xdut.xrst) v(xdut.xcm) i(vdd)
+wrdata hold_low.txt v(out) v(vssh) v(vddh) v(xdut.xset) v(xdut.xrst) v(xdut.xcm) i(vdd) v(xdut.xset.set1) v(xdut.xrst.set1) v(xdut.xset.set2) v(xdut.xrst.set2)
 .endc
 )"}

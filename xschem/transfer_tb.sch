@@ -70,17 +70,17 @@ C {code_shown.sym} -300 220 0 0 {name=control only_toplevel=false value="tcleval
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(vssh) v(vddh) v(xdut.set) v(xdut.reset) v(miss)
+save v(out) v(vssh) v(vddh) v(xdut.set) v(xdut.reset) v(xdut.xset.set1) v(xdut.xset.set2) v(xdut.xset.d1) v(xdut.xset.d2) v(xdut.xrst.set1) v(xdut.xrst.set2) v(xdut.xrst.d1) v(xdut.xrst.d2) v(miss)
 
 alterparam follow = 1
 reset
 tran 10p [exec env PYTHONPATH=[file dirname [xschem get current_dirname]] python3 -m ortolan.transfer stop follow]n 0 100p
-wrdata transfer_follow.txt v(out) v(vssh) v(vddh) v(xdut.set) v(xdut.reset)
+wrdata transfer_follow.txt v(out) v(vssh) v(vddh) v(xdut.set) v(xdut.reset) v(xdut.xset.set1) v(xdut.xset.set2) v(xdut.xset.d1) v(xdut.xset.d2) v(xdut.xrst.set1) v(xdut.xrst.set2) v(xdut.xrst.d1) v(xdut.xrst.d2)
 
 alterparam follow = 0
 reset
 stop when v(miss) < -0.25
 tran 10p [exec env PYTHONPATH=[file dirname [xschem get current_dirname]] python3 -m ortolan.transfer stop main]n 0 100p
-wrdata transfer_main.txt v(out) v(vssh) v(vddh) v(xdut.set) v(xdut.reset)
+wrdata transfer_main.txt v(out) v(vssh) v(vddh) v(xdut.set) v(xdut.reset) v(xdut.xset.set1) v(xdut.xset.set2) v(xdut.xset.d1) v(xdut.xset.d2) v(xdut.xrst.set1) v(xdut.xrst.set2) v(xdut.xrst.d1) v(xdut.xrst.d2)
 .endc
 )"}

@@ -25,5 +25,16 @@ bstate GND STATE i = 1m * (v(SET, VSSH) / v(VDDH, VSSH) * (1 - v(STATE)) - v(RES
 rstate STATE GND 1g
 
 bout OUT VSSH v = v(STATE) * v(VDDH, VSSH)
+
+* decision nodes and detector outputs of each path, following its detector
+xset SET VDDH VSSH standin_path
+xrst RESET VDDH VSSH standin_path
 bload VDDH VSSH i = 1u * (iq_low_ua + (iq_high_ua - iq_low_ua) * v(STATE))
+.ends
+
+.subckt standin_path DET VDDH VSSH
+bset1 SET1 VSSH v = 0.05 * v(VDDH, VSSH) + 0.9 * v(DET, VSSH)
+bset2 SET2 VSSH v = 0.95 * v(VDDH, VSSH) - 0.9 * v(DET, VSSH)
+bd1 D1 VSSH v = v(DET, VSSH)
+bd2 D2 VSSH v = v(DET, VSSH)
 .ends
