@@ -86,10 +86,19 @@ tolerates. VBN is decoupled to VSSH by MCN and VBP to VDDH by MCP, each with
 at least twelve times the gate area of its follower, so a ramp or an edge
 at X does not kick the follower gates.
 
-SET1 drives a buffer whose first inverter has a low threshold (MB1N strong,
-MB1P weak), and SET2 drives an inverter with a high threshold (MIP strong,
-MIN weak). Both outputs are low at rest, and an OR gate (MON1, MON2, MOP1,
-MOP2 with MOIN, MOIP) combines them into DET.
+SET1 drives a buffer whose first inverter has a high threshold (MB1P
+4 um wide against MB1N 0.42 um, both 0.15 um long), and SET2 drives an
+inverter with a low threshold (MIN 1.5 um against MIP 0.84 um). Both
+outputs are low at rest, and an OR gate of near-minimum devices (MON1,
+MON2, MOP1, MOP2 with MOIN, MOIP) combines them into DET. The start of a
+rising ramp lifts SET1 of both paths for a few hundred picoseconds while
+the compensation catches up, and every burst edge lifts it further and for
+longer, so the high threshold lets the edges through and stops the ramp
+glitch. A falling ramp lowers SET2 far less, and the low threshold of the
+SET2 inverter keeps it clear of that. Each threshold comes from the ratio
+of two short devices, because a weak long device would also slow the
+detecting edge. IDWN is 40 uA and IUP 20 uA. Neither draws current at
+rest.
 
 Common-mode compensation
 ------------------------

@@ -75,8 +75,9 @@ Findings of the first plan
      - the recovery cases of the transfer bench (bursts 0, 1.5, 3.5 and
        7.5 ns after 5 and 20 V/ns ramps of both polarities) and its PWM
        pattern with VSW following OUT, at every corner and both values of
-       vddl: every case delivered, the slowest in 1.887 ns at ss_1v60_125c,
-       and no edge lost (doc/reports/transfer.md)
+       vddl: every case delivered, the slowest in 0.869 ns at ss_1v60_125c
+       (1.887 ns before the compensation copies were made to lead by
+       less), and no edge lost (doc/reports/transfer.md)
    * - R5
      - With the first edge mid-ramp at sf -40 C, 1.6 V, 5 V/ns, the edges
        inside a rising ramp are cancelled and only the third edge trips,
@@ -84,8 +85,9 @@ Findings of the first plan
      - blocks cmti_dynamic
      - Pulses of 0.625 ns high and low, so four edges fall inside 2.5 ns.
      - cmti_dynamic of the transfer bench, 5 V/ns at sf_1v60_m40c and at
-       every other corner (doc/reports/transfer.md); open for the extreme
-       of each edge, which the bench does not log yet
+       every other corner, with a note that gives the extreme of SET1 or
+       SET2 on each edge of the first step's four cases
+       (doc/reports/transfer.md)
    * - R6
      - The first dynamic bench passed a receiver that is blind while VSW
        moves, because a later edge after the ramp could deliver the set.
@@ -107,11 +109,11 @@ Findings of the first plan
        meets the binding rows with a margin of 1.3 to 2. No fix keeps the
        design whole and catches the fault at the stretch, so an uncaught
        fault stays pending with its figure.
-     - the two [[fault]] entries of the sign-off (tests/faults/), which
-       cannot catch anything while cmti_static fails on the schematic; at
-       tt IUP at half width leaves 50 V/ns, as this finding predicts, and
-       CCM open gives 0 V/ns (doc/reports/hold.md); open for the sizer's
-       half-IUP prediction
+     - the two [[fault]] entries of the sign-off (tests/faults/): with IUP
+       at 20 uA, the least current that holds the falling ramps, IUP at
+       half width gives 0 V/ns at every 125 C corner and CCM open 0 V/ns
+       at every corner, so both fail cmti_static (doc/reports/hold.md);
+       open for the sizer's half-IUP prediction
    * - R8
      - With CCM open the hold bench trips at its first step, where no
        figure was defined, and a measure that finds nothing voids the run.
@@ -301,6 +303,155 @@ Review of the changed plan
        which the sizing study must budget.
      - rest testbench rows rest_det, rest_set1 and rest_set2 at every
        corner; the residual budget is open with the sizer
+
+Findings from measurements of the first schematic
+--------------------------------------------------
+
+These came from runs of the hold bench on the whole schematic of commit
+466f310 with more nodes saved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - M1
+     - The decision thresholds sit inside the ramp glitch. At sf_1v98_125c
+       the start of a rising ramp lifts SET1 of both paths to 41 to 49 %
+       of the supply at 10 to 30 V/ns, the SET1 buffer's low threshold
+       trips, SET and RESET assert together and the latch race decides: a
+       rising 20 V/ns ramp flips the latch (cmti_static 10 V/ns).
+     - blocks cmti_static and cmti_static_mc
+     - The SET1 buffer's first gate is skewed to a high threshold (MB1P
+       4/0.15 um over MB1N 0.42/0.15 um) and the SET2 inverter to a low
+       one (MIN 1.5/0.15 um over MIP 0.84/0.15 um). The compensation
+       copies lead M1 by less (MPB 0.42 um), which the high threshold
+       allows.
+     - the hold bench at the 19 corners: least 75 V/ns, every flip at 75
+       V/ns or faster, and its decision-node figures
+       (doc/reports/hold.md)
+   * - M2
+     - Mismatch is judged only at tt, but the hot corners fail it: with
+       the sign-off's seeds 32 of 40 samples at sf_1v98_125c fell below
+       20 V/ns.
+     - blocks cmti_static_mc as the specification states it
+     - 40 fixed-seed samples at sf_1v98_125c as the own row
+       cmti_static_mc_hot
+     - own row cmti_static_mc_hot, least 50 V/ns on the schematic
+       (doc/reports/hold.md); the worst-case search over corner and sample
+       is open with the sizer
+
+Review of the changed thresholds
+--------------------------------
+
+A reviewer who had no part in M1 ran the hold decks with trial sizes
+skewed by weak long devices, and each case was rerun with the old sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - A threshold made by a weak long device slows the detecting edge: at
+       tt a set burst 0.1 ns into a falling 5 V/ns ramp set OUT after
+       2.53 ns, and after 3.95 to 4.18 ns at ss_1v60_125c and
+       fs_1v60_125c.
+     - blocks cmti_dynamic
+     - Both first gates are skewed by the ratio of two 0.15 um devices.
+       The SET2 inverter drives only the near-minimum OR gate. The SET1
+       buffer's second inverter keeps 2 um and 1 um devices, because with
+       minimum devices one sample at sf_1v98_125c flipped at 10 V/ns
+       (doc/reports/hold.md).
+     - cmti_dynamic of the transfer bench at every corner and vddl, 5 V/ns
+       (doc/reports/transfer.md)
+   * - T2
+     - At ss_1v60_125c with VSW at rest a 79 % SET1 edge made only a
+       0.16 ns SET pulse, and delay rose to 2.96 ns.
+     - blocks delay
+     - as T1
+     - delay of the transfer bench, 0.823 ns at ss_1v60_125c and 0.839 ns
+       at worst (ss_1v60_m40c)
+   * - T3
+     - Each ramp polarity leaves one detector: in a rising 5 V/ns ramp at
+       ss_1v60_125c the rising edges are cancelled and the falling ones
+       absorbed, and OUT switched 5.49 ns after the first edge.
+     - blocks cmti_dynamic
+     - The copies lead M1 by less (MPB 0.42 um), so A1 is not held near
+       VDDH during a rising ramp and a falling edge inside it reaches
+       SET1.
+     - the dynamic ladder of the transfer bench, whose rule asks for SET or
+       RESET asserted inside the ramp by an edge inside it: 5 V/ns at every
+       corner and vddl
+   * - T4
+     - Amplitude alone does not decide: a 59 % glitch held the latch while
+       a 79 % edge failed to set it.
+     - lets an amplitude margin pass designs that fail
+     - The rule is a pulse test, measured by the benches: the hold bench's
+       decision-node figures and the transfer bench's count of edges that
+       each detector turned into a pulse.
+     - the own rows rest_edges_set1 and rest_edges_set2; open for the
+       sizer's decision model (ortolan:review:T4)
+   * - T5
+     - The rising-edge detector was lost at rest at sf_1v60_m40c,
+       ss_1v60_m40c and ss_1v60_125c.
+     - degrades delay and halves the redundancy
+     - as T1
+     - own rows rest_edges_set1 and rest_edges_set2 at every corner and
+       vddl: the SET2 side turned 4 of 4 rising edges into a pulse
+       everywhere, the SET1 side at least 3 of 4 falling edges
+
+Found while fixing the thresholds
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - H1
+     - Under the sign-off's ngspice init file the hold transient stalled at
+       the breakpoint that ends a fast falling ramp (100 V/ns at
+       sf_1v98_125c and fs_1v98_125c), with time fixed and every node
+       settled, until the bench timed out. Simulator options did not cure
+       it.
+     - voids hold runs and costs a time-out each in CI
+     - VSSH of the hold bench is a behavioural source with a pwl function
+       of time, which gives the simulator no breakpoint. Its figures match
+       the voltage source's at five of six corners compared, and differ
+       at 150 V/ns at the sixth.
+     - every hold run of the sign-off run of commit 91c2f9f finished
+       (doc/reports/hold.md)
+   * - H2
+     - IDWN has a narrow window: at 30 uA a rising 10 V/ns ramp flips the
+       latch at the sf corners at 125 C, and at 45 uA the SET1 side no
+       longer turns an edge at rest into a pulse at four corners at 125 C
+       with VCC at 1.6 V.
+     - may leave no margin after extraction
+     - None yet. IDWN is 40 uA, inside the window, and the sizer must model
+       both ends.
+     - the hold and transfer benches at every corner; open with the sizer
+   * - H3
+     - The own rows rest_edges_set1, rest_edges_set2 and
+       cmti_static_mc_hot belong to ccls_rx, which has no layout, so the
+       sign-off fails them until it is drawn, and the locked pending list
+       holds no row for them.
+     - fails the sign-off although the rows are met on the schematic
+     - They stand in signoff/pending as tool: rows with their figures on
+       the schematic.
+     - the sign-off's schematic items of the three rows
 
 Suspected in the review of the changed plan: with a 2 by 4 core every
 capacitor unit lies on the edge of the core, so CSET and CRST may not see

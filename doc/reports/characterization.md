@@ -3,7 +3,9 @@
 This is the hand-sized receiver of design/ccls_rx.sizing.yaml measured
 against every row of the specification, on the schematic, because ccls_rx
 has no layout yet. It is the starting point that a sizing written by
-ortolan-sizer must beat.
+ortolan-sizer must beat. The decision thresholds, the compensation bias and
+IUP were changed afterwards at commit 91c2f9f, and doc/reports/hold.md and
+doc/reports/transfer.md give the figures of that sizing.
 
 Every figure below comes from one sign-off run (`signoff run
 signoff/ccls_rx.toml`) of commit 2b741da, which ran the hold bench at the

@@ -48,12 +48,16 @@ the same way from MNA, a replica of M5, and MNB under the unit source MPU.
 MCKP and MCKN decouple VKP and VKN with 12 and 13.3 times the gate area of
 the cascodes.
 
-MPB is sized so that the drain of MPD sits above the level of A1 during a
-ramp. The copies therefore supply slightly more than ICM, and M1 turns off
-during a rising ramp instead of carrying a residual. This compensation
-error shortens the catch-up of the copies at the start of a ramp, which
-otherwise asserts DET at the hot corners (see Results). The NMOS side is
-balanced in the same direction.
+MPB (0.42 um by 0.5 um) sets the drain of MPD slightly above the level of
+A1 during a ramp. The copies therefore supply a little more than ICM at
+20 V/ns, and M1 turns off during a rising ramp instead of carrying a
+residual. The NMOS side is balanced in the same direction. A wider MPB
+(0.84 um) makes the copies lead by more, which shortens the catch-up at the
+start of a ramp but holds A1 near VDDH during the ramp, so a falling edge
+inside a rising ramp must first pull A1 back down and its charge is
+absorbed there (review T3). With the SET1 buffer skewed to a high
+threshold, the longer catch-up no longer asserts DET, and the narrow MPB is
+kept for the edges inside a ramp.
 
 The PMOS diode device and copies are pfet_01v8 of 0.15 um rather than
 pfet_01v8_lvt, whose models stop at 0.35 um, because the shorter device
@@ -111,137 +115,92 @@ that time from the lag.
 
 ## Results
 
-Every figure in this section comes from `make build/netlist/copy_tb.spice
-build/netlist/lag_tb.spice` followed by `python3 -m
-tests.compensation_corners` at commit 93bc476. The loop runs both
-testbenches at the 19 corners of the limits file, one ngspice process for
-each testbench and corner and two at a time. The tt_rchigh and tt_rclow
-corners use the hh and ll sections of the model library, which do not move
-the ideal capacitors of the testbenches.
+Every figure in this section comes from `make netlists` followed by
+`python3 -m tests.compensation_corners` at commit 91c2f9f, with MPB 0.42 um
+wide. The loop runs both testbenches at the 19 corners of the limits file,
+one ngspice process for each testbench and corner and two at a time. The
+tt_rchigh and tt_rclow corners use the hh and ll sections of the model
+library, which do not move the ideal capacitors of the testbenches. The
+tables are the loop's output.
 
-| Corner | m1_rest_ua | m5_rest_ua | copy_p_rest_ua | copy_n_rest_ua | comp_iq_ua | iq_ua |
-|---|--:|--:|--:|--:|--:|--:|
-| tt | 11.9 | 9.9 | 5.4 | 7.3 | 43.6 | 123.8 |
-| ss_1v60_m40c | 4.5 | 4.0 | 1.8 | 2.3 | 22.3 | 65.6 |
-| ss_1v60_125c | 11.2 | 10.4 | 8.7 | 9.5 | 54.8 | 130.6 |
-| ss_1v98_m40c | 6.5 | 5.9 | 2.3 | 2.9 | 29.2 | 88.3 |
-| ss_1v98_125c | 13.6 | 12.6 | 10.1 | 11.1 | 62.6 | 153.5 |
-| ff_1v60_m40c | 11.9 | 9.1 | 2.3 | 5.2 | 30.3 | 106.9 |
-| ff_1v60_125c | 19.9 | 15.7 | 11.9 | 16.1 | 72.0 | 185.7 |
-| ff_1v98_m40c | 17.4 | 13.2 | 3.5 | 7.7 | 38.5 | 144.1 |
-| ff_1v98_125c | 24.8 | 19.6 | 15.3 | 20.6 | 87.9 | 229.5 |
-| sf_1v60_m40c | 3.4 | 3.0 | 1.1 | 1.5 | 20.4 | 63.5 |
-| sf_1v60_125c | 10.9 | 10.1 | 9.4 | 10.3 | 58.4 | 136.0 |
-| sf_1v98_m40c | 3.9 | 3.5 | 1.1 | 1.6 | 24.9 | 74.4 |
-| sf_1v98_125c | 12.8 | 11.8 | 10.8 | 11.8 | 65.2 | 155.3 |
-| fs_1v60_m40c | 9.3 | 7.7 | 2.0 | 3.7 | 26.2 | 89.8 |
-| fs_1v60_125c | 16.3 | 13.6 | 9.2 | 11.9 | 59.7 | 158.0 |
-| fs_1v98_m40c | 13.6 | 11.2 | 3.0 | 5.4 | 34.3 | 122.4 |
-| fs_1v98_125c | 20.0 | 16.8 | 11.3 | 14.5 | 70.6 | 190.5 |
-| tt_rchigh_1v60_125c | 14.0 | 12.2 | 9.7 | 11.6 | 60.7 | 148.8 |
-| tt_rclow_1v98_m40c | 9.8 | 8.2 | 2.8 | 4.5 | 32.9 | 106.2 |
+| corner | m1_rest_ua | m5_rest_ua | copy_p_rest_ua | copy_n_rest_ua | comp_iq_ua | iq_ua | residual_m1_20_ua | residual_m5_20_ua | residual_m1_push_20_ua | residual_m5_push_20_ua | residual_m1_50_ua | residual_m5_50_ua | residual_m1_push_50_ua | residual_m5_push_50_ua | copy_margin_p_20_mv | copy_margin_n_20_mv | copy_margin_p_50_mv | copy_margin_n_50_mv | xcm_20_v | xcm_push_20_v | xcm_50_v | xcm_push_50_v |
+|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
+| tt | 11.9 | 9.944 | 5.366 | 7.318 | 43.44 | 123.6 | -8.66 | -9.941 | -11.9 | -7.071 | -11.65 | -9.944 | -11.9 | -9.916 | -11.65 | 235.9 | -916 | -32.42 | 0.2183 | 1.386 | -0.9036 | 1.959 |
+| ss_1v60_m40c | 4.472 | 3.976 | 1.804 | 2.3 | 21.42 | 64.74 | -4.425 | -3.976 | -4.472 | -3.54 | -4.472 | -3.976 | -4.472 | -3.975 | 82.45 | 303.7 | -760.9 | 51.08 | 0.1398 | 1.4 | -0.9564 | 1.936 |
+| ss_1v60_125c | 11.24 | 10.39 | 8.656 | 9.504 | 54.49 | 130.3 | -7.201 | -10.39 | -11.24 | -8.195 | -7.495 | -10.39 | -11.24 | -10.32 | -202.9 | 84.67 | -841.9 | -295.5 | 0.08954 | 1.506 | -0.8582 | 2.457 |
+| ss_1v98_m40c | 6.527 | 5.906 | 2.252 | 2.873 | 28.98 | 88.11 | -3.342 | -5.905 | -6.527 | -4.281 | -6.525 | -5.906 | -6.527 | -5.902 | 255.4 | 345.1 | -351.2 | 95.24 | 0.3437 | 1.418 | -0.1261 | 1.973 |
+| ss_1v98_125c | 13.58 | 12.6 | 10.12 | 11.1 | 62.48 | 153.4 | -8.115 | -12.6 | -13.58 | -8.135 | -10.57 | -12.6 | -13.58 | -12.51 | -173 | 123.4 | -1070 | -274.2 | 0.1708 | 1.512 | -0.8356 | 2.477 |
+| ff_1v60_m40c | 11.93 | 9.053 | 2.286 | 5.16 | 30.14 | 106.8 | -9.839 | -9.047 | -11.93 | -6.853 | -11.9 | -9.053 | -11.93 | -9.035 | 79.88 | 311.6 | -682.1 | 103 | 0.1916 | 1.282 | -0.9344 | 1.743 |
+| ff_1v60_125c | 19.91 | 15.66 | 11.85 | 16.09 | 71.81 | 185.1 | -15.49 | -15.64 | -19.91 | -11 | 3.328 | -15.66 | -19.91 | -15.41 | -512.4 | 88.89 | -733 | -200.7 | -0.16 | 1.418 | -0.9077 | 2.18 |
+| ff_1v98_m40c | 17.47 | 13.18 | 3.44 | 7.727 | 38.34 | 144 | -14.72 | -13.17 | -17.47 | -9.7 | -17.45 | -13.18 | -17.47 | -13.15 | 93.44 | 327.1 | -741.8 | 119.6 | 0.2846 | 1.284 | -0.6722 | 1.749 |
+| ff_1v98_125c | 24.91 | 19.59 | 15.24 | 20.56 | 87.71 | 228.2 | -20.1 | -19.53 | -24.91 | -13.4 | -2.764 | -19.59 | -24.91 | -19.27 | -491.2 | 104.6 | -922.7 | -182.5 | 0.06895 | 1.414 | -0.8981 | 2.154 |
+| sf_1v60_m40c | 3.387 | 2.968 | 1.107 | 1.526 | 19.78 | 62.87 | -3.382 | -2.968 | -3.387 | -1.56 | -3.387 | -2.968 | -3.387 | -2.962 | 86.57 | 279.1 | -725.8 | 51.24 | 0.1191 | 1.377 | -0.9669 | 1.908 |
+| sf_1v60_125c | 10.95 | 10.05 | 9.386 | 10.29 | 57.95 | 135.5 | -8.201 | -10.04 | -10.95 | -6.429 | -9.4 | -10.05 | -10.95 | -9.871 | -137.9 | 48.96 | -770.3 | -289.1 | 0.07891 | 1.441 | -0.8419 | 2.42 |
+| sf_1v98_m40c | 3.923 | 3.498 | 1.128 | 1.552 | 24.37 | 73.8 | -1.741 | -3.498 | -3.923 | -1.322 | -3.922 | -3.498 | -3.923 | -3.488 | 303.2 | 293.4 | -263.9 | 66.59 | 0.3071 | 1.406 | -0.09659 | 1.959 |
+| sf_1v98_125c | 12.82 | 11.78 | 10.77 | 11.81 | 65.07 | 155 | -8.437 | -11.78 | -12.82 | -7.07 | -11.57 | -11.78 | -12.82 | -11.61 | -99.92 | 63.84 | -979.7 | -286.3 | 0.1456 | 1.452 | -0.8108 | 2.476 |
+| fs_1v60_m40c | 9.319 | 7.666 | 2.012 | 3.666 | 26.13 | 89.66 | -7.082 | -7.664 | -9.319 | -7.217 | -9.187 | -7.666 | -9.319 | -7.665 | 0.3198 | 323 | -824.7 | 85.2 | 0.2039 | 1.359 | -0.9892 | 1.828 |
+| fs_1v60_125c | 16.35 | 13.61 | 9.196 | 11.93 | 59.58 | 157.8 | -9.579 | -13.61 | -16.35 | -11.36 | 22.84 | -13.61 | -16.35 | -13.55 | -792.3 | 109.8 | -920 | -246.1 | -0.4422 | 1.511 | -0.9214 | 2.352 |
+| fs_1v98_m40c | 13.63 | 11.18 | 2.983 | 5.437 | 34.19 | 122.3 | -10.81 | -11.17 | -13.63 | -9.152 | -13.51 | -11.18 | -13.63 | -11.17 | 12.67 | 370.5 | -1050 | 135.2 | 0.3131 | 1.358 | -0.9569 | 1.826 |
+| fs_1v98_125c | 20.05 | 16.78 | 11.23 | 14.5 | 70.47 | 190.3 | -12.89 | -16.76 | -20.05 | -11.66 | 17.24 | -16.78 | -20.05 | -16.66 | -755 | 154.4 | -1143 | -187.8 | -0.06553 | 1.507 | -0.9131 | 2.255 |
+| tt_rchigh_1v60_125c | 14 | 12.16 | 9.704 | 11.55 | 60.56 | 148.6 | -10.15 | -12.15 | -14 | -9.112 | -4.079 | -12.16 | -14 | -12.05 | -356.8 | 83.39 | -850.2 | -266.7 | 0.03801 | 1.46 | -0.8843 | 2.367 |
+| tt_rclow_1v98_m40c | 9.838 | 8.184 | 2.809 | 4.463 | 32.76 | 106.1 | -6.648 | -8.183 | -9.838 | -6.075 | -9.831 | -8.184 | -9.838 | -8.175 | 174.9 | 332.3 | -475.8 | 101.4 | 0.3147 | 1.345 | -0.2269 | 1.848 |
 
-| Corner | residual_m1_20_ua | residual_m5_push_20_ua | copy_margin_p_20_mv | copy_margin_n_20_mv | xcm_20_v | xcm_push_20_v |
-|---|--:|--:|--:|--:|--:|--:|
-| tt | -11.5 | -7.1 | -140 | 236 | 0.21 | 1.39 |
-| ss_1v60_m40c | -4.4 | -3.5 | 61 | 304 | 0.14 | 1.40 |
-| ss_1v60_125c | -10.8 | -8.2 | -496 | 85 | -0.08 | 1.51 |
-| ss_1v98_m40c | -6.1 | -4.3 | 158 | 345 | 0.34 | 1.42 |
-| ss_1v98_125c | -13.0 | -8.1 | -469 | 123 | 0.14 | 1.51 |
-| ff_1v60_m40c | -11.5 | -6.9 | 5 | 312 | 0.18 | 1.28 |
-| ff_1v60_125c | -17.2 | -11.0 | -758 | 89 | -0.66 | 1.42 |
-| ff_1v98_m40c | -16.9 | -9.7 | 15 | 327 | 0.28 | 1.28 |
-| ff_1v98_125c | -22.3 | -13.4 | -903 | 105 | -0.60 | 1.41 |
-| sf_1v60_m40c | -3.4 | -1.6 | 75 | 279 | 0.12 | 1.38 |
-| sf_1v60_125c | -10.5 | -6.4 | -325 | 49 | 0.02 | 1.44 |
-| sf_1v98_m40c | -3.6 | -1.3 | 226 | 293 | 0.31 | 1.41 |
-| sf_1v98_125c | -12.3 | -7.1 | -304 | 64 | 0.13 | 1.45 |
-| fs_1v60_m40c | -8.9 | -7.2 | -98 | 323 | 0.18 | 1.36 |
-| fs_1v60_125c | -10.5 | -11.4 | -951 | 110 | -0.71 | 1.51 |
-| fs_1v98_m40c | -13.2 | -9.2 | -87 | 370 | 0.31 | 1.36 |
-| fs_1v98_125c | -14.4 | -11.7 | -1154 | 154 | -0.69 | 1.51 |
-| tt_rchigh_1v60_125c | -13.1 | -9.1 | -737 | 83 | -0.41 | 1.46 |
-| tt_rclow_1v98_m40c | -9.4 | -6.1 | 86 | 332 | 0.31 | 1.34 |
-
-| Corner | residual_m1_50_ua | residual_m5_push_50_ua | copy_margin_p_50_mv | copy_margin_n_50_mv | xcm_50_v | xcm_push_50_v |
-|---|--:|--:|--:|--:|--:|--:|
-| tt | -11.7 | -9.9 | -968 | -32 | -0.96 | 1.96 |
-| ss_1v60_m40c | -4.5 | -4.0 | -774 | 51 | -0.97 | 1.94 |
-| ss_1v60_125c | -7.7 | -10.3 | -890 | -296 | -0.90 | 2.46 |
-| ss_1v98_m40c | -6.5 | -5.9 | -627 | 95 | -0.43 | 1.97 |
-| ss_1v98_125c | -10.6 | -12.5 | -1132 | -274 | -0.89 | 2.48 |
-| ff_1v60_m40c | -11.9 | -9.0 | -728 | 103 | -1.00 | 1.74 |
-| ff_1v60_125c | 3.1 | -15.4 | -754 | -201 | -0.93 | 2.18 |
-| ff_1v98_m40c | -17.4 | -13.2 | -945 | 120 | -0.97 | 1.75 |
-| ff_1v98_125c | -2.6 | -19.3 | -948 | -182 | -0.93 | 2.15 |
-| sf_1v60_m40c | -3.4 | -3.0 | -732 | 51 | -0.97 | 1.91 |
-| sf_1v60_125c | -9.5 | -9.9 | -812 | -289 | -0.88 | 2.42 |
-| sf_1v98_m40c | -3.9 | -3.5 | -430 | 67 | -0.24 | 1.96 |
-| sf_1v98_125c | -11.6 | -11.6 | -1041 | -286 | -0.87 | 2.48 |
-| fs_1v60_m40c | -9.2 | -7.7 | -864 | 85 | -1.04 | 1.83 |
-| fs_1v60_125c | 22.4 | -13.6 | -945 | -246 | -0.95 | 2.35 |
-| fs_1v98_m40c | -13.5 | -11.2 | -1105 | 135 | -1.02 | 1.83 |
-| fs_1v98_125c | 17.4 | -16.7 | -1173 | -188 | -0.94 | 2.25 |
-| tt_rchigh_1v60_125c | -4.4 | -12.1 | -884 | -267 | -0.92 | 2.37 |
-| tt_rclow_1v98_m40c | -9.8 | -8.2 | -913 | 101 | -0.82 | 1.85 |
-
-| Corner | lag_charge_fc | lag_peak_m1_ua | lag_set1_peak_pct | lag_charge_m5_fc | lag_peak_m5_ua | lag_set2_min_pct | lag_det_peak_pct |
+| corner | lag_charge_fc | lag_peak_m1_ua | lag_set1_peak_pct | lag_charge_m5_fc | lag_peak_m5_ua | lag_set2_min_pct | lag_det_peak_pct |
 |---|--:|--:|--:|--:|--:|--:|--:|
-| tt | 28.1 | 524.2 | 30.9 | 27.6 | 446.7 | 80.6 | 0.00 |
-| ss_1v60_m40c | 31.4 | 535.4 | 26.3 | 23.7 | 447.0 | 85.1 | 0.00 |
-| ss_1v60_125c | 37.5 | 545.1 | 40.3 | 33.8 | 444.3 | 78.3 | 0.01 |
-| ss_1v98_m40c | 29.2 | 602.8 | 26.3 | 27.4 | 487.8 | 82.5 | 0.00 |
-| ss_1v98_125c | 36.2 | 546.8 | 36.7 | 36.7 | 460.5 | 77.5 | 0.01 |
-| ff_1v60_m40c | 26.4 | 537.3 | 31.9 | 20.5 | 429.1 | 83.1 | 0.01 |
-| ff_1v60_125c | 35.1 | 500.1 | 47.7 | 26.9 | 410.5 | 80.1 | 0.03 |
-| ff_1v98_m40c | 24.2 | 523.5 | 29.9 | 20.5 | 418.6 | 82.6 | 0.00 |
-| ff_1v98_125c | 33.0 | 484.3 | 42.5 | 26.7 | 402.9 | 80.4 | 0.04 |
-| sf_1v60_m40c | 30.2 | 550.6 | 29.4 | 25.5 | 521.5 | 81.7 | 0.01 |
-| sf_1v60_125c | 41.0 | 584.4 | 47.8 | 31.0 | 452.6 | 78.7 | 0.01 |
-| sf_1v98_m40c | 36.6 | 714.6 | 37.8 | 27.2 | 544.6 | 81.9 | 0.00 |
-| sf_1v98_125c | 40.3 | 590.0 | 43.0 | 31.4 | 456.6 | 79.9 | 0.02 |
-| fs_1v60_m40c | 24.9 | 501.3 | 24.8 | 21.2 | 410.7 | 85.6 | 0.00 |
-| fs_1v60_125c | 33.4 | 474.7 | 39.3 | 30.4 | 422.2 | 80.8 | 0.02 |
-| fs_1v98_m40c | 22.1 | 486.9 | 22.6 | 24.2 | 434.4 | 82.4 | 0.00 |
-| fs_1v98_125c | 31.7 | 465.6 | 35.8 | 33.4 | 436.5 | 79.0 | 0.03 |
-| tt_rchigh_1v60_125c | 35.3 | 521.5 | 42.4 | 31.1 | 436.2 | 78.9 | 0.01 |
-| tt_rclow_1v98_m40c | 25.6 | 553.8 | 26.1 | 24.2 | 457.9 | 82.8 | 0.00 |
+| tt | 37.4 | 613.6 | 35.24 | 27.13 | 442.4 | 53.82 | 0.004951 |
+| ss_1v60_m40c | 32.29 | 541.4 | 23.38 | 23.31 | 445 | 63.91 | 0.004934 |
+| ss_1v60_125c | 54.24 | 659.8 | 51.2 | 33.23 | 441.5 | 44.82 | 0.02439 |
+| ss_1v98_m40c | 40 | 707.7 | 30.9 | 26.92 | 483.7 | 60.71 | 0.003963 |
+| ss_1v98_125c | 54.11 | 673.5 | 47.05 | 35.98 | 455.7 | 45.64 | 0.01142 |
+| ff_1v60_m40c | 30.93 | 585.5 | 31.75 | 20.13 | 424.6 | 59.73 | 0.004443 |
+| ff_1v60_125c | 44.3 | 569.3 | 52.73 | 26.42 | 406 | 46.09 | 0.05315 |
+| ff_1v98_m40c | 28.41 | 573.7 | 29.35 | 20.08 | 412.3 | 60.85 | 0.003162 |
+| ff_1v98_125c | 41.87 | 552.9 | 47.46 | 26.14 | 396.9 | 48.96 | 0.03355 |
+| sf_1v60_m40c | 30.57 | 553.6 | 25.44 | 25.02 | 518 | 57.77 | 0.005199 |
+| sf_1v60_125c | 55.43 | 677 | 56.72 | 30.43 | 449 | 44.88 | 0.01457 |
+| sf_1v98_m40c | 47.06 | 811.7 | 41.62 | 26.68 | 539.5 | 59.68 | 0.004025 |
+| sf_1v98_125c | 57.45 | 699.4 | 53.2 | 30.78 | 451.1 | 49.29 | 0.01063 |
+| fs_1v60_m40c | 28.91 | 543.3 | 24.66 | 20.84 | 408.1 | 64.05 | 0.0047 |
+| fs_1v60_125c | 43.38 | 554.1 | 44.94 | 29.86 | 419.3 | 47.73 | 0.06253 |
+| fs_1v98_m40c | 25.37 | 527.9 | 22.05 | 23.73 | 429.8 | 60.19 | 0.003482 |
+| fs_1v98_125c | 41.34 | 544.9 | 40.47 | 32.75 | 431.1 | 46.48 | 0.03263 |
+| tt_rchigh_1v60_125c | 47.73 | 615.2 | 50.15 | 30.54 | 432.3 | 45.01 | 0.03686 |
+| tt_rclow_1v98_m40c | 32.02 | 627.3 | 27.86 | 23.74 | 453 | 61.22 | 0.003478 |
 
 In every DC case the mirror of the other polarity carries no current
-(residual_m5_S_ua and residual_m1_push_S_ua equal minus the rest current
-within 0.1 uA), so these figures are left out of the tables. At 20 V/ns M1
-and M5 carry less than their rest current at every corner, by at least 3.4
-uA in M1 (sf_1v60_m40c) and 1.3 uA in M5 (sf_1v98_m40c). At 50 V/ns the
-largest residual is 22.4 uA in M1 (fs_1v60_125c), which is 0.45 % of the 5
-mA ramp current. The PMOS copies run in triode at 20 V/ns at 12 of the 19
-corners (down to -1154 mV at fs_1v98_125c) and at every corner at 50 V/ns,
-while the NMOS copies keep at least 49 mV at 20 V/ns.
+(residual_m5_20_ua and residual_m1_push_20_ua equal minus the rest current
+within 0.1 uA). At 20 V/ns M1 and M5 carry less than their rest current at
+every corner, by at least 1.7 uA in M1 (sf_1v98_m40c) and 1.3 uA in M5
+(sf_1v98_m40c). At 50 V/ns the largest residual is 22.8 uA in M1
+(fs_1v60_125c), which is 0.46 % of the 5 mA ramp current. The PMOS copies
+run in triode at 20 V/ns at 10 of the 19 corners (down to -792 mV at
+fs_1v60_125c) and at every corner at 50 V/ns, while the NMOS copies keep at
+least 49 mV at 20 V/ns.
 
 At the fast hot corners the PMOS copies need more gate drive than VDDH to
-VSSH allows, so XCM sits up to 0.71 V below VSSH at 20 V/ns (fs_1v60_125c),
-and 0.82 V to 1.04 V below it at 17 of the 19 corners at 50 V/ns. At 50
+VSSH allows, so XCM sits up to 0.44 V below VSSH at 20 V/ns (fs_1v60_125c),
+and 0.81 V to 0.99 V below it at 15 of the 19 corners at 50 V/ns. At 50
 V/ns with the currents pushed in, XCM rises up to 0.86 V above VDDH
-(ss_1v60_125c). Below VSSH the source junction of MNI is forward-biased to
-the isolated p-well, and above VDDH that of MPI to its n-well. The
-testbench models these junctions as device diodes only.
+(ss_1v60_125c). Below VSSH the source junction of MNI is
+forward-biased to the isolated p-well, and above VDDH that of MPI to its
+n-well. The testbench models these junctions as device diodes only.
 
 At rest the PMOS copies carry 16 % (ff_1v60_m40c) to 46 % (sf_1v60_125c) of
 the standing current that they share with M1, and the NMOS copies 31 %
-(sf_1v98_m40c) to 51 % (ff_1v98_125c) of that shared with M5. The NMOS
-copies carry slightly more than M5 keeps at ff_1v60_125c, ff_1v98_125c,
-sf_1v60_125c and sf_1v98_125c (at most 0.95 uA more). The largest current
-into the VDDH port of comp_input is 87.9 uA at ff_1v98_125c, of which 30.7
-uA is the standing current of the two PMOS copies, and the whole testbench
-draws 229.5 uA there with two paths and 10 uA of stand-in bias.
+(sf_1v98_m40c) to 51 % (ff_1v98_125c) of that shared with M5. The largest
+current into the VDDH port of comp_input is 87.7 uA at ff_1v98_125c.
 
-In the lag step the set path carries at most 41.0 fC above its rest current
-in M1 (sf_1v60_125c) and 36.7 fC in M5 (ss_1v98_125c). SET1 rises to at
-most 47.8 % of VDDH (sf_1v60_125c), SET2 falls to no less than 77.5 %, and
-DET stays below 0.05 % at every corner. The margin of SET1 is thin at the
-hot corners. The same command at commit 11bdc1f, where MPB was 0.42 um wide
-and the copies led by less, read 41.9 fC to 57.4 fC in M1 and DET above 100
-% at ss_1v98_125c, ff_1v60_125c, ff_1v98_125c, sf_1v60_125c and
-sf_1v98_125c.
+In the lag step the set path carries at most 57.5 fC above its rest current
+in M1 (sf_1v98_125c) and 36.0 fC in M5 (ss_1v98_125c). SET1 rises to at
+most 56.7 % of VDDH (sf_1v60_125c) and SET2 falls to no less than 44.8 %
+(ss_1v60_125c), while DET stays below 0.07 % at every corner, because the
+first gate of the SET1 buffer switches at 43 to 65 % of the supply and the
+SET2 inverter at 38 to 51 % (a DC sweep of the two gates alone at the 19
+corners, made with ngspice during the sizing and not kept in the project).
+The same loop at
+commit 93bc476, with MPB 0.84 um wide, IUP at 40 uA and the thresholds the
+other way round, read at most 41.0 fC in M1, SET1 at 47.8 % and SET2 at
+77.5 %.
 
 The measurement lines have their own tests in tests/test_compensation.py,
 which run both testbenches at tt with planted faults.

@@ -10,120 +10,134 @@ VDDH current of the two states at rest, and x_excursion_v is the largest
 excursion of XSET, XRST or XCM beyond VDDH or below VSSH during the judged
 ramps (negative when the top plates stayed inside the rails).
 
-Every figure below comes from one sign-off run of commit 0e1ad8a
+The bench also prints the decision nodes of both paths in percent of the
+supply: the highest SET1 or RST1 (set1_ramp_peak_pct) and the lowest SET2
+or RST2 (set2_ramp_low_pct) from the start of each judged ramp to 5 ns after
+its end, and the same during the preset burst and the 5 ns after it
+(set1_burst_peak_pct, set2_burst_low_pct). The judged ramps include the
+ramp that flipped the latch, so the ramp figures belong to the fastest ramp
+that a state saw.
+
+VSSH is a behavioural source whose pwl function of time gives ngspice no
+breakpoint. With a voltage source and its breakpoints, the transient
+stalled at the end of a fast falling ramp under the sign-off's init file
+(section Run time). The measurement checks VSSH against the schedule at
+every time point of the run.
+
+Every figure below comes from one sign-off run of commit 91c2f9f
 (`signoff run signoff/ccls_rx.toml`, rows on the schematic because ccls_rx
 has no layout yet). The tables were written by
-`python3 -m ortolan.report hold build/signoff/ccls_rx/spec/hold` from that
-run.
+`python3 -m ortolan.report hold build/signoff/ccls_rx/spec/hold` and
+`python3 -m ortolan.report decisions build/signoff/ccls_rx/spec/hold` from
+that run, keeping the corner rows.
 
 ## Corners
 
 | Run | cmti_high_rise_vns | cmti_high_fall_vns | cmti_low_rise_vns | cmti_low_fall_vns | cmti_static_vns | iq_ua | x_excursion_v |
 |---|---|---|---|---|---|---|---|
-| ff_1v60_125c | 30 | 30 | 30 | 30 | 30 | 179.155 | 0.896429 |
-| ff_1v60_m40c | 50 | 50 | 50 | 50 | 50 | 79.5628 | 1.1232 |
-| ff_1v98_125c | 30 | 30 | 30 | 30 | 30 | 220.426 | 0.798674 |
-| ff_1v98_m40c | 50 | 50 | 50 | 50 | 50 | 106.21 | 0.946072 |
-| fs_1v60_125c | 50 | 50 | 50 | 50 | 50 | 195.245 | 1.03719 |
-| fs_1v60_m40c | 75 | 75 | 75 | 75 | 75 | 87.9819 | 1.26963 |
-| fs_1v98_125c | 50 | 50 | 50 | 50 | 50 | 248.227 | 0.964866 |
-| fs_1v98_m40c | 75 | 75 | 75 | 75 | 75 | 125.935 | 1.16876 |
-| sf_1v60_125c | 30 | 30 | 30 | 30 | 30 | 134.231 | 0.823946 |
-| sf_1v60_m40c | 75 | 75 | 75 | 75 | 75 | 44.6201 | 1.23848 |
-| sf_1v98_125c | 10 | 10 | 10 | 10 | 10 | 158.293 | -0.121257 |
-| sf_1v98_m40c | 75 | 75 | 75 | 75 | 75 | 53.6397 | 1.07373 |
-| ss_1v60_125c | 50 | 50 | 50 | 50 | 50 | 156.271 | 1.0048 |
-| ss_1v60_m40c | 75 | 75 | 75 | 75 | 75 | 61.3609 | 1.23422 |
-| ss_1v98_125c | 50 | 50 | 50 | 50 | 50 | 195.416 | 0.922462 |
-| ss_1v98_m40c | 75 | 75 | 75 | 75 | 75 | 84.9837 | 1.07742 |
-| tt | 50 | 50 | 50 | 50 | 50 | 127.083 | 1.03178 |
-| tt_rchigh_1v60_125c | 30 | 30 | 30 | 30 | 30 | 142.379 | 0.959365 |
-| tt_rclow_1v98_m40c | 100 | 100 | 100 | 100 | 100 | 115.981 | 1.17357 |
+| ff_1v60_125c | 75 | 75 | 75 | 75 | 75 | 178.574 | 1.07008 |
+| ff_1v60_m40c | 100 | 100 | 100 | 100 | 100 | 79.5593 | 1.43306 |
+| ff_1v98_125c | 100 | 100 | 75 | 75 | 75 | 219.266 | 1.11291 |
+| ff_1v98_m40c | 100 | 100 | 100 | 100 | 100 | 106.216 | 1.26414 |
+| fs_1v60_125c | 200 | 200 | 200 | 200 | 200 | 195.039 | 1.58091 |
+| fs_1v60_m40c | 150 | 150 | 150 | 150 | 150 | 87.9796 | 1.47254 |
+| fs_1v98_125c | 150 | 100 | 100 | 75 | 75 | 248.032 | 1.23078 |
+| fs_1v98_m40c | 150 | 100 | 150 | 100 | 100 | 125.973 | 1.32611 |
+| sf_1v60_125c | 75 | 75 | 75 | 75 | 75 | 133.755 | 1.04308 |
+| sf_1v60_m40c | 150 | 150 | 150 | 150 | 150 | 44.109 | 1.59222 |
+| sf_1v98_125c | 75 | 75 | 75 | 75 | 75 | 158.192 | 0.92356 |
+| sf_1v98_m40c | 100 | 100 | 100 | 100 | 100 | 53.4927 | 1.27166 |
+| ss_1v60_125c | 200 | 200 | 200 | 200 | 200 | 155.673 | 1.6828 |
+| ss_1v60_m40c | 150 | 150 | 150 | 150 | 150 | 60.5944 | 1.48057 |
+| ss_1v98_125c | 200 | 200 | 150 | 100 | 100 | 195.316 | 1.46697 |
+| ss_1v98_m40c | 150 | 150 | 100 | 100 | 100 | 84.8629 | 1.38887 |
+| tt | 100 | 100 | 100 | 100 | 100 | 127.064 | 1.31278 |
+| tt_rchigh_1v60_125c | 75 | 75 | 75 | 75 | 75 | 142.203 | 1.17866 |
+| tt_rclow_1v98_m40c | 150 | 150 | 150 | 150 | 150 | 115.951 | 1.29576 |
 
-When a rising ramp flips the latch, the falling case of the same state can
-no longer be tested, so its figure is the last step it passed before the
-rising ramp failed. In this run the rising ramp flipped the latch first in
-all 118 flips that the runs noted, in every corner and sample, and no
-falling ramp flipped it.
+| Run | set1_ramp_peak_pct | set1_burst_peak_pct | set2_ramp_low_pct | set2_burst_low_pct |
+|---|---|---|---|---|
+| ff_1v60_125c | 91.4064 | 88.5821 | 40.9096 | 1.32569 |
+| ff_1v60_m40c | 96.1342 | 98.6232 | 33.5172 | 0.118662 |
+| ff_1v98_125c | 91.9711 | 94.5413 | 35.6942 | 0.504369 |
+| ff_1v98_m40c | 76.634 | 100.047 | 39.1491 | -0.156438 |
+| fs_1v60_125c | 98.1904 | 77.3183 | 28.0474 | 2.22993 |
+| fs_1v60_m40c | 108.071 | 95.1619 | 25.9037 | 0.438059 |
+| fs_1v98_125c | 89.0086 | 90.0432 | 17.2622 | 0.95003 |
+| fs_1v98_m40c | 67.9087 | 98.1538 | 22.0869 | -0.0156837 |
+| sf_1v60_125c | 91.4505 | 88.478 | 41.4299 | 1.36534 |
+| sf_1v60_m40c | 102.701 | 98.1006 | 26.5761 | 0.0436094 |
+| sf_1v98_125c | 81.2601 | 94.9144 | 46.4509 | 0.530074 |
+| sf_1v98_m40c | 68.909 | 99.9324 | 37.1773 | -0.124282 |
+| ss_1v60_125c | 100.021 | 76.6956 | 26.8992 | 2.1507 |
+| ss_1v60_m40c | 108.228 | 94.7253 | 28.1581 | 0.293547 |
+| ss_1v98_125c | 88.8241 | 90.5203 | 17.28 | 0.988568 |
+| ss_1v98_m40c | 98.2752 | 98.4325 | 32.0339 | 0.0621903 |
+| tt | 92.2093 | 95.8023 | 34.9212 | 0.410358 |
+| tt_rchigh_1v60_125c | 97.0377 | 93.3485 | 37.3012 | 0.920432 |
+| tt_rclow_1v98_m40c | 85.8085 | 96.426 | 32.2581 | 0.220616 |
 
-The worst figure is 10 V/ns at sf_1v98_125c, where a rising 20 V/ns ramp
-flips the high state 0.10 ns and the low state 0.21 ns after the ramp ends.
-This is the only corner below the 20 V/ns row. The other 125 C corners
-hold 30 to 50 V/ns and the -40 C corners 50 to 100 V/ns. At tt the latch
-holds 50 V/ns, and a rising 75 V/ns ramp flips it 0.47 ns (high state) and
-0.57 ns (low state) after the ramp ends. The plan expected the rising ramp
-at the sf corners to be the weak case, and the run agrees: the weakest
-corner is sf at 125 C and 1.98 V, and every flip came from a rising ramp.
+The least static CMTI is 75 V/ns, at ff_1v60_125c, ff_1v98_125c,
+fs_1v98_125c, sf_1v60_125c, sf_1v98_125c and tt_rchigh_1v60_125c, and a
+100 V/ns ramp flips the latch there, rising in all but one state of one
+corner. Over all corners and samples, rising ramps flipped the latch in 184
+runs of a state and falling ramps in 9, all of them at 100 or 150 V/ns. The
+-40 C corners hold 100
+to 150 V/ns, and ss_1v60_125c and fs_1v60_125c never flip on the ladder.
+Both cmti_static (at least 20 V/ns) and cmti_static_stretch (at least 50
+V/ns) are met on the schematic. The largest quiescent current is 248 uA at
+fs_1v98_125c.
 
-The largest quiescent current is 248 uA at fs_1v98_125c, below the 300 uA
-limit. The top plates go up to 1.27 V beyond a rail (fs_1v60_m40c), which
-forward-biases the source junction of a follower (review S1).
+The preset bursts drive SET1 to at least 76.7 % of the supply
+(ss_1v60_125c) and SET2 to at most 2.2 %. The ramp figures reach SET1 above
+the supply and SET2 down to 17 %, but these belong to the 100 to 200 V/ns
+ramps that end each run.
 
-## Mismatch at tt
+## Mismatch
 
-Forty samples with the sign-off's fixed seeds: 25 samples hold 50 V/ns and
-15 hold 75 V/ns, so the least is 50 V/ns and cmti_static_mc is met on the
-schematic. iq ranges from 94.7 uA to 152.0 uA.
+The sign-off draws its 40 samples at tt for cmti_static_mc, and the own row
+cmti_static_mc_hot draws 40 samples with the same seeds at sf_1v98_125c, the
+corner where the first schematic was weakest.
 
-| Run | cmti_high_rise_vns | cmti_high_fall_vns | cmti_low_rise_vns | cmti_low_fall_vns | cmti_static_vns | iq_ua | x_excursion_v |
-|---|---|---|---|---|---|---|---|
-| tt_sample_1 | 75 | 75 | 75 | 75 | 75 | 133.351 | 1.17564 |
-| tt_sample_2 | 75 | 75 | 50 | 50 | 50 | 141.294 | 1.17144 |
-| tt_sample_3 | 75 | 75 | 75 | 75 | 75 | 141.416 | 1.17542 |
-| tt_sample_4 | 75 | 75 | 75 | 75 | 75 | 138.778 | 1.1598 |
-| tt_sample_5 | 50 | 50 | 50 | 50 | 50 | 115.193 | 1.05946 |
-| tt_sample_6 | 75 | 75 | 50 | 50 | 50 | 122.467 | 1.18716 |
-| tt_sample_7 | 50 | 50 | 50 | 50 | 50 | 118.097 | 1.04672 |
-| tt_sample_8 | 75 | 75 | 50 | 50 | 50 | 125.645 | 1.19326 |
-| tt_sample_9 | 75 | 75 | 75 | 75 | 75 | 138.533 | 1.16472 |
-| tt_sample_10 | 50 | 50 | 50 | 50 | 50 | 147.048 | 0.999708 |
-| tt_sample_11 | 75 | 75 | 75 | 75 | 75 | 122.279 | 1.18235 |
-| tt_sample_12 | 50 | 50 | 50 | 50 | 50 | 127.194 | 1.02954 |
-| tt_sample_13 | 50 | 50 | 50 | 50 | 50 | 128.543 | 1.03466 |
-| tt_sample_14 | 75 | 75 | 75 | 75 | 75 | 127.367 | 1.17951 |
-| tt_sample_15 | 75 | 75 | 75 | 75 | 75 | 136.532 | 1.16049 |
-| tt_sample_16 | 75 | 75 | 75 | 75 | 75 | 127.139 | 1.17052 |
-| tt_sample_17 | 75 | 75 | 75 | 75 | 75 | 150.65 | 1.16363 |
-| tt_sample_18 | 75 | 75 | 50 | 50 | 50 | 142.228 | 1.16671 |
-| tt_sample_19 | 75 | 75 | 75 | 75 | 75 | 131.794 | 1.16728 |
-| tt_sample_20 | 50 | 50 | 50 | 50 | 50 | 112.022 | 1.04932 |
-| tt_sample_21 | 75 | 75 | 75 | 75 | 75 | 140.114 | 1.16196 |
-| tt_sample_22 | 75 | 75 | 75 | 75 | 75 | 120.395 | 1.17356 |
-| tt_sample_23 | 50 | 50 | 75 | 75 | 50 | 124.584 | 1.17166 |
-| tt_sample_24 | 75 | 75 | 50 | 50 | 50 | 122.384 | 1.17276 |
-| tt_sample_25 | 50 | 50 | 50 | 50 | 50 | 121.998 | 1.02117 |
-| tt_sample_26 | 75 | 75 | 50 | 50 | 50 | 136.31 | 1.16698 |
-| tt_sample_27 | 50 | 50 | 50 | 50 | 50 | 131.37 | 1.02622 |
-| tt_sample_28 | 75 | 75 | 75 | 75 | 75 | 132.631 | 1.16823 |
-| tt_sample_29 | 50 | 50 | 50 | 50 | 50 | 120.757 | 1.0502 |
-| tt_sample_30 | 50 | 50 | 50 | 50 | 50 | 124.607 | 1.04532 |
-| tt_sample_31 | 50 | 50 | 50 | 50 | 50 | 94.7386 | 1.08487 |
-| tt_sample_32 | 75 | 75 | 75 | 75 | 75 | 133.354 | 1.16458 |
-| tt_sample_33 | 50 | 50 | 75 | 75 | 50 | 131.416 | 1.17279 |
-| tt_sample_34 | 50 | 50 | 75 | 75 | 50 | 126.352 | 1.18143 |
-| tt_sample_35 | 50 | 50 | 50 | 50 | 50 | 137.834 | 1.01801 |
-| tt_sample_36 | 50 | 50 | 50 | 50 | 50 | 118.727 | 1.03778 |
-| tt_sample_37 | 75 | 75 | 50 | 50 | 50 | 124.743 | 1.17285 |
-| tt_sample_38 | 50 | 50 | 50 | 50 | 50 | 133.625 | 1.01906 |
-| tt_sample_39 | 50 | 50 | 50 | 50 | 50 | 108.038 | 1.05537 |
-| tt_sample_40 | 75 | 75 | 75 | 75 | 75 | 151.982 | 1.16278 |
+| Samples | 50 V/ns | 75 V/ns | 100 V/ns | Least |
+|---|--:|--:|--:|--:|
+| tt | 0 | 3 | 37 | 75 V/ns |
+| sf_1v98_125c | 2 | 35 | 3 | 50 V/ns |
 
-## Specification faults at tt
+The two samples at 50 V/ns (25 and 38 at sf_1v98_125c) fail in the low
+state at a rising 75 V/ns ramp. In a sign-off run made during the sizing,
+with minimum devices (0.84 um and 0.42 um wide) in the second inverter of
+the SET1 buffer, sample 25 flipped at the first step of 10 V/ns, because the
+faster buffer passed the ramp glitch. The second inverter keeps 2 um and
+1 um devices for that reason. iq over all 80
+samples lies between 94.7 uA and 186.1 uA.
 
-Each fault patch (tests/faults/) was applied to a copy of commit 0e1ad8a,
-the netlists were rebuilt with `make netlists`, and the hold bench was run
-at tt (`signoff sim signoff/ccls_rx.toml hold --corner tt --schematic
---samples 0`).
+## Specification faults
 
-| Fault | cmti_static_vns at tt | Note |
-|---|---|---|
-| none | 50 | |
-| IUP at half width | 50 | the rising ramp still fails first, so halving IUP does not move the figure at tt |
-| CCM path open | 0 | the top plates go 7.2 V beyond a rail |
+Both faults of the specification are [[fault]] entries of the sign-off,
+which plants each in a copy of the project, rebuilds the netlists and runs
+the cmti_static row alone at the 19 corners. In the same sign-off run both
+faults failed the row.
 
-The sign-off cannot catch either fault yet, because cmti_static fails on
-the schematic at sf_1v98_125c. Once the row is met, the CCM fault will be
-caught at tt, and the IUP fault will not be caught there (review R7).
+| Fault | cmti_static_vns |
+|---|---|
+| none | 75 to 200 V/ns |
+| IUP at half width (10 uA) | 0 at every 125 C corner, 20 at tt, 30 to 50 at -40 C |
+| CCM path open | 0 at every corner |
+
+IUP is 20 uA, the least current at which no corner and no sample fails a
+falling ramp below 75 V/ns. At 15 uA the falling cases fell to 30 V/ns at
+fs_1v98_125c, and at 10 uA to 0 at every 125 C corner. IDWN is 40 uA: at
+30 uA the rising ramp flipped the latch at its first step at the sf corners
+at 125 C, at 35 uA the least corner held 50 V/ns, and at 45 uA the
+SET1 side of a path no longer turned a single edge of a burst at rest into a
+pulse at ss_1v60_125c, fs_1v60_125c, fs_1v98_125c and ss_1v98_125c (transfer
+bench, vddl 1.6 V). These figures come from runs of the hold and transfer
+decks made during the sizing with ngspice and the sign-off's init file, on
+trials that differed from the final sizes in the second inverter of the
+SET1 buffer or in the OR gate, and with IDWN at 35 uA in the IUP trials.
+Neither source draws current at rest, because SET1
+rests low and SET2 high, so iq does not depend on them.
 
 ## Power-up
 
@@ -138,17 +152,30 @@ at the other corners or over samples.
 
 ## Run time
 
-One hold run at tt on one core (ngspice 45) spends 11.4 to 13.4 s loading
-the models and about 9 s on the operating point and the two transients,
-which stop once the latch leaves its state. Both full ladders without the
-stop take about 26 s of transient. The largest time step is 20 ps: 5 ps and
-40 ps gave the same ladder figures and the same excursion within 1 mV at
-ss_1v60_m40c. These times were measured on an earlier netlist of the same
-size. The whole sign-off run of commit 0e1ad8a, with the hold bench at 19
-corners and 40 samples and both faults, took 19 min 4 s of processor time
-and 3 min 34 s of wall time on 8 cores.
+One hold run at tt on one core spends about 1 s loading the models and
+solving the operating point and 10 to 20 s on the two transients, which stop
+once the latch leaves its state (doc/reports/timing.md). The largest time
+step is 20 ps.
+
+With VSSH as a voltage source, the transient of the high state stalled at
+the end of the falling 100 V/ns ramp (90.08 ns) at sf_1v98_125c and
+fs_1v98_125c under the sign-off's init file (`set ngbehavior=hsa`). Stepping
+the run showed the time fixed at that breakpoint while every node had
+settled. The same decks passed that point without the init file, but one of
+them then stopped with a time step too small at the end of the 200 V/ns
+ramp. Simulator options did not cure it: xmu=0.4, maxord=1, rshunt=1e12 and
+their pairs each cleared some of the four decks tried and hung others. A
+pwl function of time in a behavioural source gives the simulator no
+breakpoint, and all four decks then finished in 14 to 21 s. Without
+breakpoints a corner of a ramp can fall inside a time step. At 20 ps the
+behavioural source gave the same figures as the voltage source at tt,
+sf_1v60_125c, sf_1v98_m40c, ff_1v60_m40c and tt_rchigh_1v60_125c, and 150
+against 100 V/ns at ss_1v60_m40c; at 5 ps it gave the voltage source's
+figures at all six corners but took three to four times as long. The
+difference lies above the stretch row, so the bench keeps 20 ps.
 
 ## Not run
 
 The bench has not run on an extracted netlist, because ccls_rx has no
-layout. Mismatch was run only at tt, and the faults only at tt.
+layout. Mismatch ran at tt and sf_1v98_125c only. The power-up testbench was
+not rerun with the current sizes.

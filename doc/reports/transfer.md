@@ -52,6 +52,13 @@ testbench. The largest time step is 100 ps.
 | cmti_dynamic_vns | least of the four cases, the figure of the cmti_dynamic row |
 | recovery_POLARITY_SLEWvns_AFTERns_delay_ns | delay of a delivered recovery case, with 1p5 for 1.5 |
 | recovery_missed_cases | recovery cases not delivered within 2.5 ns of their first edge |
+| detector1_edges, detector2_edges | least number, over the bursts of the PWM pattern at rest, of the falling edges of a burst that made a pulse on D1 (the SET1 buffer's output) and of the rising edges that made a pulse on D2 (the SET2 inverter's output), each up to the next edge |
+
+For the four cases of the first step of the ladder, a note gives the
+highest SET1 (or RST1) on each falling edge and the lowest SET2 (or RST2) on
+each rising edge, in percent of the supply. The own rows rest_edges_set1 and
+rest_edges_set2 require detector1_edges and detector2_edges of at least 1 at
+every corner and both values of vddl.
 
 A case of the ladder passes when OUT is in the opposite state at the start
 of the ramp, the SET (or RESET) net is low at the first edge, rises through
@@ -74,63 +81,71 @@ calls for 7.3 ns after an OUT change in the follow transient.
 ## Results on the schematic
 
 Every figure below comes from one sign-off run (`signoff run
-signoff/ccls_rx.toml`) of commit 2b741da, whose rows ran on the schematic
+signoff/ccls_rx.toml`) of commit 91c2f9f, whose rows ran on the schematic
 because ccls_rx has no layout yet. The tables were written by
 `python3 -m ortolan.report transfer build/signoff/ccls_rx/spec/transfer`
 and `python3 -m ortolan.report recovery build/signoff/ccls_rx/spec/transfer`
-from that run. Each corner ran at vddl = 1.6 V and 1.98 V.
+from that run. Each corner ran at vddl = 1.6 V and 1.98 V. The first
+characterization of the hand sizing before the decision thresholds were
+changed is in doc/reports/characterization.md.
 
-| Run | delay_set_ns | delay_reset_ns | pwm_missed_rest_edges | pwm_missed_follow_edges | cmti_dynamic_rise_set_vns | cmti_dynamic_rise_reset_vns | cmti_dynamic_fall_set_vns | cmti_dynamic_fall_reset_vns | recovery_missed_cases |
-|---|---|---|---|---|---|---|---|---|---|
-| ff_1v60_125c_vddl_1.6 | 0.601572 | 0.467847 | 0 | 0 | 5 | 5 | 20 | 20 | 0 |
-| ff_1v60_125c_vddl_1.98 | 0.553075 | 0.438184 | 0 | 0 | 5 | 5 | 30 | 20 | 0 |
-| ff_1v60_m40c_vddl_1.6 | 0.529906 | 0.389916 | 0 | 0 | 5 | 5 | 20 | 20 | 0 |
-| ff_1v60_m40c_vddl_1.98 | 0.499664 | 0.339881 | 0 | 0 | 5 | 5 | 30 | 30 | 0 |
-| ff_1v98_125c_vddl_1.6 | 0.498027 | 0.396186 | 0 | 0 | 5 | 5 | 30 | 20 | 0 |
-| ff_1v98_125c_vddl_1.98 | 0.433642 | 0.353991 | 0 | 0 | 5 | 5 | 30 | 30 | 0 |
-| ff_1v98_m40c_vddl_1.6 | 0.391377 | 0.302517 | 0 | 0 | 5 | 5 | 30 | 30 | 0 |
-| ff_1v98_m40c_vddl_1.98 | 0.375244 | 0.266599 | 0 | 0 | 5 | 5 | 30 | 30 | 0 |
-| fs_1v60_125c_vddl_1.6 | 0.744011 | 0.600925 | 0 | 0 | 5 | 5 | 20 | 20 | 0 |
-| fs_1v60_125c_vddl_1.98 | 0.688267 | 0.517768 | 0 | 0 | 5 | 5 | 20 | 20 | 0 |
-| fs_1v60_m40c_vddl_1.6 | 0.637274 | 0.476477 | 0 | 0 | 5 | 5 | 20 | 20 | 0 |
-| fs_1v60_m40c_vddl_1.98 | 0.611548 | 0.454242 | 0 | 0 | 5 | 5 | 30 | 20 | 0 |
-| fs_1v98_125c_vddl_1.6 | 0.588551 | 0.475192 | 0 | 0 | 5 | 5 | 30 | 30 | 0 |
-| fs_1v98_125c_vddl_1.98 | 0.545387 | 0.43505 | 0 | 0 | 5 | 5 | 30 | 30 | 0 |
-| fs_1v98_m40c_vddl_1.6 | 0.475504 | 0.347236 | 0 | 0 | 5 | 5 | 30 | 30 | 0 |
-| fs_1v98_m40c_vddl_1.98 | 0.439329 | 0.335632 | 0 | 0 | 5 | 5 | 30 | 30 | 0 |
-| sf_1v60_125c_vddl_1.6 | 0.660384 | 0.526415 | 0 | 0 | 5 | 5 | 20 | 20 | 0 |
-| sf_1v60_125c_vddl_1.98 | 0.618523 | 0.467413 | 0 | 0 | 5 | 5 | 20 | 20 | 0 |
-| sf_1v60_m40c_vddl_1.6 | 0.631985 | 0.44996 | 0 | 0 | 5 | 5 | 20 | 20 | 0 |
-| sf_1v60_m40c_vddl_1.98 | 0.600725 | 0.415952 | 0 | 0 | 5 | 5 | 20 | 20 | 0 |
-| sf_1v98_125c_vddl_1.6 | 0.529999 | 0.437393 | 0 | 0 | 5 | 5 | 20 | 20 | 0 |
-| sf_1v98_125c_vddl_1.98 | 0.500097 | 0.390485 | 0 | 0 | 5 | 5 | 30 | 20 | 0 |
-| sf_1v98_m40c_vddl_1.6 | 0.469052 | 0.342596 | 0 | 0 | 5 | 5 | 20 | 20 | 0 |
-| sf_1v98_m40c_vddl_1.98 | 0.428336 | 0.302403 | 0 | 0 | 5 | 5 | 30 | 30 | 0 |
-| ss_1v60_125c_vddl_1.6 | 0.82842 | 0.658327 | 0 | 0 | 5 | 5 | 20 | 20 | 0 |
-| ss_1v60_125c_vddl_1.98 | 0.750651 | 0.582549 | 0 | 0 | 5 | 5 | 20 | 20 | 0 |
-| ss_1v60_m40c_vddl_1.6 | 0.738221 | 0.534754 | 0 | 0 | 5 | 5 | 20 | 20 | 0 |
-| ss_1v60_m40c_vddl_1.98 | 0.712866 | 0.465346 | 0 | 0 | 5 | 5 | 20 | 20 | 0 |
-| ss_1v98_125c_vddl_1.6 | 0.648773 | 0.530931 | 0 | 0 | 5 | 5 | 20 | 20 | 0 |
-| ss_1v98_125c_vddl_1.98 | 0.602903 | 0.476605 | 0 | 0 | 5 | 5 | 30 | 30 | 0 |
-| ss_1v98_m40c_vddl_1.6 | 0.52942 | 0.394361 | 0 | 0 | 5 | 5 | 20 | 20 | 0 |
-| ss_1v98_m40c_vddl_1.98 | 0.493446 | 0.37537 | 0 | 0 | 5 | 5 | 30 | 30 | 0 |
-| tt_rchigh_1v60_125c_vddl_1.6 | 0.662578 | 0.52335 | 0 | 0 | 5 | 5 | 20 | 20 | 0 |
-| tt_rchigh_1v60_125c_vddl_1.98 | 0.627177 | 0.47518 | 0 | 0 | 5 | 5 | 20 | 20 | 0 |
-| tt_rclow_1v98_m40c_vddl_1.6 | 0.481946 | 0.364726 | 0 | 0 | 5 | 5 | 20 | 20 | 0 |
-| tt_rclow_1v98_m40c_vddl_1.98 | 0.439022 | 0.319091 | 0 | 0 | 5 | 5 | 30 | 30 | 0 |
-| tt_vddl_1.6 | 0.544819 | 0.42469 | 0 | 0 | 5 | 5 | 20 | 20 | 0 |
-| tt_vddl_1.98 | 0.52785 | 0.364141 | 0 | 0 | 5 | 5 | 30 | 30 | 0 |
+| Run | delay_set_ns | delay_reset_ns | pwm_missed_rest_edges | pwm_missed_follow_edges | cmti_dynamic_rise_set_vns | cmti_dynamic_rise_reset_vns | cmti_dynamic_fall_set_vns | cmti_dynamic_fall_reset_vns | detector1_edges | detector2_edges | recovery_missed_cases |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_1v60_125c_vddl_1.6 | 0.612251 | 0.480484 | 0 | 0 | 5 | 5 | 20 | 20 | 4 | 4 | 0 |
+| ff_1v60_125c_vddl_1.98 | 0.587192 | 0.451215 | 0 | 0 | 5 | 5 | 30 | 20 | 4 | 4 | 0 |
+| ff_1v60_m40c_vddl_1.6 | 0.580127 | 0.415309 | 0 | 0 | 5 | 5 | 20 | 20 | 4 | 4 | 0 |
+| ff_1v60_m40c_vddl_1.98 | 0.56729 | 0.407387 | 0 | 0 | 5 | 5 | 20 | 20 | 4 | 4 | 0 |
+| ff_1v98_125c_vddl_1.6 | 0.481687 | 0.39526 | 0 | 0 | 5 | 5 | 30 | 30 | 4 | 4 | 0 |
+| ff_1v98_125c_vddl_1.98 | 0.44462 | 0.378461 | 0 | 0 | 5 | 5 | 30 | 30 | 4 | 4 | 0 |
+| ff_1v98_m40c_vddl_1.6 | 0.427392 | 0.31955 | 0 | 0 | 5 | 5 | 30 | 30 | 4 | 4 | 0 |
+| ff_1v98_m40c_vddl_1.98 | 0.400181 | 0.30505 | 0 | 0 | 5 | 5 | 30 | 30 | 4 | 4 | 0 |
+| fs_1v60_125c_vddl_1.6 | 0.756051 | 0.596914 | 0 | 0 | 5 | 5 | 20 | 20 | 3 | 4 | 0 |
+| fs_1v60_125c_vddl_1.98 | 0.724873 | 0.568761 | 0 | 0 | 5 | 5 | 20 | 20 | 4 | 4 | 0 |
+| fs_1v60_m40c_vddl_1.6 | 0.712978 | 0.504023 | 0 | 0 | 5 | 5 | 20 | 20 | 4 | 4 | 0 |
+| fs_1v60_m40c_vddl_1.98 | 0.704602 | 0.497471 | 0 | 0 | 5 | 5 | 20 | 20 | 4 | 4 | 0 |
+| fs_1v98_125c_vddl_1.6 | 0.592301 | 0.449675 | 0 | 0 | 5 | 5 | 30 | 20 | 3 | 4 | 0 |
+| fs_1v98_125c_vddl_1.98 | 0.556696 | 0.446217 | 0 | 0 | 5 | 5 | 30 | 30 | 4 | 4 | 0 |
+| fs_1v98_m40c_vddl_1.6 | 0.506212 | 0.374015 | 0 | 0 | 5 | 5 | 30 | 20 | 4 | 4 | 0 |
+| fs_1v98_m40c_vddl_1.98 | 0.493965 | 0.37308 | 0 | 0 | 5 | 5 | 30 | 30 | 4 | 4 | 0 |
+| sf_1v60_125c_vddl_1.6 | 0.673223 | 0.529778 | 0 | 0 | 5 | 5 | 20 | 20 | 4 | 4 | 0 |
+| sf_1v60_125c_vddl_1.98 | 0.657971 | 0.507774 | 0 | 0 | 5 | 5 | 20 | 20 | 4 | 4 | 0 |
+| sf_1v60_m40c_vddl_1.6 | 0.709472 | 0.512827 | 0 | 0 | 5 | 5 | 20 | 20 | 4 | 4 | 0 |
+| sf_1v60_m40c_vddl_1.98 | 0.6952 | 0.484237 | 0 | 0 | 5 | 5 | 20 | 20 | 4 | 4 | 0 |
+| sf_1v98_125c_vddl_1.6 | 0.549218 | 0.413739 | 0 | 0 | 5 | 5 | 20 | 20 | 4 | 4 | 0 |
+| sf_1v98_125c_vddl_1.98 | 0.511427 | 0.412082 | 0 | 0 | 5 | 5 | 30 | 20 | 4 | 4 | 0 |
+| sf_1v98_m40c_vddl_1.6 | 0.488929 | 0.358502 | 0 | 0 | 5 | 5 | 20 | 20 | 4 | 4 | 0 |
+| sf_1v98_m40c_vddl_1.98 | 0.481237 | 0.349358 | 0 | 0 | 5 | 5 | 30 | 30 | 4 | 4 | 0 |
+| ss_1v60_125c_vddl_1.6 | 0.823088 | 0.652078 | 0 | 0 | 5 | 5 | 20 | 20 | 3 | 4 | 0 |
+| ss_1v60_125c_vddl_1.98 | 0.820671 | 0.626449 | 0 | 0 | 5 | 5 | 20 | 20 | 4 | 4 | 0 |
+| ss_1v60_m40c_vddl_1.6 | 0.835469 | 0.615938 | 0 | 0 | 5 | 5 | 20 | 20 | 4 | 4 | 0 |
+| ss_1v60_m40c_vddl_1.98 | 0.839324 | 0.576985 | 0 | 0 | 5 | 5 | 20 | 20 | 4 | 4 | 0 |
+| ss_1v98_125c_vddl_1.6 | 0.638397 | 0.510023 | 0 | 0 | 5 | 5 | 20 | 20 | 3 | 4 | 0 |
+| ss_1v98_125c_vddl_1.98 | 0.614532 | 0.497185 | 0 | 0 | 5 | 5 | 20 | 20 | 4 | 4 | 0 |
+| ss_1v98_m40c_vddl_1.6 | 0.543175 | 0.438572 | 0 | 0 | 5 | 5 | 20 | 20 | 4 | 4 | 0 |
+| ss_1v98_m40c_vddl_1.98 | 0.550033 | 0.385652 | 0 | 0 | 5 | 5 | 20 | 20 | 4 | 4 | 0 |
+| tt_rchigh_1v60_125c_vddl_1.6 | 0.688815 | 0.519105 | 0 | 0 | 5 | 5 | 20 | 20 | 4 | 4 | 0 |
+| tt_rchigh_1v60_125c_vddl_1.98 | 0.676623 | 0.530469 | 0 | 0 | 5 | 5 | 20 | 20 | 4 | 4 | 0 |
+| tt_rclow_1v98_m40c_vddl_1.6 | 0.511299 | 0.376325 | 0 | 0 | 5 | 5 | 20 | 20 | 4 | 4 | 0 |
+| tt_rclow_1v98_m40c_vddl_1.98 | 0.486373 | 0.343724 | 0 | 0 | 5 | 5 | 30 | 30 | 4 | 4 | 0 |
+| tt_vddl_1.6 | 0.586745 | 0.448788 | 0 | 0 | 5 | 5 | 20 | 20 | 4 | 4 | 0 |
+| tt_vddl_1.98 | 0.546517 | 0.435213 | 0 | 0 | 5 | 5 | 20 | 20 | 4 | 4 | 0 |
 
-The worst delay is 0.828 ns at ss_1v60_125c with vddl = 1.6 V, set bursts
+The worst delay is 0.839 ns at ss_1v60_m40c with vddl = 1.98 V, set bursts
 being slower than reset bursts at every corner. No edge of the PWM pattern
 was lost, at rest or with VSW following OUT. cmti_dynamic_vns is 5 V/ns at
-every corner, so the row is met exactly at its limit. In every run both
-rising-ramp cases fail at 10 V/ns, because the ramp ends 0.9 ns after it
-starts and the only falling edge inside it begins 0.725 ns after the ramp,
-so SET1 is not asserted before the ramp ends, while the rising edge at
-0.1 ns is cancelled by the ramp on the SET2 side (review T3). The
-falling-ramp cases reach 20 or 30 V/ns, and fail at the next step because
-the ramp is too short for the assertion.
+every corner, so the row is met exactly at its limit. Both rising-ramp
+cases fail at 10 V/ns in every run, because that ramp ends 0.9 ns after it
+starts and the one falling edge inside it, which begins 0.725 ns after the
+ramp, does not assert SET before the ramp ends, while the rising edge at
+0.1 ns is cancelled on the SET2 side by the ramp (review T3). The
+falling-ramp cases reach 20 or 30 V/ns and fail at the next step, where the
+ramp is too short for the assertion.
+
+The SET2 side turned every rising edge of every burst at rest into a pulse.
+The SET1 side turned at least three of the four falling edges into a pulse,
+and three at ss_1v60_125c, fs_1v60_125c, fs_1v98_125c and ss_1v98_125c with
+vddl = 1.6 V, where the first falling edge of some bursts stays below the
+buffer's threshold.
 
 ## Recovery after a ramp
 
@@ -139,52 +154,52 @@ run is listed with the fastest.
 
 | Run | slowest case | delay_ns | fastest case | delay_ns |
 |---|---|--:|---|--:|
-| ff_1v60_125c_vddl_1.6 | fall_20vns_1p5ns | 0.624 | rise_20vns_1p5ns | 0.454 |
-| ff_1v60_125c_vddl_1.98 | fall_20vns_1p5ns | 0.561 | rise_5vns_7p5ns | 0.420 |
-| ff_1v60_m40c_vddl_1.6 | fall_20vns_0ns | 0.567 | rise_20vns_3p5ns | 0.378 |
-| ff_1v60_m40c_vddl_1.98 | fall_20vns_1p5ns | 0.522 | rise_20vns_1p5ns | 0.337 |
-| ff_1v98_125c_vddl_1.6 | fall_20vns_1p5ns | 0.519 | rise_20vns_1p5ns | 0.386 |
-| ff_1v98_125c_vddl_1.98 | fall_5vns_1p5ns | 0.464 | rise_20vns_1p5ns | 0.336 |
-| ff_1v98_m40c_vddl_1.6 | fall_20vns_0ns | 0.437 | rise_5vns_1p5ns | 0.288 |
-| ff_1v98_m40c_vddl_1.98 | fall_20vns_0ns | 0.387 | rise_5vns_1p5ns | 0.265 |
-| fs_1v60_125c_vddl_1.6 | rise_20vns_0ns | 1.398 | rise_5vns_1p5ns | 0.575 |
-| fs_1v60_125c_vddl_1.98 | fall_20vns_1p5ns | 0.706 | rise_5vns_1p5ns | 0.499 |
-| fs_1v60_m40c_vddl_1.6 | fall_20vns_0ns | 0.704 | rise_5vns_1p5ns | 0.442 |
-| fs_1v60_m40c_vddl_1.98 | fall_20vns_0ns | 0.636 | rise_20vns_3p5ns | 0.410 |
-| fs_1v98_125c_vddl_1.6 | rise_20vns_0ns | 1.218 | rise_5vns_1p5ns | 0.460 |
-| fs_1v98_125c_vddl_1.98 | fall_20vns_1p5ns | 0.550 | rise_20vns_1p5ns | 0.400 |
-| fs_1v98_m40c_vddl_1.6 | fall_20vns_1p5ns | 0.505 | rise_20vns_1p5ns | 0.334 |
-| fs_1v98_m40c_vddl_1.98 | fall_20vns_0ns | 0.455 | rise_20vns_3p5ns | 0.330 |
-| sf_1v60_125c_vddl_1.6 | rise_20vns_0ns | 0.771 | rise_20vns_1p5ns | 0.495 |
-| sf_1v60_125c_vddl_1.98 | fall_20vns_1p5ns | 0.642 | rise_20vns_1p5ns | 0.450 |
-| sf_1v60_m40c_vddl_1.6 | fall_20vns_1p5ns | 0.668 | rise_20vns_1p5ns | 0.446 |
-| sf_1v60_m40c_vddl_1.98 | fall_20vns_1p5ns | 0.617 | rise_5vns_1p5ns | 0.403 |
-| sf_1v98_125c_vddl_1.6 | rise_20vns_0ns | 0.601 | rise_20vns_7p5ns | 0.418 |
-| sf_1v98_125c_vddl_1.98 | fall_5vns_1p5ns | 0.525 | rise_20vns_3p5ns | 0.374 |
-| sf_1v98_m40c_vddl_1.6 | fall_20vns_1p5ns | 0.473 | rise_20vns_3p5ns | 0.338 |
-| sf_1v98_m40c_vddl_1.98 | fall_20vns_3p5ns | 0.438 | rise_20vns_3p5ns | 0.299 |
-| ss_1v60_125c_vddl_1.6 | rise_20vns_0ns | 1.887 | rise_5vns_1p5ns | 0.630 |
-| ss_1v60_125c_vddl_1.98 | fall_20vns_1p5ns | 0.794 | rise_5vns_1p5ns | 0.566 |
-| ss_1v60_m40c_vddl_1.6 | fall_20vns_0ns | 0.799 | rise_20vns_1p5ns | 0.503 |
-| ss_1v60_m40c_vddl_1.98 | fall_20vns_1p5ns | 0.749 | rise_20vns_3p5ns | 0.463 |
-| ss_1v98_125c_vddl_1.6 | rise_20vns_0ns | 1.767 | rise_20vns_1p5ns | 0.510 |
-| ss_1v98_125c_vddl_1.98 | fall_5vns_1p5ns | 0.609 | rise_20vns_1p5ns | 0.439 |
-| ss_1v98_m40c_vddl_1.6 | fall_20vns_0ns | 0.552 | rise_20vns_1p5ns | 0.373 |
-| ss_1v98_m40c_vddl_1.98 | fall_20vns_1p5ns | 0.514 | rise_20vns_1p5ns | 0.374 |
-| tt_rchigh_1v60_125c_vddl_1.6 | fall_20vns_1p5ns | 0.706 | rise_20vns_1p5ns | 0.496 |
-| tt_rchigh_1v60_125c_vddl_1.98 | fall_20vns_1p5ns | 0.638 | rise_5vns_7p5ns | 0.457 |
-| tt_rclow_1v98_m40c_vddl_1.6 | fall_20vns_0ns | 0.552 | rise_20vns_1p5ns | 0.362 |
-| tt_rclow_1v98_m40c_vddl_1.98 | fall_20vns_0ns | 0.471 | rise_20vns_1p5ns | 0.313 |
-| tt_vddl_1.6 | fall_20vns_0ns | 0.600 | rise_5vns_3p5ns | 0.407 |
-| tt_vddl_1.98 | fall_20vns_0ns | 0.531 | rise_20vns_1p5ns | 0.365 |
+| ff_1v60_125c_vddl_1.6 | fall_20vns_1p5ns | 0.614 | rise_20vns_1p5ns | 0.442 |
+| ff_1v60_125c_vddl_1.98 | fall_20vns_1p5ns | 0.598 | rise_5vns_7p5ns | 0.429 |
+| ff_1v60_m40c_vddl_1.6 | fall_20vns_3p5ns | 0.604 | rise_20vns_3p5ns | 0.393 |
+| ff_1v60_m40c_vddl_1.98 | fall_20vns_1p5ns | 0.576 | rise_5vns_7p5ns | 0.396 |
+| ff_1v98_125c_vddl_1.6 | fall_5vns_1p5ns | 0.493 | rise_5vns_1p5ns | 0.375 |
+| ff_1v98_125c_vddl_1.98 | fall_20vns_1p5ns | 0.479 | rise_20vns_1p5ns | 0.358 |
+| ff_1v98_m40c_vddl_1.6 | fall_20vns_0ns | 0.447 | rise_5vns_1p5ns | 0.306 |
+| ff_1v98_m40c_vddl_1.98 | fall_5vns_1p5ns | 0.413 | rise_5vns_3p5ns | 0.296 |
+| fs_1v60_125c_vddl_1.6 | fall_20vns_1p5ns | 0.758 | rise_5vns_1p5ns | 0.586 |
+| fs_1v60_125c_vddl_1.98 | fall_5vns_1p5ns | 0.736 | rise_20vns_7p5ns | 0.553 |
+| fs_1v60_m40c_vddl_1.6 | fall_20vns_1p5ns | 0.730 | rise_20vns_7p5ns | 0.501 |
+| fs_1v60_m40c_vddl_1.98 | fall_20vns_1p5ns | 0.718 | rise_5vns_3p5ns | 0.477 |
+| fs_1v98_125c_vddl_1.6 | fall_5vns_1p5ns | 0.603 | rise_20vns_3p5ns | 0.449 |
+| fs_1v98_125c_vddl_1.98 | fall_20vns_1p5ns | 0.574 | rise_20vns_7p5ns | 0.435 |
+| fs_1v98_m40c_vddl_1.6 | fall_20vns_1p5ns | 0.531 | rise_5vns_1p5ns | 0.373 |
+| fs_1v98_m40c_vddl_1.98 | fall_20vns_7p5ns | 0.491 | rise_20vns_7p5ns | 0.354 |
+| sf_1v60_125c_vddl_1.6 | fall_20vns_1p5ns | 0.696 | rise_20vns_1p5ns | 0.501 |
+| sf_1v60_125c_vddl_1.98 | fall_20vns_1p5ns | 0.673 | rise_5vns_1p5ns | 0.477 |
+| sf_1v60_m40c_vddl_1.6 | fall_20vns_3p5ns | 0.725 | rise_5vns_7p5ns | 0.459 |
+| sf_1v60_m40c_vddl_1.98 | fall_20vns_1p5ns | 0.699 | rise_20vns_7p5ns | 0.457 |
+| sf_1v98_125c_vddl_1.6 | fall_5vns_1p5ns | 0.541 | rise_5vns_1p5ns | 0.399 |
+| sf_1v98_125c_vddl_1.98 | fall_20vns_1p5ns | 0.545 | rise_5vns_3p5ns | 0.403 |
+| sf_1v98_m40c_vddl_1.6 | fall_20vns_1p5ns | 0.518 | rise_5vns_7p5ns | 0.358 |
+| sf_1v98_m40c_vddl_1.98 | fall_20vns_1p5ns | 0.487 | rise_20vns_7p5ns | 0.336 |
+| ss_1v60_125c_vddl_1.6 | fall_20vns_1p5ns | 0.869 | rise_5vns_3p5ns | 0.640 |
+| ss_1v60_125c_vddl_1.98 | fall_20vns_1p5ns | 0.829 | rise_20vns_1p5ns | 0.622 |
+| ss_1v60_m40c_vddl_1.6 | fall_20vns_1p5ns | 0.848 | rise_20vns_7p5ns | 0.593 |
+| ss_1v60_m40c_vddl_1.98 | fall_5vns_1p5ns | 0.844 | rise_20vns_7p5ns | 0.582 |
+| ss_1v98_125c_vddl_1.6 | fall_20vns_1p5ns | 0.655 | rise_20vns_1p5ns | 0.484 |
+| ss_1v98_125c_vddl_1.98 | fall_20vns_1p5ns | 0.633 | rise_5vns_1p5ns | 0.484 |
+| ss_1v98_m40c_vddl_1.6 | fall_20vns_1p5ns | 0.568 | rise_20vns_1p5ns | 0.436 |
+| ss_1v98_m40c_vddl_1.98 | fall_5vns_3p5ns | 0.551 | rise_20vns_3p5ns | 0.383 |
+| tt_rchigh_1v60_125c_vddl_1.6 | fall_20vns_1p5ns | 0.718 | rise_5vns_1p5ns | 0.520 |
+| tt_rchigh_1v60_125c_vddl_1.98 | fall_20vns_1p5ns | 0.688 | rise_20vns_3p5ns | 0.486 |
+| tt_rclow_1v98_m40c_vddl_1.6 | fall_20vns_1p5ns | 0.529 | rise_20vns_1p5ns | 0.369 |
+| tt_rclow_1v98_m40c_vddl_1.98 | fall_20vns_1p5ns | 0.472 | rise_5vns_7p5ns | 0.342 |
+| tt_vddl_1.6 | fall_20vns_1p5ns | 0.607 | rise_5vns_1p5ns | 0.417 |
+| tt_vddl_1.98 | fall_20vns_1p5ns | 0.561 | rise_20vns_1p5ns | 0.390 |
 
-A reset burst that starts as a rising 20 V/ns ramp ends is the slowest
-case at the slow and mixed corners at 125 C with vddl = 1.6 V, up to
-1.887 ns at ss_1v60_125c, against 0.63 ns for the fastest case there. Its
-edges arrive while the compensation copies still supply more than the ramp
-current at A1 (doc/reports/compensation.md), so the first falling edge is
-absorbed. After 1.5 ns the same case takes 0.63 ns or less. This is the tail
-that review R4 describes, and it stays inside the 2.5 ns of the delay row.
+The slowest case is a set burst 1.5 ns after a falling 20 V/ns ramp at
+ss_1v60_125c with vddl = 1.6 V, which took 0.869 ns. The first characterization
+had its slowest case at 1.887 ns, a reset burst at the end of a rising
+20 V/ns ramp at the same corner, while the compensation copies still
+overcompensated at A1. The cascode bias of the compensation stage now lets
+the copies lead M1 by less (doc/reports/compensation.md), and the same case
+takes 0.758 ns.
 
 ## A receiver blind during the ramp
 
