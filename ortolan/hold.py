@@ -6,15 +6,12 @@ import sys
 from pathlib import Path
 
 from ortolan import waves
+from ortolan.transmitter import EDGE_NS, PULSE_NS, PULSES, SWING_V
 
 LADDER_VNS = (10, 20, 30, 50, 75, 100, 150, 200)
-SWING_V = 9.0
 WINDOW_NS = 5.0
 QUIET_NS = 1.0
 BURST_DELAY_NS = 5.0
-PULSES = 4
-PULSE_NS = 0.625
-EDGE_NS = 0.125
 SETTLE_NS = 10.0
 IQ_WINDOW_NS = 2.0
 VSSH_TOLERANCE_V = 0.01
@@ -250,19 +247,7 @@ def main(argv=None):
     if arguments.command in ("start", "stop"):
         print(f"{(start_ns if arguments.command == 'start' else stop_ns)():.10g}")
         return 0
-    if not arguments.folder:
-        print("hold: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        figures, notes = measure(arguments.folder)
-    except waves.WaveError as error:
-        print(f"hold: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    for note in notes:
-        print(f"note: {note}")
-    return 0
+    return waves.print_figures("hold", measure, arguments.folder)
 
 
 if __name__ == "__main__":

@@ -7,11 +7,8 @@ import sys
 from pathlib import Path
 
 from ortolan import waves
+from ortolan.transmitter import EDGE_NS, PULSE_NS, PULSES, SWING_V
 
-PULSES = 4
-PULSE_NS = 0.625
-EDGE_NS = 0.125
-SWING_V = 9.0
 DEADLINE_NS = 2.5
 HALF_PERIOD_NS = 20.0
 PWM_EDGES = 16
@@ -458,19 +455,7 @@ def main(argv=None):
         plan = schedule()
         print(f"{plan.main_stop_ns if arguments.run == 'main' else plan.follow_stop_ns:.10g}")
         return 0
-    if not arguments.folder:
-        print("transfer: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        figures, notes = measure(arguments.folder)
-    except waves.WaveError as error:
-        print(f"transfer: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    for note in notes:
-        print(f"note: {note}")
-    return 0
+    return waves.print_figures("transfer", measure, arguments.folder)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 import bisect
 import math
+import sys
 from pathlib import Path
 
 
@@ -86,3 +87,20 @@ class Waves:
         values = [self.at(name, time) for time in times]
         area = sum((b - a) * (u + v) / 2 for a, b, u, v in zip(times, times[1:], values, values[1:]))
         return area / (to_ns - from_ns)
+
+
+def print_figures(program, measure, folder):
+    """Measure a run folder and print its figures and notes as the sign-off reads them; 1 if it cannot."""
+    if not folder:
+        print(f"{program}: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        figures, notes = measure(folder)
+    except WaveError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for note in notes:
+        print(f"note: {note}")
+    return 0
