@@ -33,7 +33,7 @@ A run of `signoff run signoff/ccls_rx.toml` simulates:
 
 | Item | Runs |
 |---|--:|
-| hold, 19 corners and 40 samples at tt | 59 |
+| hold, 19 corners, 40 samples at tt and, from commit 91c2f9f, 40 at sf_1v98_125c | 99 |
 | transfer, 19 corners at vddl 1.6 V and 1.98 V | 38 |
 | rest and balance, 19 corners each | 38 |
 | the two specification faults (the cmti_static row alone) | 38 |
@@ -41,23 +41,35 @@ A run of `signoff run signoff/ccls_rx.toml` simulates:
 The sign-off run of commit 2b741da on eight cores took 7 min 34 s of wall
 time and 54 min 12 s of processor time (`time signoff run
 signoff/ccls_rx.toml`), of which the spec group took 371 s and the faults
-group 91 s of wall time.
+group 91 s of wall time. The sign-off run of commit 91c2f9f, with the 40
+samples at sf_1v98_125c, took 12 min 49 s of wall time and 79 min 32 s of
+processor time on eight cores, the spec group 676 s and the faults group
+90 s.
 
 ## CI on two cores
 
-`.ci/run` of commit 4296044 on a clean clone in /work/clean, with an empty
-HOME and under `taskset -c 0,1`, passed in 2181 s (36 min 21 s). Other
-simulations ran on the remaining six cores of the machine during the
-measurement.
+`.ci/run` on a clean clone in /work/clean, with an empty HOME and under
+`taskset -c 0,1`, was measured twice.
 
-| Step | Time (s) |
-|---|--:|
-| `make test` (128 tests) | 425 |
-| drc and pex of cap_array and rx_path | 123 |
-| spec group | 1461 |
-| faults group | 261 |
-| the rest (installs, netlists, layouts, lvs, lock) | about 311 |
+| Step | Commit 4296044 (s) | Commit 2302e6a (s) |
+|---|--:|--:|
+| `make test` | 425 (128 tests) | 493 (141 tests) |
+| drc and pex of cap_array and rx_path | 123 | 153 |
+| spec group | 1461 | 2283 |
+| faults group | 261 | 214 |
+| whole run | 2181 (36 min 21 s) | 3031 (50 min 31 s) |
 
-The bench time steps were not shortened further, because the run ends
-within 60 minutes. The extracted ccls_rx does not exist yet, and its
-parasitics will slow every hold and transfer run.
+The group times are the sign-off's own and overlap, because the sign-off
+runs groups side by side. Both runs passed. Other simulations ran on the
+remaining six cores of the machine during both measurements, lighter during the second. Commit
+2302e6a adds the 40 samples of the own row cmti_static_mc_hot, and its
+sizing holds the hold ladder to 75 V/ns or more at every corner, so every
+hold run climbs further and lasts longer. The remaining margin is about 9
+minutes. The extracted ccls_rx does not exist yet, and its parasitics will
+slow every hold and transfer run, so the benches will have to be shortened
+when it is drawn. The cheapest cuts found so far are a stop of the dynamic
+ladder at the first case that does not assert SET or RESET inside its ramp
+(every run fails the rising cases at 10 V/ns, and the three steps above it
+are about 11 % of the simulated time of a transfer run) and a largest step of 200 ps in the
+transfer bench (0.85 times the run time of 100 ps on the earlier schedule,
+and delay_set_ns 4 % longer at tt).
