@@ -7,7 +7,7 @@ export PDK_ROOT PDK
 SIZING := design/ccls_rx.sizing.yaml
 CELLS := cap_array rx_path latch bias por comp_input ccls_rx
 DRAWN := cap_array rx_path
-BENCHES := balance rest hold transfer bias powerup copy lag
+BENCHES := balance rest hold transfer bias powerup copy lag tripslew
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/netlist/%_tb.spice)
@@ -15,7 +15,7 @@ LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all netlists layouts signoff test clean
+.PHONY: all netlists layouts tables signoff test test-tables clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -57,13 +57,87 @@ build/gds/%.gds: layout/%.py layout/geometry.py build/layout/%/devices.done $(SI
 	@mkdir -p $(@D)
 	PYTHONPATH=. $(KLAYOUT_PYTHON) layout/$*.py $(SIZING) build/layout/$*/devices $@
 
+# device tables
+TABLE_LIMITS := signoff/ccls_rx.limits.toml
+TABLE_FLAVOURS := nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt
+
+# the pairs are read only when tables are asked for, because the generator imports numpy
+TABLE_POINTS := $(if $(filter tables build/tables/%,$(MAKECMDGOALS)),$(shell $(PYTHON) -m ortolan.tables points $(TABLE_LIMITS)))
+TABLES := $(foreach flavour,$(TABLE_FLAVOURS),$(TABLE_POINTS:%=build/tables/$(flavour)/%.npz)) \
+  build/tables/passives.json build/tables/mismatch.json
+
+tables: $(TABLES)
+	@test -n "$(TABLE_POINTS)" || { echo "no process and temperature read from $(TABLE_LIMITS)"; exit 1; }
+
+# the first sizing's devices are tabulated too, for the test that predicts it
+TABLE_ALSO := tests/cases/ccls_rx_466f310.sizing.yaml
+
+build/tables/%.npz: $(SIZING) $(TABLE_ALSO) ortolan/tables.py
+	$(PYTHON) -m ortolan.tables device $(SIZING) $(*D) $(*F) $@ $(TABLE_ALSO:%=--also %)
+
+build/tables/passives.json: $(SIZING) $(TABLE_LIMITS) ortolan/tables.py
+	$(PYTHON) -m ortolan.tables passives $(SIZING) $(TABLE_LIMITS) $@
+
+build/tables/mismatch/%.json: $(SIZING) $(TABLE_ALSO) ortolan/tables.py
+	$(PYTHON) -m ortolan.tables mismatch $(SIZING) $* $@ $(TABLE_ALSO:%=--also %)
+
+build/tables/mismatch.json: $(TABLE_FLAVOURS:%=build/tables/mismatch/%.json) ortolan/tables.py
+	$(PYTHON) -m ortolan.tables join $@ $(filter %.json,$^)
+
 # sign-off
 signoff: $(NETLISTS) $(LAYOUTS)
 	signoff run signoff/ccls_rx.toml
 
 test: $(NETLISTS)
 	$(PYTHON) -m pip install --quiet -e '.[test]'
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -m "not tables"
+
+# the tests that predict at every corner need the full device tables
+test-tables: $(NETLISTS)
+	$(MAKE) tables
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	$(PYTHON) -m pytest -q -m tables
 
 clean:
 	rm -rf build
+
+# trip slew of one corner; another sizing builds its own netlist under build/alt
+TRIPSLEW_SIZING := design/ccls_rx.sizing.yaml
+TRIPSLEW_ALT := build/alt/$(patsubst %.sizing,%,$(basename $(notdir $(SIZING))))
+TRIPSLEW_BUILD := $(if $(filter $(TRIPSLEW_SIZING),$(SIZING)),build,$(TRIPSLEW_ALT))
+
+.PHONY: tripslew
+tripslew: $(TRIPSLEW_BUILD)/netlist/tripslew_tb.spice
+	@test -n "$(CORNER)" || { echo "make tripslew needs CORNER=<a corner of signoff/ccls_rx.limits.toml>"; exit 1; }
+	$(PYTHON) -m ortolan.tripslew run $(CORNER) --netlist $< --folder $(TRIPSLEW_BUILD)/tripslew/$(CORNER)
+
+$(TRIPSLEW_ALT)/sizes/xschem_sizes.tcl: $(SIZING) ortolan/sizing.py ortolan/export.py ortolan/kit.py
+	$(PYTHON) -m ortolan export $(SIZING) $(@D)
+
+$(TRIPSLEW_ALT)/netlist/tripslew_tb.spice: xschem/tripslew_tb.sch $(SCHEMATICS) $(wildcard ortolan/*.py) $(TRIPSLEW_ALT)/sizes/xschem_sizes.tcl xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --preinit "source $(TRIPSLEW_ALT)/sizes/xschem_sizes.tcl" --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
+	@grep -q '^\.end' $@ || { echo "xschem wrote no testbench into $@"; rm -f $@; exit 1; }
+
+# margin model: predicted margins at every corner, and against the benches at three
+MARGIN_CORNERS := tt sf_1v98_125c ss_1v60_m40c
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+.PHONY: margins margins-check
+margins:
+	$(MAKE) tables
+	$(PYTHON) -m ortolan margins $(SIZING) --faults --json build/margins/margins.json
+
+margins-check: build/netlist/tripslew_tb.spice build/netlist/hold_tb.spice build/netlist/transfer_tb.spice
+	$(MAKE) tables
+	$(PYTHON) -m ortolan margins $(SIZING) --corners $(subst $(space),$(comma),$(MARGIN_CORNERS)) --faults --json build/margins/check.json
+	for corner in $(MARGIN_CORNERS); do \
+	  mkdir -p build/margins/sim/$$corner && \
+	  $(MAKE) tripslew CORNER=$$corner && \
+	  $(PYTHON) -m ortolan.tripslew measure build/tripslew/$$corner > build/margins/sim/$$corner/tripslew.txt && \
+	  signoff sim signoff/ccls_rx.toml hold --schematic --corner $$corner --samples 0 > build/margins/sim/$$corner/hold.txt && \
+	  signoff sim signoff/ccls_rx.toml transfer --schematic --corner $$corner > build/margins/sim/$$corner/transfer.txt || exit 1; \
+	done
+	$(PYTHON) -m ortolan.compare build/margins/check.json build/margins/sim $(MARGIN_CORNERS) | tee build/margins/compare.md

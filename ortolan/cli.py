@@ -10,7 +10,24 @@ def main(argv=None):
     export_parser = commands.add_parser("export", help="write the Tcl size tables for xschem and Magic")
     export_parser.add_argument("sizing_file")
     export_parser.add_argument("folder")
+    margins_parser = commands.add_parser("margins", help="predict every margin of a sizing at the corners of the limits file")
+    margins_parser.add_argument("sizing_file")
+    margins_parser.add_argument("--tables", default="build/tables")
+    margins_parser.add_argument("--limits", default="signoff/ccls_rx.limits.toml")
+    margins_parser.add_argument("--corners", help="corner names, separated by commas (default: every corner)")
+    margins_parser.add_argument("--json", default="build/margins/margins.json")
+    margins_parser.add_argument("--faults", action="store_true", help="also predict the specification's faults at the corners asked for")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "margins":
+        from ortolan import margins
+        from ortolan.devices import TableError
+        from ortolan.engine import ModelError
+        try:
+            return margins.main(arguments)
+        except (sizing.SizingError, TableError, ModelError) as error:
+            print(f"ortolan: {error}", file=sys.stderr)
+            return 1
 
     try:
         loaded = sizing.load(arguments.sizing_file)

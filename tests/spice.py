@@ -1,14 +1,15 @@
-import os
 import re
 import subprocess
 import tomllib
 from pathlib import Path
 
+from ortolan import tables
+
 ROOT = Path(__file__).resolve().parent.parent
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech/combined/sky130.lib.spice"
+MODELS = tables.MODELS
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 LIMITS = ROOT / "signoff" / "ccls_rx.limits.toml"
-RESCAP = {"high": "h", "low": "l"}
+INIT = "set num_threads=1\nset ngbehavior=hsa\n"
 
 
 class SimulationError(Exception):
@@ -44,6 +45,9 @@ def run(deck_template, folder, expected, **paths):
     for key, value in (paths | {"models": MODELS}).items():
         text = text.replace("{" + key + "}", str(value))
     deck.write_text(text)
+
+    # the kit's devices of several fingers need the compatibility mode that signoff sets
+    (Path(folder) / ".spiceinit").write_text(INIT)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=300)
     log = result.stdout + result.stderr
     if result.returncode != 0 or re.search(r"^Error|error:", log, re.MULTILINE):
@@ -67,14 +71,7 @@ def with_models(netlist, folder, corner="tt", extra=""):
 
 def section(corner):
     """The library section of a corner; the kit moves resistors and capacitors only about tt."""
-    if "res" not in corner and "cap" not in corner:
-        return corner["process"]
-    if corner["process"] != "tt":
-        raise ValueError(f"{corner['name']}: resistor and capacitor corners exist only about tt")
-    try:
-        return RESCAP[corner["res"]] + RESCAP[corner["cap"]]
-    except KeyError as error:
-        raise ValueError(f"{corner['name']}: no library section for {error}") from None
+    return tables.section(corner)
 
 
 def corners():
