@@ -36,8 +36,10 @@ Findings of the first plan
      - blocks delay and every CMTI row
      - CSET = CRST = 100 fF (two 4.8 um units of about 49.7 fF each).
        The decision-charge budget counts the parked charge.
-     - open: the sizer's edge and lag peaks against the probe, and the
-       hold and transfer benches
+     - the margin model against the trip-slew bench at tt, sf_1v98_125c
+       and ss_1v60_m40c: the SET1 glitch of a rising 20 V/ns ramp and every
+       edge excursion within 30 % (doc/reports/margins.md); the probe
+       itself is not modelled, the whole schematic is
    * - R2
      - The lag is a large-signal effect. A 1 mA step into the compensation
        stage settles in 50 to 85 ps for every width and standing current
@@ -112,8 +114,10 @@ Findings of the first plan
      - the two [[fault]] entries of the sign-off (tests/faults/): with IUP
        at 20 uA, the least current that holds the falling ramps, IUP at
        half width gives 0 V/ns at every 125 C corner and CCM open 0 V/ns
-       at every corner, so both fail cmti_static (doc/reports/hold.md);
-       open for the sizer's half-IUP prediction
+       at every corner, so both fail cmti_static (doc/reports/hold.md); the
+       margin model predicts 0 V/ns with CCM open and 81 V/ns with IUP at
+       half width at tt, against 24 V/ns in the trip-slew bench, so the
+       half-IUP prediction is open (ortolan:review:R7)
    * - R8
      - With CCM open the hold bench trips at its first step, where no
        figure was defined, and a measure that finds nothing voids the run.
@@ -183,8 +187,11 @@ Suspected in the first review
      - degrades every CMTI row
      - The bias generator is drawn (xschem/bias.sch). Its unit current
        spreads from 0.75 to 1.34 times the tt value over the corners
-       (doc/reports/bias.md). The sizer will model the spread.
-     - xschem/bias_tb.sch at every corner; open for the sizer
+       (doc/reports/bias.md). The margin model solves the bias core with
+       each corner's resistor.
+     - xschem/bias_tb.sch at every corner; the margin model's iq within
+       10 % of the hold bench at tt, sf_1v98_125c and ss_1v60_m40c
+       (doc/reports/margins.md)
    * - S3
      - The probe's input stages ran 36 to 41 uA each against 5 uA budgeted.
      - degrades iq
@@ -302,7 +309,10 @@ Review of the changed plan
        tolerated residual still depends on the drain-voltage mismatch,
        which the sizing study must budget.
      - rest testbench rows rest_det, rest_set1 and rest_set2 at every
-       corner; the residual budget is open with the sizer
+       corner; the margin model's quasi-static residual at each slew, with
+       the copies at their own drain voltages, and its 3-sigma trip slews
+       (doc/reports/margins.md, whose 3-sigma figures lie far below the
+       sign-off's 40 samples)
 
 Findings from measurements of the first schematic
 --------------------------------------------------
@@ -398,8 +408,10 @@ skewed by weak long devices, and each case was rerun with the old sizes.
      - The rule is a pulse test, measured by the benches: the hold bench's
        decision-node figures and the transfer bench's count of edges that
        each detector turned into a pulse.
-     - the own rows rest_edges_set1 and rest_edges_set2; open for the
-       sizer's decision model (ortolan:review:T4)
+     - the own rows rest_edges_set1 and rest_edges_set2; the margin model
+       runs the pulse through the gates and the latch, and whether a single
+       edge sets the latch agrees with the transfer bench at the three
+       corners compared (doc/reports/margins.md)
    * - T5
      - The rising-edge detector was lost at rest at sf_1v60_m40c,
        ss_1v60_m40c and ss_1v60_125c.
@@ -458,3 +470,54 @@ capacitor unit lies on the edge of the core, so CSET and CRST may not see
 the same share of the dummy edge as CCM. The balance testbench measures
 exactly this ratio on the extracted array and reads 0.12 % for CSET and
 0.07 % for CRST at every corner.
+
+Findings of the margin model
+----------------------------
+
+These came from the device tables, the trip-slew bench and the comparison
+of the margin model with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - N1
+     - In the trip-slew bench a 20 ps largest step read the rising trip
+       slews 5 to 10 % and the falling ones 66 to 82 % above 10 ps and
+       5 ps runs; the hold bench runs at the same 20 ps.
+     - overstates static CMTI above the stretch row
+     - The trip-slew bench runs at 10 ps. The hold bench is kept at 20 ps,
+       because 10 ps doubles its run time; its least figure lies far above
+       the binding row.
+     - doc/reports/tripslew.md; open (ortolan:review:N1)
+   * - N2
+     - The project's own ngspice runs (tests/spice.py) ran without
+       ngbehavior=hsa, which the sign-off sets. Without it a kit device of
+       several fingers is wrong: an nfet_01v8 of eight 0.42 um fingers had
+       a threshold of 1.18 V against 0.78 V.
+     - the tests of netlists with devices of several fingers simulated
+       other devices than the sign-off does
+     - tests/spice.py writes an init file with hsa into every run folder;
+       the bias, balance, compensation, latch, rest and rx_path tests pass
+       with it.
+     - make test; the eight-finger table check of tests/test_tables.py
+   * - N3
+     - Device tables of one finger miss the kit's corner shifts, which
+       follow the whole width: at fs, 125 C an nfet of eight fingers has a
+       threshold 67 mV below one finger.
+     - skews every model figure away from tt
+     - The tables hold each device at its own width and fingers.
+     - tests/test_tables.py, eight-finger nfet against a direct operating
+       point
+   * - N4
+     - The margin model holds falling ramps up to 400 V/ns where the bench
+       flips at 167 to 216 V/ns, puts the falling SET2 glitch closer to the
+       supply, and reads the delay 27 to 30 % short.
+     - the model cannot yet size IUP or the delay
+     - None yet; the cause on the NMOS side of the path was not found.
+     - doc/reports/margins.md; open (ortolan:margins)

@@ -13,9 +13,13 @@ the bursts with current mirrors and stores the state in an SR latch. The
 design is described in doc/ccls_rx.rst, and doc/design_review.rst holds the
 review table of the plan.
 
-The sizing tool itself is not written yet. Until it is, the sizes are kept
-by hand in design/ccls_rx.sizing.yaml, which is the one source of device
-sizes for the netlists and the layouts.
+The sizing tool's margin model is written: from device tables of the kit it
+predicts, for a sizing file, the static CMTI of each latch state and ramp
+polarity, the decision-node excursions, the delay and iq at every corner
+(doc/reports/margins.md). The search that writes a sizing from a target is
+not written yet, so the sizes are still kept by hand in
+design/ccls_rx.sizing.yaml, which is the one source of device sizes for the
+netlists and the layouts.
 
 ## Commands
 
@@ -24,7 +28,13 @@ sizes for the netlists and the layouts.
 | `make signoff` | builds every netlist and layout from source and runs `signoff run signoff/ccls_rx.toml` |
 | `make test` | installs what the tests need and runs them with pytest |
 
-`make netlists` and `make layouts` build one view alone. Everything built
+`make netlists` and `make layouts` build one view alone. `make tables`
+writes the device tables of the kit under build/tables (about 4 minutes on
+eight cores), `make margins` prints the margin table of the sizing file at
+every corner, and `make margins-check` runs the model and the benches at
+tt, sf_1v98_125c and ss_1v60_m40c and compares them. `make test-tables`
+runs the tests that need the full tables, which `make test` leaves out.
+`make tripslew CORNER=<corner>` runs the trip-slew bench at one corner. Everything built
 goes under build/. The testbenches are xschem schematics in xschem/ named
 `*_tb.sch`, and `signoff sim signoff/ccls_rx.toml hold --corner tt
 --schematic` runs one of the sign-off's benches at one corner.
@@ -38,6 +48,7 @@ goes under build/. The testbenches are xschem schematics in xschem/ named
 | bias | unit currents, bias current and power-on reset margins |
 | powerup | OUT during VDDH rises of 100 ns and 10 us with VSW at 0 and 9 V |
 | copy | current left in the path mirrors when C S is drawn from the top plates |
+| tripslew | least slew that flips each latch state on each ramp polarity, to within 5 %, and the decision-node excursions of ramps and edges |
 | lag | catch-up charge of the compensation after a current step |
 
 ## Sign-off
@@ -60,11 +71,11 @@ cells and faults not met or not built yet.
 | Magic 8.3 | device generation, extraction for LVS and parasitics |
 | netgen | LVS, run by signoff |
 | KLayout 0.30 (Python module) | placement and wiring of the layouts |
-| Python 3.11 with PyYAML | the ortolan package |
+| Python 3.11 with PyYAML and NumPy | the ortolan package |
 | pytest | tests |
 
-The SKY130 process kit (sky130A) is read from `$PDK_ROOT`. PyYAML, pytest
-and klayout are installed from PyPI by `make test`, and the EDA tools
+The SKY130 process kit (sky130A) is read from `$PDK_ROOT`. PyYAML, NumPy,
+pytest and klayout are installed from PyPI by `make test`, and the EDA tools
 above, OpenVAF among them, are installed programs of the project's
 machines. Dask, which the plan names for large sweeps, appears in the PyPI
 package list of this machine but is not installed, because the worst-case
@@ -76,7 +87,7 @@ search that would use it is not written yet.
 |---|---|
 | ortolan/ | the Python package and its command line |
 | design/ | the sizing file |
-| doc/reports/ | reports of the bias, compensation, hold and transfer runs, the characterization and the sign-off time |
+| doc/reports/ | reports of the bias, compensation, hold, transfer and trip-slew runs, the margin model, the characterization and the sign-off time |
 | xschem/ | schematics and symbols |
 | layout/ | the Magic device script and the klayout.db placement scripts |
 | signoff/ | sign-off configuration, the locked limits copy and the pending list |

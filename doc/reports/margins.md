@@ -1,0 +1,252 @@
+# Margin model
+
+The margin model of ortolan-sizer (ortolan/model.py, ortolan/engine.py,
+ortolan/margins.py) predicts, for a sizing file, the static CMTI of each
+latch state and ramp polarity, the decision-node excursions of ramps and
+edges, whether an edge alone sets the latch, the delay, iq and the rest
+levels at every corner of the locked limits. It is a large-signal model of
+the receiver's own devices, evaluated from device tables of the kit, and
+it runs without ngspice.
+
+`python3 -m ortolan margins design/ccls_rx.sizing.yaml` prints the margin
+table, names the worst case and what limits it, lists the predicted figures
+that miss a row of the specification, and writes the same as JSON
+(build/margins/margins.json by default). `--corners` restricts the corners
+and `--faults` adds the specification's two faults.
+
+## Device tables
+
+`make tables` runs `python3 -m ortolan.tables` once for each flavour
+(nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt) and each of the eleven
+process and temperature pairs of the limits file, and writes
+build/tables/FLAVOUR/PROCESS_TEMP.npz. Each file holds every device of the
+sizing file at its own width and finger count, because the kit's corner and
+mismatch shifts follow the whole width (at fs, 125 C an nfet_01v8 of eight
+0.42 um fingers has a threshold 67 mV below that of one finger of the same
+width). ngspice runs these devices with `ngbehavior=hsa`, which the sign-off
+sets too; without it a device of several fingers is wrong by orders of
+magnitude.
+
+| Quantity | Grid |
+|---|---|
+| drain and source terminal currents per um | vgs -0.4 to 2.8 V and vds 0 to 2.8 V in 0.05 V steps, vsb -1.2 to 1.8 V in 0.3 V steps |
+| the nine intrinsic capacitances of BSIM4 (cgg, cgd, cgs, cdg, cdd, cds, csg, csd, css) per um | 0.2 V steps, vsb -0.6, 0, 0.6 and 1.2 V |
+| drain and source junction capacitance per um | at vgs 0.9 V, vds 0.9 V |
+
+A negative vsb forward-biases the source junction, so the model keeps the
+clamp of a top plate that swings beyond a rail, and beyond the grid each
+quantity continues linearly. For a pfet the tables hold magnitudes (vsg,
+vsd, vbs). build/tables/passives.json holds the bias resistor and the MIM
+unit at each corner's library section and temperature, and
+build/tables/mismatch.json the spread of the gate voltage of each device
+over 40 samples of the kit's local mismatch (tt_mm, seed 1) at 1 and
+20 uA/um. The tables of the first sizing (tests/cases/ccls_rx_466f310.sizing.yaml)
+are written alongside. The whole set takes 3 min 40 s on eight cores and 25
+core-minutes, and 230 MB.
+
+## Circuit
+
+The model solves the nodes of both receiver paths (X, A1, A2, SET1, SET2
+and the gates up to DET), the compensation stage (XC, PC, PD, NC, ND) and
+the latch with its output buffer, 48 nodes in all. CSET, CRST and CCM couple
+the top plates to plates that move by VPS, VPR and VCC less VSW. The bias
+core, the replicas of the input stages and the cascode biases are solved
+once for each corner, with the bias resistor of the corner, and then held,
+since their nodes are decoupled by capacitors far larger than the gates
+they feed.
+
+The transient is backward Euler with one Newton step per time step, 2 ps
+for the first 0.6 ns and 8 ps after. Every node carries the full matrix of
+the intrinsic capacitances of the transistors on it, looked up at the
+operating point every fourth step, and its junction capacitances. The
+drain charge that follows a gate (cdg) matters: with gate capacitance alone
+the SET1 glitch of a rising 134 V/ns ramp at tt came out at 1.26 V against
+1.60 V in ngspice, and with the full matrix the front-end nodes X, A1, A2,
+PC and NC follow ngspice within 0.05 V through the ramp.
+
+## Figures
+
+| Figure | How the model finds it |
+|---|---|
+| trip slew of each state and polarity | ramps on the ladder 5 to 400 V/ns in ratios of 1.5, then three steps between the last slew held and the first that flipped; a ramp flips the latch when OUT crosses half the supply, as in the trip-slew bench |
+| glitch at 20 V/ns | highest SET1 of a rising ramp and lowest SET2 of a falling ramp, set path |
+| edge excursion and width | one VPS edge at rest, and one edge 0.1 ns into a 20 V/ns ramp of the polarity whose detector is live |
+| edge sets the latch | the same single edges, judged by OUT: the pulse test through the gates and the latch themselves |
+| delay | a set burst from the low state and a reset burst from the high state at VCC 1.6 and 1.98 V, the worse of the two, from the 50 % point of the first edge to OUT at half the supply |
+| iq | VDDH current of the operating point |
+| 3-sigma trip slew | the ramps again with each compensation copy weaker than its diode by three sigma of the copy pair and the path mirror together, from the kit's mismatch at 20 uA/um |
+| limit | lag when the trip lies below 0.85 of the quasi-static trip (the slew at which SET1 or SET2 reaches its gate's threshold with the ramp held for ever), headroom when the compensation diode then carries less than 0.9 of m C S, residual otherwise |
+
+## Against simulation
+
+The comparison below was written by
+`python3 -m ortolan.compare build/margins/check.json build/margins/sim tt sf_1v98_125c ss_1v60_m40c`
+from these runs, all of the design of commit 03274ea (the sizing and
+schematics are unchanged in commit 05560bc) with the model of commit
+05560bc:
+
+- the model: `python3 -m ortolan margins design/ccls_rx.sizing.yaml --corners tt,sf_1v98_125c,ss_1v60_m40c --faults --json build/margins/check.json`;
+- trip slews and excursions: `make tripslew CORNER=...` at the three corners (doc/reports/tripslew.md, 10 ps largest step);
+- iq: `signoff sim signoff/ccls_rx.toml hold --schematic --corner ... --samples 0`;
+- delay and the detector counts: `signoff sim signoff/ccls_rx.toml transfer --schematic --corner ...`.
+
+An excursion below the supply is compared as its distance from the supply.
+`make margins-check` makes all of these runs and the table again.
+
+| Corner | Figure | Model | Simulated | Model / simulated | Within 30 % |
+|---|---|--:|--:|--:|---|
+| tt | trip_high_rise_vns | 110 | 126 | 0.87 | yes |
+| tt | trip_high_fall_vns | 400 | 183 | 2.19 | no |
+| tt | trip_low_rise_vns | 110 | 119 | 0.92 | yes |
+| tt | trip_low_fall_vns | 400 | 167 | 2.39 | no |
+| tt | glitch_set1_rise20_pct | 38 | 35.8 | 1.06 | yes |
+| tt | glitch_set2_fall20_pct below the supply | 26.2 | 39.6 | 0.66 | no |
+| tt | edge_set1_rest_pct | 97.9 | 94.4 | 1.04 | yes |
+| tt | edge_set2_rest_pct below the supply | 99.6 | 99.3 | 1.00 | yes |
+| tt | edge_set1_rest_width_ns | 0.636 | 0.689 | 0.92 | yes |
+| tt | edge_set2_rest_width_ns | 0.89 | 1.02 | 0.87 | yes |
+| tt | edge_set1_rise20_pct | 99.6 | 97.7 | 1.02 | yes |
+| tt | edge_set2_fall20_pct below the supply | 100 | 100 | 1.00 | yes |
+| tt | iq_ua | 139 | 127 | 1.10 | yes |
+| tt | delay_ns@vddl=1.6 | 0.415 | 0.587 | 0.71 | yes |
+| tt | delay_ns@vddl=1.98 | 0.4 | 0.547 | 0.73 | yes |
+| tt | detector1_edges (an edge sets the latch) | 1 | 1 | - | yes |
+| tt | detector2_edges (an edge sets the latch) | 1 | 1 | - | yes |
+| sf_1v98_125c | trip_high_rise_vns | 89.8 | 96.5 | 0.93 | yes |
+| sf_1v98_125c | trip_high_fall_vns | 400 | 216 | 1.85 | no |
+| sf_1v98_125c | trip_low_rise_vns | 73.6 | 88.2 | 0.83 | yes |
+| sf_1v98_125c | trip_low_fall_vns | 400 | 186 | 2.15 | no |
+| sf_1v98_125c | glitch_set1_rise20_pct | 60.6 | 57.3 | 1.06 | yes |
+| sf_1v98_125c | glitch_set2_fall20_pct below the supply | 30 | 41.2 | 0.73 | yes |
+| sf_1v98_125c | edge_set1_rest_pct | 97 | 92.8 | 1.05 | yes |
+| sf_1v98_125c | edge_set2_rest_pct below the supply | 99.4 | 99.1 | 1.00 | yes |
+| sf_1v98_125c | edge_set1_rest_width_ns | 0.662 | 0.714 | 0.93 | yes |
+| sf_1v98_125c | edge_set2_rest_width_ns | 0.891 | 1.02 | 0.87 | yes |
+| sf_1v98_125c | edge_set1_rise20_pct | 104 | 103 | 1.01 | yes |
+| sf_1v98_125c | edge_set2_fall20_pct below the supply | 100 | 100 | 1.00 | yes |
+| sf_1v98_125c | iq_ua | 170 | 158 | 1.08 | yes |
+| sf_1v98_125c | delay_ns@vddl=1.6 | 0.389 | 0.549 | 0.71 | yes |
+| sf_1v98_125c | delay_ns@vddl=1.98 | 0.374 | 0.511 | 0.73 | yes |
+| sf_1v98_125c | detector1_edges (an edge sets the latch) | 1 | 1 | - | yes |
+| sf_1v98_125c | detector2_edges (an edge sets the latch) | 1 | 1 | - | yes |
+| ss_1v60_m40c | trip_high_rise_vns | 121 | 143 | 0.85 | yes |
+| ss_1v60_m40c | trip_high_fall_vns | 400 | 400 | 1.00 | yes |
+| ss_1v60_m40c | trip_low_rise_vns | 121 | 143 | 0.85 | yes |
+| ss_1v60_m40c | trip_low_fall_vns | 400 | 400 | 1.00 | yes |
+| ss_1v60_m40c | glitch_set1_rise20_pct | 29.6 | 28.4 | 1.04 | yes |
+| ss_1v60_m40c | glitch_set2_fall20_pct below the supply | 14.2 | 33.1 | 0.43 | no |
+| ss_1v60_m40c | edge_set1_rest_pct | 96.6 | 92.6 | 1.04 | yes |
+| ss_1v60_m40c | edge_set2_rest_pct below the supply | 99.7 | 99.5 | 1.00 | yes |
+| ss_1v60_m40c | edge_set1_rest_width_ns | 0.575 | 0.622 | 0.93 | yes |
+| ss_1v60_m40c | edge_set2_rest_width_ns | 0.847 | 1.01 | 0.84 | yes |
+| ss_1v60_m40c | edge_set1_rise20_pct | 101 | 98.8 | 1.02 | yes |
+| ss_1v60_m40c | edge_set2_fall20_pct below the supply | 100 | 100 | 1.00 | yes |
+| ss_1v60_m40c | iq_ua | 66.3 | 60.6 | 1.09 | yes |
+| ss_1v60_m40c | delay_ns@vddl=1.6 | 0.599 | 0.835 | 0.72 | yes |
+| ss_1v60_m40c | delay_ns@vddl=1.98 | 0.585 | 0.839 | 0.70 | no |
+| ss_1v60_m40c | detector1_edges (an edge sets the latch) | 1 | 1 | - | yes |
+| ss_1v60_m40c | detector2_edges (an edge sets the latch) | 1 | 1 | - | yes |
+
+44 of 51 figures agree within 30 %; 7 miss.
+
+The rising ramps, which set the static CMTI of this sizing, agree within
+17 % at all three corners, and so do the SET1 glitch and every edge figure.
+The misses are the falling side and the delay:
+
+- The model holds every falling ramp up to 400 V/ns at tt and
+  sf_1v98_125c, where the bench flips at 167 to 216 V/ns, and it puts the
+  SET2 glitch of a falling 20 V/ns ramp 27 to 57 % closer to the supply than
+  the bench. In ngspice the PMOS-to-NMOS side of the path (MPI, A2, M5) ramps
+  up faster than the NMOS copy; in the model the copy catches up earlier
+  and leaves less current in M5. The cause was not found.
+- The delay comes out 27 to 30 % short at all three corners, one of six
+  figures just outside 30 %. Where the time is lost was not traced.
+
+## Hand calculations
+
+Each kind of figure is held against a hand calculation or a second
+simulation by tests/test_margins.py and tests/test_tables.py:
+
+| Figure | Check |
+|---|---|
+| common-mode current | a plate ramped at 20 V/ns through 100 fF into 1 kOhm gives 2 V, C S R, within 0.1 % |
+| inverter threshold | square-law devices against the closed-form switching point within 10 mV, and the SET1 buffer's first inverter from the committed tt tables against an ngspice sweep within 20 mV |
+| mirror current | a diode fed through a resistor and an output at k = 0.375 carries k times the input within 2 % |
+| table currents and capacitance | one nfet, one pfet and one eight-finger nfet against a direct ngspice operating point within 1 %, cgg included |
+| iq and delay | the bench comparison above |
+
+## First sizing
+
+With the sizing of the first schematic (commit 466f310, kept as
+tests/cases/ccls_rx_466f310.sizing.yaml), the model names sf_1v98_125c and
+a rising ramp as the worst case at the 19 corners, as that sign-off did
+(10 V/ns there). The test that holds this needs the full tables, so it is
+marked `tables` and run by `make test-tables`, not by CI (2 min 12 s on one
+core once the tables exist).
+
+## Faults
+
+| Fault | Model at tt | Simulated at tt |
+|---|---|---|
+| IUP at half width | 81 V/ns (rising 81, falling 400) | trip-slew bench: falling 24.5 and 23.9 V/ns, rising 125.6 and 119.4 V/ns; hold bench: 20 V/ns (doc/reports/hold.md) |
+| CCM path open | 0 V/ns | 0 V/ns (hold bench) |
+
+The model predicts the open CCM path and misses the half-width IUP, which
+acts on the falling side that the model does not yet hold.
+
+## Every corner
+
+`python3 -m ortolan margins design/ccls_rx.sizing.yaml --faults` at commit
+05560bc, 535 s of CPU. Trip slews in V/ns, excursions and thresholds in
+percent of VDDH - VSSH.
+
+| Corner | iq uA | SET1 gate % | SET2 gate % | high rise | high fall | low rise | low fall | 3-sigma rise | 3-sigma fall | limit rise | delay 1.6 V ns | delay 1.98 V ns |
+|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|---|--:|--:|
+| tt | 139 | 54 | 44 | 110 | 400 | 110 | 400 | 81 | 7 | headroom | 0.415 | 0.400 |
+| ss_1v60_m40c | 66 | 49 | 44 | 121 | 400 | 121 | 400 | 81 | 400 | lag | 0.599 | 0.585 |
+| ss_1v60_125c | 164 | 59 | 47 | 163 | 400 | 121 | 400 | 81 | 11 | headroom | 0.625 | 0.605 |
+| ss_1v98_m40c | 95 | 50 | 42 | 121 | 400 | 121 | 400 | 81 | 11 | lag | 0.413 | 0.397 |
+| ss_1v98_125c | 204 | 60 | 43 | 163 | 400 | 121 | 400 | 81 | 7 | headroom | 0.490 | 0.474 |
+| ff_1v60_m40c | 88 | 50 | 44 | 90 | 400 | 90 | 400 | 81 | 400 | lag | 0.396 | 0.381 |
+| ff_1v60_125c | 186 | 61 | 47 | 81 | 400 | 74 | 400 | 55 | 11 | headroom | 0.431 | 0.417 |
+| ff_1v98_m40c | 119 | 52 | 41 | 110 | 400 | 110 | 400 | 81 | 400 | headroom | 0.295 | 0.282 |
+| ff_1v98_125c | 229 | 62 | 42 | 99 | 400 | 81 | 400 | 81 | 7 | headroom | 0.351 | 0.336 |
+| sf_1v60_m40c | 50 | 43 | 39 | 90 | 400 | 90 | 400 | 55 | 400 | lag | 0.486 | 0.475 |
+| sf_1v60_125c | 141 | 54 | 43 | 81 | 400 | 67 | 400 | 37 | 11 | lag | 0.488 | 0.475 |
+| sf_1v98_m40c | 59 | 46 | 38 | 81 | 400 | 74 | 400 | 0 | 400 | lag | 0.344 | 0.330 |
+| sf_1v98_125c | 170 | 56 | 39 | 90 | 400 | 74 | 400 | 7 | 7 | lag | 0.389 | 0.374 |
+| fs_1v60_m40c | 99 | 55 | 49 | 121 | 400 | 121 | 400 | 81 | 400 | headroom | 0.508 | 0.493 |
+| fs_1v60_125c | 205 | 65 | 51 | 400 | 400 | 121 | 400 | 81 | 11 | headroom | 0.555 | 0.538 |
+| fs_1v98_m40c | 142 | 56 | 45 | 134 | 400 | 134 | 400 | 121 | 11 | headroom | 0.359 | 0.346 |
+| fs_1v98_125c | 259 | 65 | 46 | 400 | 400 | 121 | 400 | 81 | 7 | headroom | 0.432 | 0.416 |
+| tt_rchigh_1v60_125c | 146 | 59 | 47 | 74 | 400 | 74 | 400 | 55 | 7 | headroom | 0.510 | 0.493 |
+| tt_rclow_1v98_m40c | 126 | 51 | 42 | 134 | 400 | 134 | 400 | 121 | 25 | lag | 0.354 | 0.338 |
+
+The model's least static CMTI is 67 V/ns at sf_1v60_125c (low state, rising
+ramp, limited by the lag), against 75 V/ns at the hot corners in the
+sign-off's hold ladder and 88 V/ns at sf_1v98_125c in the trip-slew bench.
+The 3-sigma trip slews fall to 0 to 11 V/ns at several corners, far below
+the sign-off's 40 samples at tt (least 75 V/ns) and at sf_1v98_125c (least
+50 V/ns). The 3-sigma case weakens both copies of a polarity by three sigma
+of the copy pair and the mirror together (4.5 % for the PMOS copies and
+10.4 % for the NMOS copies at tt), which lies beyond the extreme of 40
+samples, and on the falling side it rests on the part of the model that
+misses above.
+
+## Run time
+
+The 19 corners take 535 s of CPU with the faults at every corner, against
+the 10 s that the tool is meant to take; the three corners of the comparison take
+76 s. Most of the time goes to the table
+lookups of about 100 transistors in some 1500 lanes over 500 to 1000 time
+steps.
+
+## Left out
+
+- The bias nodes, the replica biases and the cascode biases are held during
+  a transient.
+- The latch race when SET and RESET assert together is modelled only as
+  far as both paths are identical: mismatch between the paths is not.
+- The model does not include the layout's parasitics; it follows the
+  schematic.
+- The 3-sigma case is a stacked corner of the copies, not a distribution.
