@@ -14,6 +14,9 @@ VECTORS = ("l_um", "w_um", "nf", "cdb_f_per_um", "csb_f_per_um")
 # charge in each terminal's voltage: row terminal, column terminal
 CAPACITANCES = ("cgg", "cgd", "cgs", "cdg", "cdd", "cds", "csg", "csd", "css")
 
+# the intrinsic charge of gate, drain and source, in the table's sense
+CHARGES = ("qg", "qd", "qs")
+
 # capacitance is read at this bias, in volts, until an operating point is known
 CAPACITANCE_BIAS_V = {"vsb_v": 0.0, "vgs_v": 0.9, "vds_v": 0.9}
 
@@ -44,7 +47,7 @@ def _read(path):
             found = {key: data[key] for key in data.files}
     except (OSError, ValueError) as error:
         raise TableError(f"{path} is not a readable table: {error}") from None
-    missing = [key for key in (*GRIDS, *CAP_GRIDS, *ARRAYS, *VECTORS, "caps_f_per_um") if key not in found]
+    missing = [key for key in (*GRIDS, *CAP_GRIDS, *ARRAYS, *VECTORS, "caps_f_per_um", "charges_c_per_um") if key not in found]
     if missing:
         raise TableError(f"{path} has no {', '.join(missing)}")
     shape = (len(found["l_um"]), *(len(found[key]) for key in GRIDS))
@@ -54,6 +57,9 @@ def _read(path):
     cap_shape = (len(found["l_um"]), *(len(found[key]) for key in CAP_GRIDS), len(CAPACITANCES))
     if found["caps_f_per_um"].shape != cap_shape:
         raise TableError(f"{path}: caps_f_per_um has shape {found['caps_f_per_um'].shape}, the grids give {cap_shape}")
+    charge_shape = (*cap_shape[:-1], len(CHARGES))
+    if found["charges_c_per_um"].shape != charge_shape:
+        raise TableError(f"{path}: charges_c_per_um has shape {found['charges_c_per_um'].shape}, the grids give {charge_shape}")
     for key in VECTORS:
         if found[key].shape != shape[:1]:
             raise TableError(f"{path}: {key} has {found[key].shape[0]} entries for {shape[0]} geometries")
@@ -61,7 +67,7 @@ def _read(path):
         steps = np.diff(found[key])
         if len(steps) == 0 or np.any(steps <= 0) or np.ptp(steps) > 1e-6 * abs(steps[0]):
             raise TableError(f"{path}: grid {key} is not uniform and rising")
-    for key in (*ARRAYS, "caps_f_per_um"):
+    for key in (*ARRAYS, "caps_f_per_um", "charges_c_per_um"):
         if not np.all(np.isfinite(found[key])):
             raise TableError(f"{path}: {key} holds a value that is not a number")
     return found
@@ -76,6 +82,7 @@ class Tables:
     id_a_per_um: np.ndarray
     is_a_per_um: np.ndarray
     caps_f_per_um: np.ndarray
+    charges_c_per_um: np.ndarray
     cdb_f_per_um: np.ndarray
     csb_f_per_um: np.ndarray
     rows: dict
@@ -83,7 +90,7 @@ class Tables:
     def __post_init__(self):
         # single precision halves the memory that every lookup walks through
         self.stack = np.ascontiguousarray(np.stack([self.id_a_per_um, self.is_a_per_um], axis=-1), dtype=np.float32)
-        self.caps_f_per_um = np.ascontiguousarray(self.caps_f_per_um, dtype=np.float32)
+        self.intrinsic = np.ascontiguousarray(np.concatenate([self.caps_f_per_um, self.charges_c_per_um], axis=-1), dtype=np.float32)
 
     def row(self, process, temp_c, flavour, l_um, w_um, nf):
         """The row of a device of the sizing: the tables hold every device at its own
@@ -98,7 +105,7 @@ class Tables:
 def load(folder, points):
     """Tables of every (process, temp_c) pair in points, for the four flavours."""
     grids = None
-    stacks = {key: [] for key in (*ARRAYS, "caps_f_per_um", "cdb_f_per_um", "csb_f_per_um")}
+    stacks = {key: [] for key in (*ARRAYS, "caps_f_per_um", "charges_c_per_um", "cdb_f_per_um", "csb_f_per_um")}
     rows = {}
     for process, temp_c in points:
         for flavour in FLAVOURS:
@@ -117,7 +124,7 @@ def load(folder, points):
     if grids is None:
         raise TableError("no corner asked for")
     return Tables(grids, cap_grids, *(np.asarray(stacks[key], dtype=np.float64)
-                                      for key in (*ARRAYS, "caps_f_per_um", "cdb_f_per_um", "csb_f_per_um")), rows)
+                                      for key in (*ARRAYS, "caps_f_per_um", "charges_c_per_um", "cdb_f_per_um", "csb_f_per_um")), rows)
 
 
 def _locate(grid, value):
@@ -191,15 +198,18 @@ def channel(tables, row, vgs, vds, vsb):
 
 
 def capacitances(tables, row, vgs, vds, vsb):
-    """The nine intrinsic capacitances per um in the order of CAPACITANCES, with drain
-    and source swapped back for a device that runs reversed."""
+    """The nine intrinsic capacitances per um in the order of CAPACITANCES and the three
+    charges per um in the order of CHARGES, in the table's sense, with drain and source
+    swapped back for a device that runs reversed."""
     reverse = vds < 0
     vgs_e = np.where(reverse, vgs - vds, vgs)
     vds_e = np.abs(vds)
     vsb_e = np.where(reverse, vsb + vds, vsb)
-    value = trilinear(tables.caps_f_per_um, row, vsb_e, vgs_e, vds_e, tables.cap_grids)[0]
-    swapped = value[..., [CAPACITANCES.index(name) for name in SWAPPED]]
-    return np.where(reverse[..., None], swapped, value)
+    value = trilinear(tables.intrinsic, row, vsb_e, vgs_e, vds_e, tables.cap_grids)[0]
+    caps, charges = value[..., :len(CAPACITANCES)], value[..., len(CAPACITANCES):]
+    caps = np.where(reverse[..., None], caps[..., [CAPACITANCES.index(name) for name in SWAPPED]], caps)
+    charges = np.where(reverse[..., None], charges[..., [0, 2, 1]], charges)
+    return caps, charges
 
 
 # each capacitance of a reversed device read from the table's entry with drain and source swapped

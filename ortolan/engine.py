@@ -4,10 +4,7 @@ import numpy as np
 
 from ortolan import devices
 
-NEWTON_STEPS = 1
-
-# the capacitances follow the bias slowly, so they are looked up every few steps
-CAPACITANCE_EVERY = 4
+NEWTON_STEPS = 2
 STEP_LIMIT_V = 0.3
 
 TERMINALS = {"d": 0, "g": 1, "s": 2}
@@ -82,7 +79,6 @@ class Lanes:
         self.size = nodes
         self.held_v = np.asarray(held_v, dtype=float).reshape(count, len(circuit.held))
         self.follow_capacitance = False
-        self.steps = 0
 
         transistors = circuit.transistors
         self.names = [t.name for t in transistors]
@@ -140,7 +136,8 @@ class Lanes:
 
         # first capacitance at a mid-supply bias, until an operating point is known
         middle = {key: np.full(self.rows.shape, value) for key, value in devices.CAPACITANCE_BIAS_V.items()}
-        self.capacitance = self._assemble(devices.capacitances(tables, self.rows, middle["vgs_v"], middle["vds_v"], middle["vsb_v"]))
+        self.capacitance = self._assemble(devices.capacitances(tables, self.rows, middle["vgs_v"], middle["vds_v"], middle["vsb_v"])[0])
+        self._charge_flat = [(lanes * nodes + np.minimum(terminal, nodes - 1), terminal < nodes) for terminal in (gate, drain, source)]
 
     def _assemble(self, intrinsic_f):
         """Node capacitance as a matrix, the slope of each node's charge in each node's
@@ -153,8 +150,16 @@ class Lanes:
             matrix += np.bincount(index[valid], values[valid], minlength=total)
         return matrix.reshape(self.count, self.size, self.size)
 
-    def operating_capacitance(self, solved):
-        return self._assemble(devices.capacitances(self.tables, self.rows, *self._bias(solved)))
+    def charge(self, solved):
+        """Charge of every solved node and its slope in every node's voltage: the
+        transistors' intrinsic charges, and the fixed capacitors charged to the node."""
+        caps, charges = devices.capacitances(self.tables, self.rows, *self._bias(solved))
+        total = np.sum(self.fixed_f * solved[:, None, :], axis=2)
+        flat = np.zeros(self.count * self.size)
+        values = self.sign[None, :, None] * charges * self.width[None, :, None]
+        for column, (index, valid) in enumerate(self._charge_flat):
+            flat += np.bincount(index[valid], values[..., column][valid], minlength=self.count * self.size)
+        return total + flat.reshape(self.count, self.size), self._assemble(caps)
 
     def voltages(self, solved):
         return np.concatenate([solved, self.held_v], axis=1)
@@ -212,12 +217,19 @@ class Lanes:
         """One backward-Euler step; plate_change_v is the move of each coupling plate."""
         previous = solved
         guess = solved.copy()
-        if self.follow_capacitance and self.steps % CAPACITANCE_EVERY == 0:
-            self.capacitance = self.operating_capacitance(previous)
-        self.steps += 1
-        for _ in range(NEWTON_STEPS):
+        if self.follow_capacitance:
+            before, self.capacitance = self.charge(previous)
+            after = before
+        for iteration in range(NEWTON_STEPS if self.follow_capacitance else 1):
             current, jacobian = self.currents(guess)
-            residual = np.sum(self.capacitance * (guess - previous)[:, None, :], axis=2) / dt_s - current
+            if self.follow_capacitance:
+                # charge, not capacitance times a step, so that a capacitance that falls
+                # steeply with the swing, as in a device leaving triode, keeps its charge
+                if iteration:
+                    after, self.capacitance = self.charge(guess)
+                residual = (after - before) / dt_s - current
+            else:
+                residual = np.sum(self.capacitance * (guess - previous)[:, None, :], axis=2) / dt_s - current
             if self.coupling_nodes.size:
                 np.subtract.at(residual, (slice(None), self.coupling_nodes), self.coupling_f * plate_change_v / dt_s)
             matrix = self.capacitance / dt_s - jacobian

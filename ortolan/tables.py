@@ -25,10 +25,13 @@ SWEEP_STOP_V = 2.8
 STEP_V = 0.05
 VSB_V = (-1.2, -0.9, -0.6, -0.3, 0.0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8)
 
-# the intrinsic capacitances vary slowly, so they take a coarser grid of their own
+# the intrinsic charges vary slowly with vgs, so they take a coarser vgs grid of their
+# own; in vds they keep the currents' step, because a device leaving triode sheds its
+# drain charge within 0.2 V
 CAP_STEP_V = 0.2
 CAP_VSB_V = (-0.6, 0.0, 0.6, 1.2)
 CAPACITANCES = ("cgg", "cgd", "cgs", "cdg", "cdd", "cds", "csg", "csd", "css")
+CHARGES = ("qg", "qd", "qs")
 
 # the bias core's source device is this many unit nfets in as many fingers
 BIAS_CORE_UNITS = 8
@@ -89,6 +92,11 @@ class Grid:
     vds_v: np.ndarray
     vsb_v: np.ndarray
     step_v: float
+    vds_step_v: float = None
+
+    @property
+    def drain_step_v(self):
+        return self.step_v if self.vds_step_v is None else self.vds_step_v
 
     @property
     def points(self):
@@ -100,17 +108,18 @@ def steps(start_v, stop_v, step_v):
     return np.round(start_v + step_v * np.arange(count), 9)
 
 
-def make_grid(step_v=STEP_V, vsb_v=VSB_V):
-    if step_v <= 0:
-        raise TableError(f"grid step must be positive, got {step_v} V")
-    for start_v in (VGS_START_V, VDS_START_V):
-        count = (SWEEP_STOP_V - start_v) / step_v
+def make_grid(step_v=STEP_V, vsb_v=VSB_V, vds_step_v=None):
+    vds_step_v = step_v if vds_step_v is None else vds_step_v
+    for start_v, step in ((VGS_START_V, step_v), (VDS_START_V, vds_step_v)):
+        if step <= 0:
+            raise TableError(f"grid step must be positive, got {step} V")
+        count = (SWEEP_STOP_V - start_v) / step
         if abs(count - round(count)) > 1e-6:
-            raise TableError(f"a step of {step_v} V does not divide {start_v} to {SWEEP_STOP_V} V")
+            raise TableError(f"a step of {step} V does not divide {start_v} to {SWEEP_STOP_V} V")
     if not vsb_v:
         raise TableError("no vsb value given")
-    return Grid(steps(VGS_START_V, SWEEP_STOP_V, step_v), steps(VDS_START_V, SWEEP_STOP_V, step_v),
-                np.round(np.array(sorted(vsb_v), dtype=float), 9), step_v)
+    return Grid(steps(VGS_START_V, SWEEP_STOP_V, step_v), steps(VDS_START_V, SWEEP_STOP_V, vds_step_v),
+                np.round(np.array(sorted(vsb_v), dtype=float), 9), step_v, vds_step_v)
 
 
 def check_flavour(flavour):
@@ -321,7 +330,7 @@ def device_deck(flavour, process, temp_c, found, grid, cap_grid):
             lines += [f"vdrain{index} d d{index} 0", f"vsource{index} s{index} 0 0"]
         lines.append(instance(name, (f"d{index}", "g", f"s{index}", "b"), flavour, geometry))
         vectors += [f"i(vdrain{index})", f"i(vsource{index})"]
-        intrinsic += [f"{device_path(name, flavour)}[{parameter}]" for parameter in CAPACITANCES]
+        intrinsic += [f"{device_path(name, flavour)}[{parameter}]" for parameter in CAPACITANCES + CHARGES]
     caps = [f"{device_path(f'xdevice{index}', flavour)}[{parameter}]"
             for index in range(len(found)) for parameter in ("capbd", "capbs")]
 
@@ -334,7 +343,7 @@ def device_deck(flavour, process, temp_c, found, grid, cap_grid):
               f"save {' '.join(vectors)}",
               f"foreach vsb_v {vsb_list}",
               "alter vsb dc = $vsb_v",
-              f"dc vds {grid.vds_v[0]:.9g} {grid.vds_v[-1]:.9g} {grid.step_v:.9g} "
+              f"dc vds {grid.vds_v[0]:.9g} {grid.vds_v[-1]:.9g} {grid.drain_step_v:.9g} "
               f"vgs {grid.vgs_v[0]:.9g} {grid.vgs_v[-1]:.9g} {grid.step_v:.9g}",
               f"wrdata {SWEEP_FILE} {' '.join(vectors)}",
               "destroy all",
@@ -342,7 +351,7 @@ def device_deck(flavour, process, temp_c, found, grid, cap_grid):
               f"save {' '.join(intrinsic)}",
               f"foreach vsb_v {' '.join(f'{value:.9g}' for value in cap_grid.vsb_v)}",
               "alter vsb dc = $vsb_v",
-              f"dc vds {cap_grid.vds_v[0]:.9g} {cap_grid.vds_v[-1]:.9g} {cap_grid.step_v:.9g} "
+              f"dc vds {cap_grid.vds_v[0]:.9g} {cap_grid.vds_v[-1]:.9g} {cap_grid.drain_step_v:.9g} "
               f"vgs {cap_grid.vgs_v[0]:.9g} {cap_grid.vgs_v[-1]:.9g} {cap_grid.step_v:.9g}",
               f"wrdata {CAPS_FILE} {' '.join(intrinsic)}",
               "destroy all",
@@ -377,7 +386,8 @@ def swept(text, names, grid, per_device, label):
 def device_arrays(log, sweep, caps, flavour, found, grid, cap_grid, vectors, intrinsic):
     currents = swept(sweep, vectors, grid, 2, "current")
     id_a, is_a = currents[..., 0], currents[..., 1]
-    capacitances = swept(caps, intrinsic, cap_grid, len(CAPACITANCES), "capacitance")
+    intrinsic_values = swept(caps, intrinsic, cap_grid, len(CAPACITANCES) + len(CHARGES), "capacitance")
+    capacitances, charges = intrinsic_values[..., :len(CAPACITANCES)], intrinsic_values[..., len(CAPACITANCES):]
 
     printed = printed_values(log)
     cdb_f = np.empty(len(found))
@@ -397,6 +407,7 @@ def device_arrays(log, sweep, caps, flavour, found, grid, cap_grid, vectors, int
         "id_a_per_um": (id_a / per_um).astype(np.float32),
         "is_a_per_um": (is_a / per_um).astype(np.float32),
         "caps_f_per_um": (capacitances / per_um[..., None]).astype(np.float32),
+        "charges_c_per_um": (charges / per_um[..., None]).astype(np.float32),
         "cdb_f_per_um": cdb_f / width_um,
         "csb_f_per_um": csb_f / width_um,
     }
@@ -411,7 +422,7 @@ def device_table(sizing_path, flavour, point, out, generator, step_v=STEP_V, vsb
     loaded = [load_sizing(path) for path in (sizing_path, *also)]
     found = geometries(loaded, flavour, cells)
     grid = make_grid(step_v, vsb_v)
-    cap_grid = make_grid(max(step_v, CAP_STEP_V), CAP_VSB_V)
+    cap_grid = make_grid(max(step_v, CAP_STEP_V), CAP_VSB_V, step_v)
 
     deck, vectors, intrinsic = device_deck(flavour, process, temp_c, found, grid, cap_grid)
     log, sweep, caps = simulate(deck, work)

@@ -43,7 +43,8 @@ def write_square_law(folder, flavours=("nfet_01v8", "pfet_01v8")):
         caps[..., devices.CAPACITANCES.index("csg")] = -1e-15
         caps[..., devices.CAPACITANCES.index("css")] = 1e-15
         np.savez(path, **grids, **cap_grids, l_um=np.ones(len(widths)), w_um=widths, nf=np.ones(len(widths), dtype=int),
-                 id_a_per_um=block, is_a_per_um=block, caps_f_per_um=caps, cdb_f_per_um=np.full(len(widths), 0.5e-15),
+                 id_a_per_um=block, is_a_per_um=block, caps_f_per_um=caps,
+                 charges_c_per_um=np.zeros((*caps.shape[:-1], len(devices.CHARGES))), cdb_f_per_um=np.full(len(widths), 0.5e-15),
                  csb_f_per_um=np.full(len(widths), 0.5e-15))
     return devices.load(folder, [("tt", 27.0)])
 

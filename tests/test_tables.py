@@ -16,7 +16,7 @@ CASES = Path(__file__).resolve().parent / "cases" / "tables"
 SWEPT_KEYS = ("id_a_per_um", "is_a_per_um")
 GEOMETRY_KEYS = ("l_um", "w_um", "nf", "cdb_f_per_um", "csb_f_per_um")
 KEYS = ("vgs_v", "vds_v", "vsb_v", "cap_vgs_v", "cap_vds_v", "cap_vsb_v", *GEOMETRY_KEYS, *SWEPT_KEYS,
-        "caps_f_per_um", "process", "temp_c", "generator")
+        "caps_f_per_um", "charges_c_per_um", "process", "temp_c", "generator")
 
 
 def small(flavour):
@@ -55,7 +55,9 @@ def test_small_table_has_every_key_with_consistent_shapes(flavour):
         assert table[key].shape == (count,), key
     capacitances = (count, len(table["cap_vsb_v"]), len(table["cap_vgs_v"]), len(table["cap_vds_v"]), len(tables.CAPACITANCES))
     assert table["caps_f_per_um"].shape == capacitances
+    assert table["charges_c_per_um"].shape == (*capacitances[:-1], len(tables.CHARGES))
     assert np.all(np.isfinite(table["caps_f_per_um"]))
+    assert np.all(np.isfinite(table["charges_c_per_um"]))
     assert str(table["process"]) == "tt"
     assert float(table["temp_c"]) == 27.0
     assert str(table["generator"]).startswith(f"python3 -m ortolan.tables device design/ccls_rx.sizing.yaml {flavour} tt_27")
@@ -140,7 +142,7 @@ def small_grid():
     loaded = tables.load_sizing(SIZING)
     found = tables.geometries(loaded, "nfet_01v8", ["rx_path"])
     grid = tables.make_grid(0.1, (-0.6, 0.0, 0.6))
-    cap_grid = tables.make_grid(tables.CAP_STEP_V, tables.CAP_VSB_V)
+    cap_grid = tables.make_grid(tables.CAP_STEP_V, tables.CAP_VSB_V, 0.1)
     _, vectors, intrinsic = tables.device_deck("nfet_01v8", "tt", 27.0, found, grid, cap_grid)
     return found, grid, cap_grid, vectors, intrinsic
 
@@ -264,3 +266,17 @@ def test_multi_finger_table_matches_a_direct_operating_point_under_hsa(tmp_path)
     cap = table["caps_f_per_um"][geometry, grid_index(table["cap_vsb_v"], 0.6), grid_index(table["cap_vgs_v"], 0.8),
                                  grid_index(table["cap_vds_v"], 0.6), tables.CAPACITANCES.index("cgg")] * 8.0
     assert cap == pytest.approx(float(values["@m.xdevice.msky130_fd_pr__nfet_01v8[cgg]"]), rel=0.01)
+
+
+@pytest.mark.parametrize("flavour", ("nfet_01v8", "pfet_01v8_lvt"))
+def test_charges_rise_with_the_gate_as_cgg_says(flavour):
+    table = small(flavour)
+    geometry = 0
+    vsb = grid_index(table["cap_vsb_v"], 0.0)
+    vgs = table["cap_vgs_v"]
+    low, high = grid_index(vgs, 1.0), grid_index(vgs, 1.4)
+    vds = grid_index(table["cap_vds_v"], 1.0)
+    charge = table["charges_c_per_um"][geometry, vsb, :, vds, tables.CHARGES.index("qg")]
+    slope = (charge[high] - charge[low]) / (vgs[high] - vgs[low])
+    cgg = table["caps_f_per_um"][geometry, vsb, grid_index(vgs, 1.2), vds, tables.CAPACITANCES.index("cgg")]
+    assert slope == pytest.approx(cgg, rel=0.1)
