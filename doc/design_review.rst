@@ -115,7 +115,7 @@ Findings of the first plan
        at 20 uA, the least current that holds the falling ramps, IUP at
        half width gives 0 V/ns at every 125 C corner and CCM open 0 V/ns
        at every corner, so both fail cmti_static (doc/reports/hold.md); the
-       margin model predicts 0 V/ns with CCM open and 81 V/ns with IUP at
+       margin model predicts 0 V/ns with CCM open and 121 V/ns with IUP at
        half width at tt, against 24 V/ns in the trip-slew bench, so the
        half-IUP prediction is open (ortolan:review:R7)
    * - R8
@@ -516,8 +516,18 @@ of the margin model with it.
        point
    * - N4
      - The margin model holds falling ramps up to 400 V/ns where the bench
-       flips at 167 to 216 V/ns, puts the falling SET2 glitch closer to the
-       supply, and reads the delay 27 to 30 % short.
+       flips at 167 to 216 V/ns, and reads the delay 29 to 33 % short.
      - the model cannot yet size IUP or the delay
-     - None yet; the cause on the NMOS side of the path was not found.
+     - None yet; the falling side sits at the SET2 inverter's threshold,
+       and the cause was not found.
      - doc/reports/margins.md; open (ortolan:margins)
+   * - N5
+     - Integrating capacitance times the voltage step loaded SET2 with the
+       27 fF triode drain capacitance of IUP, which falls to 1 fF within
+       0.25 V: a 200 uA, 20 ps step moved SET2 by 0.150 V in the model and
+       0.251 V in ngspice, and the falling glitch came out a third short.
+     - misplaces every decision-node excursion
+     - The model integrates the BSIM4 charges, tabulated in 0.05 V steps of
+       vds; the same step then moves SET2 by 0.259 V.
+     - doc/reports/margins.md; the glitches of both polarities within 26 %
+       of the trip-slew bench at three corners

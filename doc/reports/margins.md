@@ -30,7 +30,7 @@ magnitude.
 | Quantity | Grid |
 |---|---|
 | drain and source terminal currents per um | vgs -0.4 to 2.8 V and vds 0 to 2.8 V in 0.05 V steps, vsb -1.2 to 1.8 V in 0.3 V steps |
-| the nine intrinsic capacitances of BSIM4 (cgg, cgd, cgs, cdg, cdd, cds, csg, csd, css) per um | 0.2 V steps, vsb -0.6, 0, 0.6 and 1.2 V |
+| the nine intrinsic capacitances of BSIM4 (cgg, cgd, cgs, cdg, cdd, cds, csg, csd, css) and the gate, drain and source charges per um | vgs in 0.2 V steps, vds in 0.05 V steps, vsb -0.6, 0, 0.6 and 1.2 V |
 | drain and source junction capacitance per um | at vgs 0.9 V, vds 0.9 V |
 
 A negative vsb forward-biases the source junction, so the model keeps the
@@ -41,8 +41,8 @@ unit at each corner's library section and temperature, and
 build/tables/mismatch.json the spread of the gate voltage of each device
 over 40 samples of the kit's local mismatch (tt_mm, seed 1) at 1 and
 20 uA/um. The tables of the first sizing (tests/cases/ccls_rx_466f310.sizing.yaml)
-are written alongside. The whole set takes 3 min 40 s on eight cores and 25
-core-minutes, and 230 MB.
+are written alongside. The whole set takes 4 min 34 s on six cores and 25
+core-minutes, and 293 MB.
 
 ## Circuit
 
@@ -55,14 +55,19 @@ once for each corner, with the bias resistor of the corner, and then held,
 since their nodes are decoupled by capacitors far larger than the gates
 they feed.
 
-The transient is backward Euler with one Newton step per time step, 2 ps
-for the first 0.6 ns and 8 ps after. Every node carries the full matrix of
-the intrinsic capacitances of the transistors on it, looked up at the
-operating point every fourth step, and its junction capacitances. The
-drain charge that follows a gate (cdg) matters: with gate capacitance alone
-the SET1 glitch of a rising 134 V/ns ramp at tt came out at 1.26 V against
-1.60 V in ngspice, and with the full matrix the front-end nodes X, A1, A2,
-PC and NC follow ngspice within 0.05 V through the ramp.
+The transient is backward Euler on the node charges, with two Newton steps
+per time step, 2 ps for the first 0.6 ns and 8 ps after. The charge of a
+node is the sum of the BSIM4 gate, drain and source charges of the
+transistors on it, read from the tables at the operating point, and of its
+junction and coupling capacitors; the full matrix of the intrinsic
+capacitances is the Newton step's slope. Charge matters where a
+capacitance falls steeply with the swing. IUP rests in triode, and its
+drain capacitance of 27 fF falls to 1 fF within 0.25 V: a 200 uA, 20 ps
+step into SET2 at tt moves it by 0.251 V in ngspice, 0.259 V in the model
+on charges, and 0.150 V when the model integrated capacitance times the
+voltage step. The drain charge that follows a gate (cdg) matters too: with
+gate capacitance alone the SET1 glitch of a rising 134 V/ns ramp at tt came
+out at 1.26 V against 1.60 V in ngspice.
 
 ## Figures
 
@@ -82,8 +87,8 @@ PC and NC follow ngspice within 0.05 V through the ramp.
 The comparison below was written by
 `python3 -m ortolan.compare build/margins/check.json build/margins/sim tt sf_1v98_125c ss_1v60_m40c`
 from these runs, all of the design of commit 03274ea (the sizing and
-schematics are unchanged in commit 05560bc) with the model of commit
-05560bc:
+schematics are unchanged in commit 57165f2) with the model of commit
+57165f2:
 
 - the model: `python3 -m ortolan margins design/ccls_rx.sizing.yaml --corners tt,sf_1v98_125c,ss_1v60_m40c --faults --json build/margins/check.json`;
 - trip slews and excursions: `make tripslew CORNER=...` at the three corners (doc/reports/tripslew.md, 10 ps largest step);
@@ -95,71 +100,74 @@ An excursion below the supply is compared as its distance from the supply.
 
 | Corner | Figure | Model | Simulated | Model / simulated | Within 30 % |
 |---|---|--:|--:|--:|---|
-| tt | trip_high_rise_vns | 110 | 126 | 0.87 | yes |
+| tt | trip_high_rise_vns | 134 | 126 | 1.06 | yes |
 | tt | trip_high_fall_vns | 400 | 183 | 2.19 | no |
-| tt | trip_low_rise_vns | 110 | 119 | 0.92 | yes |
+| tt | trip_low_rise_vns | 121 | 119 | 1.01 | yes |
 | tt | trip_low_fall_vns | 400 | 167 | 2.39 | no |
-| tt | glitch_set1_rise20_pct | 38 | 35.8 | 1.06 | yes |
-| tt | glitch_set2_fall20_pct below the supply | 26.2 | 39.6 | 0.66 | no |
-| tt | edge_set1_rest_pct | 97.9 | 94.4 | 1.04 | yes |
-| tt | edge_set2_rest_pct below the supply | 99.6 | 99.3 | 1.00 | yes |
-| tt | edge_set1_rest_width_ns | 0.636 | 0.689 | 0.92 | yes |
-| tt | edge_set2_rest_width_ns | 0.89 | 1.02 | 0.87 | yes |
-| tt | edge_set1_rise20_pct | 99.6 | 97.7 | 1.02 | yes |
+| tt | glitch_set1_rise20_pct | 34.1 | 35.8 | 0.95 | yes |
+| tt | glitch_set2_fall20_pct below the supply | 36 | 39.6 | 0.91 | yes |
+| tt | edge_set1_rest_pct | 97.8 | 94.4 | 1.04 | yes |
+| tt | edge_set2_rest_pct below the supply | 99.5 | 99.3 | 1.00 | yes |
+| tt | edge_set1_rest_width_ns | 0.61 | 0.689 | 0.89 | yes |
+| tt | edge_set2_rest_width_ns | 0.877 | 1.02 | 0.86 | yes |
+| tt | edge_set1_rise20_pct | 99.7 | 97.7 | 1.02 | yes |
 | tt | edge_set2_fall20_pct below the supply | 100 | 100 | 1.00 | yes |
 | tt | iq_ua | 139 | 127 | 1.10 | yes |
-| tt | delay_ns@vddl=1.6 | 0.415 | 0.587 | 0.71 | yes |
-| tt | delay_ns@vddl=1.98 | 0.4 | 0.547 | 0.73 | yes |
+| tt | delay_ns@vddl=1.6 | 0.404 | 0.587 | 0.69 | no |
+| tt | delay_ns@vddl=1.98 | 0.39 | 0.547 | 0.71 | yes |
 | tt | detector1_edges (an edge sets the latch) | 1 | 1 | - | yes |
 | tt | detector2_edges (an edge sets the latch) | 1 | 1 | - | yes |
-| sf_1v98_125c | trip_high_rise_vns | 89.8 | 96.5 | 0.93 | yes |
+| sf_1v98_125c | trip_high_rise_vns | 99.2 | 96.5 | 1.03 | yes |
 | sf_1v98_125c | trip_high_fall_vns | 400 | 216 | 1.85 | no |
-| sf_1v98_125c | trip_low_rise_vns | 73.6 | 88.2 | 0.83 | yes |
+| sf_1v98_125c | trip_low_rise_vns | 89.8 | 88.2 | 1.02 | yes |
 | sf_1v98_125c | trip_low_fall_vns | 400 | 186 | 2.15 | no |
-| sf_1v98_125c | glitch_set1_rise20_pct | 60.6 | 57.3 | 1.06 | yes |
-| sf_1v98_125c | glitch_set2_fall20_pct below the supply | 30 | 41.2 | 0.73 | yes |
+| sf_1v98_125c | glitch_set1_rise20_pct | 59.5 | 57.3 | 1.04 | yes |
+| sf_1v98_125c | glitch_set2_fall20_pct below the supply | 37.8 | 41.2 | 0.92 | yes |
 | sf_1v98_125c | edge_set1_rest_pct | 97 | 92.8 | 1.05 | yes |
 | sf_1v98_125c | edge_set2_rest_pct below the supply | 99.4 | 99.1 | 1.00 | yes |
-| sf_1v98_125c | edge_set1_rest_width_ns | 0.662 | 0.714 | 0.93 | yes |
-| sf_1v98_125c | edge_set2_rest_width_ns | 0.891 | 1.02 | 0.87 | yes |
+| sf_1v98_125c | edge_set1_rest_width_ns | 0.643 | 0.714 | 0.90 | yes |
+| sf_1v98_125c | edge_set2_rest_width_ns | 0.888 | 1.02 | 0.87 | yes |
 | sf_1v98_125c | edge_set1_rise20_pct | 104 | 103 | 1.01 | yes |
 | sf_1v98_125c | edge_set2_fall20_pct below the supply | 100 | 100 | 1.00 | yes |
 | sf_1v98_125c | iq_ua | 170 | 158 | 1.08 | yes |
-| sf_1v98_125c | delay_ns@vddl=1.6 | 0.389 | 0.549 | 0.71 | yes |
-| sf_1v98_125c | delay_ns@vddl=1.98 | 0.374 | 0.511 | 0.73 | yes |
+| sf_1v98_125c | delay_ns@vddl=1.6 | 0.379 | 0.549 | 0.69 | no |
+| sf_1v98_125c | delay_ns@vddl=1.98 | 0.364 | 0.511 | 0.71 | yes |
 | sf_1v98_125c | detector1_edges (an edge sets the latch) | 1 | 1 | - | yes |
 | sf_1v98_125c | detector2_edges (an edge sets the latch) | 1 | 1 | - | yes |
-| ss_1v60_m40c | trip_high_rise_vns | 121 | 143 | 0.85 | yes |
+| ss_1v60_m40c | trip_high_rise_vns | 148 | 143 | 1.04 | yes |
 | ss_1v60_m40c | trip_high_fall_vns | 400 | 400 | 1.00 | yes |
-| ss_1v60_m40c | trip_low_rise_vns | 121 | 143 | 0.85 | yes |
+| ss_1v60_m40c | trip_low_rise_vns | 148 | 143 | 1.04 | yes |
 | ss_1v60_m40c | trip_low_fall_vns | 400 | 400 | 1.00 | yes |
-| ss_1v60_m40c | glitch_set1_rise20_pct | 29.6 | 28.4 | 1.04 | yes |
-| ss_1v60_m40c | glitch_set2_fall20_pct below the supply | 14.2 | 33.1 | 0.43 | no |
-| ss_1v60_m40c | edge_set1_rest_pct | 96.6 | 92.6 | 1.04 | yes |
+| ss_1v60_m40c | glitch_set1_rise20_pct | 22.8 | 28.4 | 0.80 | yes |
+| ss_1v60_m40c | glitch_set2_fall20_pct below the supply | 24.5 | 33.1 | 0.74 | yes |
+| ss_1v60_m40c | edge_set1_rest_pct | 96.7 | 92.6 | 1.04 | yes |
 | ss_1v60_m40c | edge_set2_rest_pct below the supply | 99.7 | 99.5 | 1.00 | yes |
-| ss_1v60_m40c | edge_set1_rest_width_ns | 0.575 | 0.622 | 0.93 | yes |
-| ss_1v60_m40c | edge_set2_rest_width_ns | 0.847 | 1.01 | 0.84 | yes |
-| ss_1v60_m40c | edge_set1_rise20_pct | 101 | 98.8 | 1.02 | yes |
+| ss_1v60_m40c | edge_set1_rest_width_ns | 0.546 | 0.622 | 0.88 | yes |
+| ss_1v60_m40c | edge_set2_rest_width_ns | 0.836 | 1.01 | 0.83 | yes |
+| ss_1v60_m40c | edge_set1_rise20_pct | 100 | 98.8 | 1.01 | yes |
 | ss_1v60_m40c | edge_set2_fall20_pct below the supply | 100 | 100 | 1.00 | yes |
 | ss_1v60_m40c | iq_ua | 66.3 | 60.6 | 1.09 | yes |
-| ss_1v60_m40c | delay_ns@vddl=1.6 | 0.599 | 0.835 | 0.72 | yes |
-| ss_1v60_m40c | delay_ns@vddl=1.98 | 0.585 | 0.839 | 0.70 | no |
+| ss_1v60_m40c | delay_ns@vddl=1.6 | 0.581 | 0.835 | 0.70 | no |
+| ss_1v60_m40c | delay_ns@vddl=1.98 | 0.567 | 0.839 | 0.67 | no |
 | ss_1v60_m40c | detector1_edges (an edge sets the latch) | 1 | 1 | - | yes |
 | ss_1v60_m40c | detector2_edges (an edge sets the latch) | 1 | 1 | - | yes |
 
-44 of 51 figures agree within 30 %; 7 miss.
+43 of 51 figures agree within 30 %; 8 miss.
 
-The rising ramps, which set the static CMTI of this sizing, agree within
-17 % at all three corners, and so do the SET1 glitch and every edge figure.
-The misses are the falling side and the delay:
+The trip slews of the rising ramps, which set the static CMTI of this
+sizing, agree within 6 % at all three corners, the glitches of both
+polarities within 26 %, and the edge figures and iq as the table shows.
+The misses are the falling trip slews and the delay:
 
 - The model holds every falling ramp up to 400 V/ns at tt and
-  sf_1v98_125c, where the bench flips at 167 to 216 V/ns, and it puts the
-  SET2 glitch of a falling 20 V/ns ramp 27 to 57 % closer to the supply than
-  the bench. In ngspice the PMOS-to-NMOS side of the path (MPI, A2, M5) ramps
-  up faster than the NMOS copy; in the model the copy catches up earlier
-  and leaves less current in M5. The cause was not found.
-- The delay comes out 27 to 30 % short at all three corners, one of six
+  sf_1v98_125c, where the bench flips at 167 to 216 V/ns, although it puts
+  the SET2 glitch of a falling 20 V/ns ramp within 26 % of the bench. With
+  IUP at half width the model's SET2 falls to 0.81 V at 24 V/ns, at the
+  SET2 inverter's threshold of 44 %, and its output reaches only 43 % of the
+  supply, where the bench flips; the falling side therefore sits at the
+  threshold, where a few tens of millivolts decide. The cause of the
+  difference was not found.
+- The delay comes out 29 to 33 % short at all three corners, four of six
   figures just outside 30 %. Where the time is lost was not traced.
 
 ## Hand calculations
@@ -181,14 +189,14 @@ With the sizing of the first schematic (commit 466f310, kept as
 tests/cases/ccls_rx_466f310.sizing.yaml), the model names sf_1v98_125c and
 a rising ramp as the worst case at the 19 corners, as that sign-off did
 (10 V/ns there). The test that holds this needs the full tables, so it is
-marked `tables` and run by `make test-tables`, not by CI (2 min 12 s on one
-core once the tables exist).
+marked `tables` and run by `make test-tables`, not by CI (9 min 20 s on one
+core once the tables exist, at commit 57165f2).
 
 ## Faults
 
 | Fault | Model at tt | Simulated at tt |
 |---|---|---|
-| IUP at half width | 81 V/ns (rising 81, falling 400) | trip-slew bench: falling 24.5 and 23.9 V/ns, rising 125.6 and 119.4 V/ns; hold bench: 20 V/ns (doc/reports/hold.md) |
+| IUP at half width | 121 V/ns (rising 121, falling 269) | trip-slew bench: falling 24.5 and 23.9 V/ns, rising 125.6 and 119.4 V/ns; hold bench: 20 V/ns (doc/reports/hold.md) |
 | CCM path open | 0 V/ns | 0 V/ns (hold bench) |
 
 The model predicts the open CCM path and misses the half-width IUP, which
@@ -196,36 +204,36 @@ acts on the falling side that the model does not yet hold.
 
 ## Every corner
 
-`python3 -m ortolan margins design/ccls_rx.sizing.yaml --faults` at commit
-05560bc, 535 s of CPU. Trip slews in V/ns, excursions and thresholds in
-percent of VDDH - VSSH.
+`python3 -m ortolan margins design/ccls_rx.sizing.yaml` at commit 57165f2,
+1389 s of CPU on one core. Trip slews in V/ns (400 where no ramp of the
+ladder flipped the latch), gate thresholds in percent of VDDH - VSSH.
 
 | Corner | iq uA | SET1 gate % | SET2 gate % | high rise | high fall | low rise | low fall | 3-sigma rise | 3-sigma fall | limit rise | delay 1.6 V ns | delay 1.98 V ns |
 |---|--:|--:|--:|--:|--:|--:|--:|--:|--:|---|--:|--:|
-| tt | 139 | 54 | 44 | 110 | 400 | 110 | 400 | 81 | 7 | headroom | 0.415 | 0.400 |
-| ss_1v60_m40c | 66 | 49 | 44 | 121 | 400 | 121 | 400 | 81 | 400 | lag | 0.599 | 0.585 |
-| ss_1v60_125c | 164 | 59 | 47 | 163 | 400 | 121 | 400 | 81 | 11 | headroom | 0.625 | 0.605 |
-| ss_1v98_m40c | 95 | 50 | 42 | 121 | 400 | 121 | 400 | 81 | 11 | lag | 0.413 | 0.397 |
-| ss_1v98_125c | 204 | 60 | 43 | 163 | 400 | 121 | 400 | 81 | 7 | headroom | 0.490 | 0.474 |
-| ff_1v60_m40c | 88 | 50 | 44 | 90 | 400 | 90 | 400 | 81 | 400 | lag | 0.396 | 0.381 |
-| ff_1v60_125c | 186 | 61 | 47 | 81 | 400 | 74 | 400 | 55 | 11 | headroom | 0.431 | 0.417 |
-| ff_1v98_m40c | 119 | 52 | 41 | 110 | 400 | 110 | 400 | 81 | 400 | headroom | 0.295 | 0.282 |
-| ff_1v98_125c | 229 | 62 | 42 | 99 | 400 | 81 | 400 | 81 | 7 | headroom | 0.351 | 0.336 |
-| sf_1v60_m40c | 50 | 43 | 39 | 90 | 400 | 90 | 400 | 55 | 400 | lag | 0.486 | 0.475 |
-| sf_1v60_125c | 141 | 54 | 43 | 81 | 400 | 67 | 400 | 37 | 11 | lag | 0.488 | 0.475 |
-| sf_1v98_m40c | 59 | 46 | 38 | 81 | 400 | 74 | 400 | 0 | 400 | lag | 0.344 | 0.330 |
-| sf_1v98_125c | 170 | 56 | 39 | 90 | 400 | 74 | 400 | 7 | 7 | lag | 0.389 | 0.374 |
-| fs_1v60_m40c | 99 | 55 | 49 | 121 | 400 | 121 | 400 | 81 | 400 | headroom | 0.508 | 0.493 |
-| fs_1v60_125c | 205 | 65 | 51 | 400 | 400 | 121 | 400 | 81 | 11 | headroom | 0.555 | 0.538 |
-| fs_1v98_m40c | 142 | 56 | 45 | 134 | 400 | 134 | 400 | 121 | 11 | headroom | 0.359 | 0.346 |
-| fs_1v98_125c | 259 | 65 | 46 | 400 | 400 | 121 | 400 | 81 | 7 | headroom | 0.432 | 0.416 |
-| tt_rchigh_1v60_125c | 146 | 59 | 47 | 74 | 400 | 74 | 400 | 55 | 7 | headroom | 0.510 | 0.493 |
-| tt_rclow_1v98_m40c | 126 | 51 | 42 | 134 | 400 | 134 | 400 | 121 | 25 | lag | 0.354 | 0.338 |
+| tt | 139 | 54 | 44 | 134 | 400 | 121 | 400 | 81 | 7 | headroom | 0.404 | 0.390 |
+| ss_1v60_m40c | 66 | 49 | 44 | 148 | 400 | 148 | 400 | 121 | 400 | headroom | 0.581 | 0.567 |
+| ss_1v60_125c | 164 | 59 | 47 | 400 | 400 | 400 | 400 | 121 | 7 | headroom | 0.605 | 0.589 |
+| ss_1v98_m40c | 95 | 50 | 42 | 148 | 400 | 148 | 400 | 121 | 7 | headroom | 0.400 | 0.386 |
+| ss_1v98_125c | 204 | 60 | 43 | 400 | 400 | 163 | 400 | 121 | 7 | headroom | 0.468 | 0.452 |
+| ff_1v60_m40c | 88 | 50 | 44 | 110 | 400 | 110 | 400 | 81 | 269 | headroom | 0.382 | 0.370 |
+| ff_1v60_125c | 186 | 61 | 47 | 81 | 400 | 74 | 400 | 55 | 7 | headroom | 0.419 | 0.404 |
+| ff_1v98_m40c | 119 | 52 | 41 | 134 | 400 | 121 | 400 | 121 | 25 | headroom | 0.283 | 0.271 |
+| ff_1v98_125c | 229 | 62 | 42 | 99 | 362 | 90 | 297 | 55 | 7 | headroom | 0.340 | 0.325 |
+| sf_1v60_m40c | 50 | 43 | 39 | 110 | 400 | 110 | 400 | 81 | 400 | lag | 0.468 | 0.455 |
+| sf_1v60_125c | 141 | 54 | 43 | 90 | 400 | 81 | 400 | 55 | 7 | lag | 0.471 | 0.456 |
+| sf_1v98_m40c | 59 | 46 | 38 | 110 | 400 | 110 | 400 | 81 | 400 | lag | 0.332 | 0.318 |
+| sf_1v98_125c | 170 | 56 | 39 | 99 | 400 | 90 | 400 | 5 | 7 | lag | 0.379 | 0.364 |
+| fs_1v60_m40c | 99 | 55 | 49 | 148 | 400 | 148 | 400 | 121 | 25 | headroom | 0.490 | 0.477 |
+| fs_1v60_125c | 205 | 65 | 51 | 400 | 400 | 134 | 400 | 81 | 11 | headroom | 0.538 | 0.521 |
+| fs_1v98_m40c | 142 | 56 | 45 | 163 | 400 | 163 | 362 | 121 | 7 | headroom | 0.348 | 0.334 |
+| fs_1v98_125c | 259 | 65 | 46 | 400 | 297 | 134 | 199 | 81 | 5 | headroom | 0.421 | 0.404 |
+| tt_rchigh_1v60_125c | 146 | 59 | 47 | 81 | 400 | 74 | 400 | 55 | 5 | headroom | 0.492 | 0.477 |
+| tt_rclow_1v98_m40c | 126 | 51 | 42 | 180 | 400 | 180 | 400 | 121 | 11 | headroom | 0.340 | 0.326 |
 
-The model's least static CMTI is 67 V/ns at sf_1v60_125c (low state, rising
-ramp, limited by the lag), against 75 V/ns at the hot corners in the
+The model's least static CMTI is 74 V/ns at ff_1v60_125c (low state, rising
+ramp, limited by headroom), against 75 V/ns at the hot corners in the
 sign-off's hold ladder and 88 V/ns at sf_1v98_125c in the trip-slew bench.
-The 3-sigma trip slews fall to 0 to 11 V/ns at several corners, far below
+The 3-sigma trip slews fall to 5 to 11 V/ns at most corners, far below
 the sign-off's 40 samples at tt (least 75 V/ns) and at sf_1v98_125c (least
 50 V/ns). The 3-sigma case weakens both copies of a polarity by three sigma
 of the copy pair and the mirror together (4.5 % for the PMOS copies and
@@ -235,11 +243,12 @@ misses above.
 
 ## Run time
 
-The 19 corners take 535 s of CPU with the faults at every corner, against
-the 10 s that the tool is meant to take; the three corners of the comparison take
-76 s. Most of the time goes to the table
-lookups of about 100 transistors in some 1500 lanes over 500 to 1000 time
-steps.
+The 19 corners take 1389 s of CPU without the faults, far from the 10 s
+that the tool is meant to take, and the three corners of the comparison 330
+s with the faults. Most of the time goes to the table lookups of about 100
+transistors in some 1500 lanes over 500 to 1000 time steps, twice a step
+since the model integrates charge. The first sizing's test, with the ramps
+alone at 19 corners, takes 9 min 20 s.
 
 ## Left out
 
