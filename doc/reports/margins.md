@@ -64,10 +64,8 @@ capacitances is the Newton step's slope. Charge matters where a
 capacitance falls steeply with the swing. IUP rests in triode, and its
 drain capacitance of 27 fF falls to 1 fF within 0.25 V: a 200 uA, 20 ps
 step into SET2 at tt moves it by 0.251 V in ngspice, 0.259 V in the model
-on charges, and 0.150 V when the model integrated capacitance times the
-voltage step. The drain charge that follows a gate (cdg) matters too: with
-gate capacitance alone the SET1 glitch of a rising 134 V/ns ramp at tt came
-out at 1.26 V against 1.60 V in ngspice.
+on charges, and 0.150 V in the model of commit 05560bc, which integrated
+capacitance times the voltage step on a 0.2 V grid of the capacitances.
 
 ## Figures
 
