@@ -4,6 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
+from ortolan.tables import temp_label
+
 FLAVOURS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
 GRIDS = ("vsb_v", "vgs_v", "vds_v")
 CAP_GRIDS = ("cap_vsb_v", "cap_vgs_v", "cap_vds_v")
@@ -31,12 +33,8 @@ def polarity(flavour):
     return 1.0 if flavour.startswith("nfet") else -1.0
 
 
-def temp_name(temp_c):
-    return f"m{-round(temp_c)}" if temp_c < 0 else f"{round(temp_c)}"
-
-
 def table_path(folder, flavour, process, temp_c):
-    return Path(folder) / flavour / f"{process}_{temp_name(temp_c)}.npz"
+    return Path(folder) / flavour / f"{process}_{temp_label(temp_c)}.npz"
 
 
 def _read(path):
@@ -95,7 +93,7 @@ class Tables:
     def row(self, process, temp_c, flavour, l_um, w_um, nf):
         """The row of a device of the sizing: the tables hold every device at its own
         width and fingers, because the kit's corner shifts follow the whole width."""
-        key = (process, temp_name(temp_c), flavour, round(l_um, 6), round(w_um, 6), int(nf))
+        key = (process, temp_label(temp_c), flavour, round(l_um, 6), round(w_um, 6), int(nf))
         if key not in self.rows:
             raise TableError(f"no table of {flavour} l={l_um:g} um, w={w_um:g} um, nf={nf} at {process} {temp_c:g} C: "
                              "run make tables with this sizing")
@@ -118,7 +116,7 @@ def load(folder, points):
                     any(not np.allclose(cap_grids[key[4:]], found[key]) for key in CAP_GRIDS):
                 raise TableError(f"{path}: its grid differs from the other tables")
             for index, (l_um, w_um, nf) in enumerate(zip(found["l_um"], found["w_um"], found["nf"])):
-                rows[(process, temp_name(temp_c), flavour, round(float(l_um), 6), round(float(w_um), 6), int(nf))] = len(stacks["cdb_f_per_um"])
+                rows[(process, temp_label(temp_c), flavour, round(float(l_um), 6), round(float(w_um), 6), int(nf))] = len(stacks["cdb_f_per_um"])
                 for key in stacks:
                     stacks[key].append(found[key][index])
     if grids is None:

@@ -117,7 +117,6 @@ class Lanes:
             values = per_um[self.rows] * self.width[None, :]
             fixed += np.bincount(index[valid], values[valid], minlength=count * nodes * nodes)
         fixed = fixed.reshape(count, nodes, nodes)
-        diagonal = np.arange(nodes)
         if extra_f:
             for node, value in extra_f.items():
                 fixed[:, circuit.index(node), circuit.index(node)] += value
@@ -127,7 +126,6 @@ class Lanes:
             self.coupling_f[:, column] = couplings_f[c.name]
             fixed[:, self.coupling_nodes[column], self.coupling_nodes[column]] += self.coupling_f[:, column]
         self.fixed_f = fixed
-        self._diagonal = diagonal
 
         self.resistor_nodes = np.array([[circuit.index(r.a), circuit.index(r.b)] for r in circuit.resistors], dtype=int).reshape(-1, 2)
         self.conductance = np.zeros((count, len(circuit.resistors)))

@@ -1,12 +1,12 @@
 import json
 import math
 import time
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
 from ortolan import devices, model
+from ortolan.tables import TableError as LimitsError, limits_corners
 from ortolan.engine import ModelError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,9 +30,9 @@ IQ_MOST_UA = 300.0
 
 def corners(path=LIMITS):
     try:
-        found = tomllib.loads(Path(path).read_text())["corner"]
-    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
-        raise ModelError(f"{path}: no corners ({error})") from None
+        found = limits_corners(path)
+    except LimitsError as error:
+        raise ModelError(str(error)) from None
     for corner in found:
         corner["temp"] = float(corner["temp"])
     return found

@@ -118,8 +118,8 @@ flipped at 300 V/ns. The bisection between them flipped at 244.9 and
 
 The tt bench was also run with the sizing of tests/faults/iup_half_width.patch
 (MUP at 6 um and nf = 2 instead of 12 um and nf = 4, iup_ua 10). The patch
-was applied with `patch` to a copy of design/ccls_rx.sizing.yaml in /tmp,
-and the bench was run by `make tripslew CORNER=tt SIZING=/tmp/ccls_rx_iup_half.sizing.yaml`
+was applied with `patch` to a copy of design/ccls_rx.sizing.yaml in a
+temporary folder, and the bench was run by `make tripslew CORNER=tt SIZING=<that copy>`
 on the same commit and working tree.
 
 | Figure | tt | tt, IUP at half width |
