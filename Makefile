@@ -72,17 +72,49 @@ tables: $(TABLES)
 # the first sizing's devices are tabulated too, for the test that predicts it
 TABLE_ALSO := tests/cases/ccls_rx_466f310.sizing.yaml
 
-build/tables/%.npz: $(SIZING) $(TABLE_ALSO) ortolan/tables.py
-	$(PYTHON) -m ortolan.tables device $(SIZING) $(*D) $(*F) $@ $(TABLE_ALSO:%=--also %)
+# and every geometry that the search can give a searched device, so that the tables
+# follow the base file and not the sizing that the search writes
+BASE := design/ccls_rx.base.yaml
 
-build/tables/passives.json: $(SIZING) $(TABLE_LIMITS) ortolan/tables.py
-	$(PYTHON) -m ortolan.tables passives $(SIZING) $(TABLE_LIMITS) $@
+build/tables/%.npz: $(BASE) $(TABLE_ALSO) ortolan/tables.py ortolan/space.py
+	$(PYTHON) -m ortolan.tables device $(BASE) $(*D) $(*F) $@ $(TABLE_ALSO:%=--also %) --space $(BASE)
 
-build/tables/mismatch/%.json: $(SIZING) $(TABLE_ALSO) ortolan/tables.py
-	$(PYTHON) -m ortolan.tables mismatch $(SIZING) $* $@ $(TABLE_ALSO:%=--also %)
+build/tables/passives.json: $(BASE) $(TABLE_LIMITS) ortolan/tables.py
+	$(PYTHON) -m ortolan.tables passives $(BASE) $(TABLE_LIMITS) $@
+
+build/tables/mismatch/%.json: $(BASE) $(TABLE_ALSO) ortolan/tables.py
+	$(PYTHON) -m ortolan.tables mismatch $(BASE) $* $@ $(TABLE_ALSO:%=--also %)
 
 build/tables/mismatch.json: $(TABLE_FLAVOURS:%=build/tables/mismatch/%.json) ortolan/tables.py
 	$(PYTHON) -m ortolan.tables join $@ $(filter %.json,$^)
+
+# sizing from a target: the default one into design/, the second into build/second
+TARGET := specs/ccls_rx.yaml
+SECOND_TARGET := specs/second_200ff.yaml
+SECOND := build/second
+SECOND_CORNERS := tt sf_1v98_125c ss_1v60_m40c
+
+.PHONY: size second-target
+size:
+	$(MAKE) tables
+	$(PYTHON) -m ortolan size $(TARGET) $(if $(wildcard doc/reports/second_target.md),--second-table doc/reports/second_target.md)
+
+# the second target sized, then held against the hold and trip-slew benches at three corners
+second-target:
+	$(MAKE) tables
+	mkdir -p $(SECOND)
+	$(PYTHON) -m ortolan size $(SECOND_TARGET) --sizing $(SECOND)/ccls_rx.sizing.yaml --report $(SECOND)/sizing.md --json $(SECOND)/size.json
+	rm -rf $(SECOND)/tree && mkdir -p $(SECOND)/tree
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(SECOND)/tree
+	cp $(SECOND)/ccls_rx.sizing.yaml $(SECOND)/tree/design/ccls_rx.sizing.yaml
+	for corner in $(SECOND_CORNERS); do \
+	  mkdir -p $(SECOND)/sim/$$corner && \
+	  $(MAKE) -C $(SECOND)/tree netlists && \
+	  (cd $(SECOND)/tree && signoff sim signoff/ccls_rx.toml hold --schematic --corner $$corner --samples 0) > $(SECOND)/sim/$$corner/hold.txt && \
+	  $(MAKE) -C $(SECOND)/tree tripslew CORNER=$$corner && \
+	  (cd $(SECOND)/tree && $(PYTHON) -m ortolan.tripslew measure build/tripslew/$$corner) > $(SECOND)/sim/$$corner/tripslew.txt || exit 1; \
+	done
+	$(PYTHON) -m ortolan.trial $(SECOND)/size.json $(SECOND)/sim $(SECOND_CORNERS) > doc/reports/second_target.md
 
 # sign-off
 signoff: $(NETLISTS) $(LAYOUTS)

@@ -6,8 +6,9 @@ devices. It is the current-mirror receiver of "A 600-V Fully-Integrated
 Hybrid-Burst Capacitor Coupling Level Shifter with 130-V/ns Common Mode
 Transient Immunity" (section II.B), placed in a floating 1.8 V domain that
 rides on the switching node VSW. Device sizes come from
-design/ccls_rx.sizing.yaml, which is hand-written until ortolan-sizer
-generates it.
+design/ccls_rx.sizing.yaml, which is still the hand sizing: the sizing that
+ortolan size writes for the specification's own target misses a mismatch
+row on the schematic (doc/reports/sizing.md, signoff/pending).
 
 Ports
 -----

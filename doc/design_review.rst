@@ -531,3 +531,34 @@ of the margin model with it.
        vds; the same step then moves SET2 by 0.259 V.
      - doc/reports/margins.md; the glitches of both polarities within 26 %
        of the trip-slew bench at three corners
+   * - N6
+     - The sizing that ortolan size chose for the specification's own
+       target (k 0.25, IDWN 20 uA, IUP 15 uA, mirrors at half width) held
+       every nominal corner of the hold bench on the schematic, but
+       cmti_static_mc_hot fell to 0 V/ns in sample 7 at sf_1v98_125c, with
+       10 of 40 samples below 20 V/ns; the low state flipped during the
+       first rising ramp of 10 V/ns.
+     - a generated sizing would lose a row that the hand sizing holds
+     - None yet. The hand sizing stays in design/. The screen's
+       three-sigma residual spreads the copies and the path mirrors only;
+       the standing current of the input stages against their replicas is
+       the suspected cause and was not run.
+     - sign-off run of the generated sizing on the schematic (spec group);
+       open (ortolan:sizer)
+   * - N7
+     - The search's transient check predicts that the hand sizing does not
+       detect a falling VPS edge of 1.23 V (the least VCC over the margin
+       1.3) at ss_1v60_125c, ss_1v98_125c, fs_1v60_125c and fs_1v98_125c.
+     - the edge margin in VCC is below 1.3 at the hot slow-PMOS corners
+     - None; the prediction was not run in a bench.
+     - python3 -m ortolan size, check of the base file's own candidate
+   * - N8
+     - The search skips a candidate that is no easier than one that failed
+       a case of the transient check on every axis that helps that case,
+       taking each such axis to act in one direction (IDWN, the SET1
+       pull-up and a smaller k help against a rising ramp, and the reverse
+       helps an edge).
+     - a candidate that breaks the assumed direction is never checked
+     - None; the directions follow the decision-node current balance and
+       were not tested axis by axis.
+     - tests/test_search.py, the dominance cases

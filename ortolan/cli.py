@@ -17,6 +17,16 @@ def main(argv=None):
     margins_parser.add_argument("--corners", help="corner names, separated by commas (default: every corner)")
     margins_parser.add_argument("--json", default="build/margins/margins.json")
     margins_parser.add_argument("--faults", action="store_true", help="also predict the specification's faults at the corners asked for")
+    commands.add_parser("reference", help="recompute the reference's consistency checks beside its figures")
+    size_parser = commands.add_parser("size", help="search a sizing that holds a target at every corner it spans")
+    size_parser.add_argument("target")
+    size_parser.add_argument("--base", default="design/ccls_rx.base.yaml")
+    size_parser.add_argument("--tables", default="build/tables")
+    size_parser.add_argument("--limits", default="signoff/ccls_rx.limits.toml")
+    size_parser.add_argument("--sizing", dest="sizing_out", default="design/ccls_rx.sizing.yaml", help="sizing file written")
+    size_parser.add_argument("--report", default="doc/reports/sizing.md", help="margin report written")
+    size_parser.add_argument("--second-table", help="Markdown section appended to the report")
+    size_parser.add_argument("--json", help="the chosen sizing's figures, written as JSON")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "margins":
@@ -26,6 +36,25 @@ def main(argv=None):
         try:
             return margins.main(arguments)
         except (sizing.SizingError, TableError, ModelError) as error:
+            print(f"ortolan: {error}", file=sys.stderr)
+            return 1
+
+    if arguments.command == "size":
+        from ortolan import search, size, space, target
+        from ortolan.devices import TableError
+        from ortolan.engine import ModelError
+        try:
+            return size.main(arguments)
+        except (sizing.SizingError, TableError, ModelError, target.TargetError, size.SizeError,
+                search.SearchError, space.SpaceError) as error:
+            print(f"ortolan: {error}", file=sys.stderr)
+            return 1
+
+    if arguments.command == "reference":
+        from ortolan import reference
+        try:
+            return reference.main()
+        except reference.CheckError as error:
             print(f"ortolan: {error}", file=sys.stderr)
             return 1
 

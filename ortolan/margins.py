@@ -105,13 +105,15 @@ def pair_sigma(mismatch, sizing, cell, names, density_ua_per_um):
             entries = mismatch["flavours"][device.model]["geometries"]
         except (KeyError, TypeError):
             raise ModelError(f"mismatch holds no {device.model}: run make tables") from None
+        # a device that the mismatch run did not hold takes the spread of its flavour and
+        # length at the nearest width, scaled by the square root of the width
         found = [entry for entry in entries if abs(entry["l_um"] - device.l_um) < 1e-6
-                 and abs(entry["w_um"] - device.w_um) < 1e-6 and entry["nf"] == device.nf]
+                 and entry["sigma_vgs_v"][nearest] is not None]
         if not found:
-            raise ModelError(f"mismatch holds no {device.model} l={device.l_um:g} um, w={device.w_um:g} um, nf={device.nf}")
-        sigma = found[0]["sigma_vgs_v"][nearest]
-        if sigma is None:
-            raise ModelError(f"{cell}.{name} never reaches {densities[nearest]:g} uA per um in the mismatch run")
+            raise ModelError(f"mismatch holds no {device.model} l={device.l_um:g} um at {densities[nearest]:g} uA per um")
+        exact = [entry for entry in found if abs(entry["w_um"] - device.w_um) < 1e-6 and entry["nf"] == device.nf]
+        entry = exact[0] if exact else min(found, key=lambda entry: abs(math.log(entry["w_um"] / device.w_um)))
+        sigma = entry["sigma_vgs_v"][nearest] * math.sqrt(entry["w_um"] / device.w_um)
         total += sigma ** 2
     return math.sqrt(total)
 

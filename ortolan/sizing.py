@@ -187,6 +187,11 @@ def load(path, schematics=SCHEMATICS):
         data = yaml.safe_load(path.read_text())
     except yaml.YAMLError as error:
         raise SizingError(f"{where}: not valid YAML ({error})") from None
+    return parse(data, where, schematics)
+
+
+def parse(data, where, schematics=SCHEMATICS):
+    """A sizing from the mapping of a sizing file; where names it in messages."""
     if not isinstance(data, dict):
         raise SizingError(f"{where}: expected a mapping at the top level")
 

@@ -12,6 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+import yaml
 
 from ortolan import kit, sizing
 
@@ -413,7 +414,22 @@ def device_arrays(log, sweep, caps, flavour, found, grid, cap_grid, vectors, int
     }
 
 
-def device_table(sizing_path, flavour, point, out, generator, step_v=STEP_V, vsb_v=VSB_V, cells=None, work=None, also=()):
+def space_geometries(base_path, flavour):
+    """Every geometry of a flavour that the search can give a searched device."""
+    from ortolan import space
+
+    path = Path(base_path)
+    try:
+        base = yaml.safe_load(path.read_text())
+        space.check_base(base, str(path))
+        found = space.geometries(base)
+    except (OSError, yaml.YAMLError, space.SpaceError) as error:
+        raise TableError(f"{path}: no search space read ({error})") from None
+    return {Geometry(l_um, w_um, nf) for model, l_um, w_um, nf in found if model == flavour}
+
+
+def device_table(sizing_path, flavour, point, out, generator, step_v=STEP_V, vsb_v=VSB_V, cells=None, work=None, also=(),
+                 space_base=None):
     check_flavour(flavour)
     process, _, label = point.partition("_")
     if process not in PROCESSES or not label:
@@ -421,6 +437,8 @@ def device_table(sizing_path, flavour, point, out, generator, step_v=STEP_V, vsb
     temp_c = parse_temp(label)
     loaded = [load_sizing(path) for path in (sizing_path, *also)]
     found = geometries(loaded, flavour, cells)
+    if space_base:
+        found = sorted(set(found) | space_geometries(space_base, flavour))
     grid = make_grid(step_v, vsb_v)
     cap_grid = make_grid(max(step_v, CAP_STEP_V), CAP_VSB_V, step_v)
 
@@ -666,6 +684,7 @@ def main(argv=None):
     device.add_argument("--cells", help="comma-separated cells whose geometries are taken, beside the unit devices")
     device.add_argument("--work", help="run folder kept after the run")
     device.add_argument("--also", action="append", default=[], help="another sizing file whose devices the table holds too")
+    device.add_argument("--space", help="base file of the search, whose every searched geometry the table holds too")
 
     passive = commands.add_parser("passives", help="bias resistor and MIM unit at every corner of the limits")
     passive.add_argument("sizing_file")
@@ -692,7 +711,7 @@ def main(argv=None):
         if arguments.command == "device":
             cells = arguments.cells.split(",") if arguments.cells else None
             device_table(arguments.sizing_file, arguments.flavour, arguments.point, arguments.out, generator,
-                         arguments.step_v, arguments.vsb_v, cells, arguments.work, arguments.also)
+                         arguments.step_v, arguments.vsb_v, cells, arguments.work, arguments.also, arguments.space)
         elif arguments.command == "passives":
             passives(arguments.sizing_file, arguments.limits_file, arguments.out, generator, arguments.work)
         elif arguments.command == "mismatch":

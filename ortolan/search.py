@@ -1,0 +1,589 @@
+import itertools
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from ortolan import devices, model, sizing, space
+from ortolan.engine import Circuit, Coupling, Lanes, ModelError
+
+SCREEN_SLEWS_VNS = tuple(float(value) for value in np.geomspace(5.0, 640.0, 15))
+DIODE_STEPS = 16
+SIGMA_COUNT = 3.0
+MISMATCH_DENSITY_UA_PER_UM = 20.0
+LEAST_CURRENT_A = 1e-9
+
+# the transient check: at most this many candidates, in order of cost
+CHECKED_CANDIDATES = 6
+WORST_CORNERS = 2
+CHECK_STEP_PS = 4.0
+AFTER_NS = 0.6
+# a detection must hold DET above half the supply this long to set the latch
+DETECTION_WIDTH_NS = 0.1
+
+# estimate of the area: capacitor units on their pitch, and each searched device's
+# width times its length and 0.5 um of diffusion
+UNIT_PITCH_UM = 7.0
+DIFFUSION_UM = 0.5
+
+
+AXES = tuple(space.Candidate.__dataclass_fields__)
+SHARE_AXES = ("mirror_l_um", "mirror_scale", "ccm_m", "copy_scale")
+IQ_AXES = ("mirror_k", "mirror_l_um", "mirror_scale", "ccm_m")
+QUASI_AXES = {
+    "rise": ("mirror_k", "mirror_l_um", "mirror_scale", "idwn_fingers", "ccm_m", "copy_scale", "set1_pull_up_um"),
+    "fall": ("mirror_k", "mirror_l_um", "mirror_scale", "iup_fingers", "ccm_m", "copy_scale", "set2_pull_down_um"),
+}
+THRESHOLD_SEARCHED = {"rise": ("MB1P",), "fall": ("MIN",)}
+NODE_DRAINS = {"rise": ("M2", "MDN"), "fall": ("M6", "MUP")}
+NODE_FIXED_GATE = {"rise": "MB1N", "fall": "MIP"}
+SIDES = {"rise": ("M1", "M2", "rx_path.MNI", "comp_input.MPD"), "fall": ("M5", "M6", "rx_path.MPI", "comp_input.MND")}
+COPIES = {"rise": ("MPD", "MPS"), "fall": ("MND", "MNS")}
+FIGURES = ("iq_ua", "threshold_set1_pct", "threshold_set2_pct", "quasi_rise_vns", "quasi_fall_vns",
+           "residual_3sigma_rise_vns", "residual_3sigma_fall_vns")
+REST_V = 0.05
+# during a ramp the junction of XC clamps it about 0.5 V below VSSH, and the follower
+# above it needs some 0.2 V, so the compensation gate goes no lower than this
+FOLLOWER_LEAST_V = -0.3
+# a spread in current beyond this is taken as this, where gm / I of a device near cut-off grows without bound
+SPREAD_MOST = 0.5
+
+
+class SearchError(Exception):
+    pass
+
+
+@dataclass
+class Rows:
+    """Predicted figures of one candidate at every corner, the margin of each
+    quasi-static row, and the cases of the transient check that failed."""
+
+    candidate: space.Candidate
+    index: int
+    iq_ua: float = 0.0
+    area_um2: float = 0.0
+    margins: dict = field(default_factory=dict)
+    figures: dict = field(default_factory=dict)
+    checks: list = field(default_factory=list)
+    checked: bool = False
+    skipped: bool = False
+
+    @property
+    def least_margin(self):
+        return min(self.margins.values()) if self.margins else 0.0
+
+    def misses(self, margin):
+        found = [f"{row}: margin {value:.2f}, below {margin:g}" for row, value in sorted(self.margins.items()) if value < margin]
+        found += [f"{check['corner']} {check['case']}: {'no detection' if CASE_DETECTS[check['case']] else 'false detection'}"
+                  for check in self.checks if not check["passed"]]
+        if not self.checked:
+            found.append("transient check not run")
+        return found
+
+    def holds(self, margin):
+        return self.checked and not self.misses(margin)
+
+    def cost(self):
+        return (round(self.iq_ua), round(self.area_um2), self.index)
+
+
+def limited_slew(slews, spare):
+    """Least slew at which spare current runs out, interpolated on the log of the slew;
+    the first slew if it has run out there, the last if it never does. spare has the
+    slews along its last axis."""
+    spare = np.asarray(spare, dtype=float)
+    logs = np.log(np.asarray(slews, dtype=float))
+    out = np.full(spare.shape[:-1], float(slews[-1]))
+    done = np.zeros(spare.shape[:-1], dtype=bool)
+    for index in range(spare.shape[-1]):
+        hit = (spare[..., index] <= 0) & ~done
+        if index == 0:
+            out[hit] = slews[0]
+        else:
+            before, after = spare[..., index - 1], spare[..., index]
+            fraction = np.clip(before / np.where(before - after == 0, 1.0, before - after), 0.0, 1.0)
+            out[hit] = np.exp(logs[index - 1] + fraction * (logs[index] - logs[index - 1]))[hit]
+        done |= hit
+    return out
+
+
+class Screen:
+    """Quasi-static figures of every candidate at every corner from the device tables:
+    iq, the decision thresholds, and the slew at which the residual current, nominal
+    and with the copies and mirrors mismatched by three sigma, reaches a decision
+    node's threshold."""
+
+    def __init__(self, base, tables, passives, mismatch, corners, capacitor_units):
+        self.base = base
+        self.tables = tables
+        self.passives = passives
+        self.mismatch = mismatch
+        self.corners = corners
+        self.cset_units = capacitor_units
+        self.base_sizing = sizing.parse(space.sizing_data(base, reference_candidate(base), capacitor_units), "the base file")
+        self.reference = model.Model(self.base_sizing, tables, passives)
+        _, self.rest, self.rest_iq_a = self.reference.rest(corners)
+        self.bias, _, _, _ = self.reference.bias_points(corners)
+        self.rest_lanes = self.reference.lanes([model.Case(c, c["vdd"]) for c in corners])
+        self._sized = {}
+
+    def sized(self, candidate):
+        if candidate not in self._sized:
+            self._sized[candidate] = space.searched_devices(self.base, candidate)
+        return self._sized[candidate]
+
+    def _current(self, name):
+        return self.rest_lanes.transistor_current(self.rest, name)
+
+    def rows(self, corner, models, geometry):
+        flavours, l_um, w_um, nf = geometry
+        return np.array([self.tables.row(corner["process"], corner["temp"], flavour, l, w, n)
+                         for flavour, l, w, n in zip(flavours, l_um, w_um, nf)])
+
+    def current(self, rows, vgs, vds, vsb=0.0):
+        vgs, vds = np.broadcast_arrays(np.asarray(vgs, dtype=float), np.asarray(vds, dtype=float))
+        rows = np.broadcast_to(rows, vgs.shape)
+        return devices.channel(self.tables, rows, vgs, vds, np.full(vgs.shape, vsb))[0]
+
+    def gm_per_a(self, rows, vgs, vds):
+        vgs, vds = np.broadcast_arrays(np.asarray(vgs, dtype=float), np.asarray(vds, dtype=float))
+        rows = np.broadcast_to(rows, vgs.shape)
+        current, _, slopes, _ = devices.channel(self.tables, rows, vgs, vds, np.zeros(vgs.shape))
+        return slopes[0] / np.maximum(current, LEAST_CURRENT_A)
+
+    def diode_v(self, rows, width_um, current_a, vds=None):
+        """Gate voltage at which a device carries current_a, with vds = vgs unless given."""
+        current_a = np.maximum(np.asarray(current_a, dtype=float), LEAST_CURRENT_A)
+        low = np.zeros(current_a.shape)
+        high = np.full(current_a.shape, 2.5)
+        rows = np.broadcast_to(rows, current_a.shape)
+        for _ in range(DIODE_STEPS):
+            middle = 0.5 * (low + high)
+            drain = middle if vds is None else np.broadcast_to(vds, current_a.shape)
+            above = self.current(rows, middle, drain) * np.broadcast_to(width_um, current_a.shape) > current_a
+            high = np.where(above, middle, high)
+            low = np.where(above, low, middle)
+        return 0.5 * (low + high)
+
+    def switching_v(self, corner, up_rows, up_w, down_rows, down_w):
+        vdd = corner["vdd"]
+        shape = np.broadcast_shapes(np.shape(up_w), np.shape(down_w))
+        low = np.zeros(shape)
+        high = np.full(shape, vdd)
+        for _ in range(DIODE_STEPS):
+            middle = 0.5 * (low + high)
+            source = self.current(up_rows, vdd - middle, vdd / 2) * up_w
+            sink = self.current(down_rows, middle, vdd / 2) * down_w
+            high = np.where(sink > source, middle, high)
+            low = np.where(sink > source, low, middle)
+        return 0.5 * (low + high)
+
+    def sigma_v(self, flavour, l_um, w_um):
+        """One sigma of a device's gate voltage at the mismatch table's density nearest a
+        copy in strong inversion, from the tabulated device of its flavour and length
+        nearest in width, scaled by the square root of the width."""
+        try:
+            entries = self.mismatch["flavours"][flavour]["geometries"]
+            densities = self.mismatch["densities_ua_per_um"]
+        except (KeyError, TypeError):
+            raise SearchError(f"mismatch holds no {flavour}: run make tables") from None
+        density = min(range(len(densities)), key=lambda i: abs(math.log(densities[i] / MISMATCH_DENSITY_UA_PER_UM)))
+        same = [e for e in entries if abs(e["l_um"] - l_um) < 1e-6 and e["sigma_vgs_v"][density] is not None]
+        if not same:
+            raise SearchError(f"mismatch holds no {flavour} of l = {l_um:g} um")
+        nearest = min(same, key=lambda e: abs(math.log(e["w_um"] / w_um)))
+        return nearest["sigma_vgs_v"][density] * math.sqrt(nearest["w_um"] / w_um)
+
+    def _sub(self, grid, names):
+        """Candidates over the named axes of the grid, the others at their first value, and
+        the shape that broadcasts their figures onto the whole grid."""
+        lists = [grid[axis] if axis in names else grid[axis][:1] for axis in AXES]
+        found = [space.Candidate(**dict(zip(AXES, values))) for values in itertools.product(*lists)]
+        return found, [len(values) for values in lists]
+
+    def _devices(self, corner, found, names):
+        """Table rows and widths of the named searched devices of each candidate."""
+        sized = [self.sized(candidate) for candidate in found]
+        rows, widths = {}, {}
+        for cell, name in names:
+            entries = [one[cell][name] for one in sized]
+            rows[name] = np.array([self.tables.row(corner["process"], corner["temp"], e["model"], e["l_um"], e["w_um"], e["nf"])
+                                   for e in entries])
+            widths[name] = np.array([e["w_um"] for e in entries])
+        return rows, widths
+
+    def _sigma(self, found, cell, pair):
+        """Three sigma of the gate-voltage difference of a pair of searched devices, in volts."""
+        cache = {}
+        values = []
+        for candidate in found:
+            sized = self.sized(candidate)[cell]
+            key = tuple((sized[name]["model"], sized[name]["l_um"], sized[name]["w_um"]) for name in pair)
+            if key not in cache:
+                cache[key] = SIGMA_COUNT * math.hypot(self.sigma_v(*key[0]), self.sigma_v(*key[1]))
+            values.append(cache[key])
+        return np.array(values)
+
+    def _path_rest(self, lane, corner, found, side):
+        """Gate voltage of the path diode at rest and the current of its output there."""
+        vdd = corner["vdd"]
+        diode, output, standing_name, compensation_name = SIDES[side]
+        rows, widths = self._devices(corner, found, [("rx_path", diode), ("rx_path", output)])
+        m = np.array([c.ccm_m for c in found], dtype=float)
+        standing = self._current(standing_name)[lane]
+        compensation = self._current(compensation_name)[lane]
+        diode_a = np.maximum(standing - compensation / m, LEAST_CURRENT_A)
+        gate = self.diode_v(rows[diode], widths[diode], diode_a)
+        output_a = self.current(rows[output], gate, vdd - REST_V) * widths[output]
+        return diode_a, gate, output_a, rows, widths, m, compensation
+
+    def _threshold(self, corner, found, side):
+        rows, widths = self._devices(corner, found, [("rx_path", name) for name in THRESHOLD_SEARCHED[side]])
+        if side == "rise":
+            fixed = self.base_sizing.device("rx_path", "MB1N")
+            return self.switching_v(corner, rows["MB1P"], widths["MB1P"], self._fixed_rows(corner, "MB1N"), fixed.w_um)
+        fixed = self.base_sizing.device("rx_path", "MIP")
+        return self.switching_v(corner, self._fixed_rows(corner, "MIP"), fixed.w_um, rows["MIN"], widths["MIN"])
+
+    def _node_f(self, corner, found, side):
+        """Capacitance of a decision node: the drains of its mirror output and hold source,
+        and the gates of the first gate it drives, at half the supply."""
+        vdd = corner["vdd"]
+        searched = [("rx_path", name) for name in NODE_DRAINS[side] + THRESHOLD_SEARCHED[side]]
+        rows, widths = self._devices(corner, found, searched)
+        total = np.zeros(len(found))
+        for name in NODE_DRAINS[side]:
+            total += self.tables.cdb_f_per_um[rows[name]] * widths[name]
+        half = np.full(len(found), vdd / 2)
+        for name in THRESHOLD_SEARCHED[side]:
+            caps = devices.capacitances(self.tables, rows[name], half, half, np.zeros(len(found)))[0]
+            total += caps[:, devices.CAPACITANCES.index("cgg")] * widths[name]
+        fixed = self.base_sizing.device("rx_path", NODE_FIXED_GATE[side])
+        caps = devices.capacitances(self.tables, np.array([self._fixed_rows(corner, fixed.name)]), np.array([vdd / 2]),
+                                    np.array([vdd / 2]), np.zeros(1))[0]
+        return total + caps[0, devices.CAPACITANCES.index("cgg")] * fixed.w_um
+
+    def _hold(self, lane, corner, found, side, threshold):
+        vdd = corner["vdd"]
+        name = "MDN" if side == "rise" else "MUP"
+        rows, widths = self._devices(corner, found, [("rx_path", name)])
+        if side == "rise":
+            return self.current(rows[name], self.bias["NB"][lane], threshold) * widths[name]
+        return self.current(rows[name], vdd - self.bias["PB"][lane], vdd - threshold) * widths[name]
+
+    def _quasi(self, lane, corner, grid, side, cset_f):
+        """Slew at which the residual, nominal and at three sigma, moves a decision node to
+        its threshold within the ramp. Each part is worked out over the axes it depends
+        on and broadcast onto the others."""
+        vdd = corner["vdd"]
+        diode, output, _, _ = SIDES[side]
+        comp_diode, comp_copy = COPIES[side]
+        slews = np.array(SCREEN_SLEWS_VNS)
+        common = cset_f * slews * 1e9
+
+        # the path diode and the copy share what the ramp draws through the input stage;
+        # the compensation diode runs at the path diode's rest voltage, which its cascode
+        # copies, and its gate swings no further than the follower below it allows
+        found, shape = self._sub(grid, SHARE_AXES)
+        diode_a, rest_gate, _, rows, widths, m, compensation = self._path_rest(lane, corner, found, side)
+        comp_rows, comp_widths = self._devices(corner, found, [("comp_input", comp_diode), ("comp_input", comp_copy)])
+        copy_sigma = self._sigma(found, "comp_input", (comp_diode, comp_copy))
+        comp_a = compensation + m[:, None] * common[None, :]
+        gate = self.diode_v(comp_rows[comp_diode][:, None], comp_widths[comp_diode][:, None], comp_a, vds=rest_gate[:, None])
+        gate = np.minimum(gate, vdd - FOLLOWER_LEAST_V)
+        demand = diode_a[:, None] + comp_a / m[:, None]
+
+        def share(spread):
+            low = np.zeros(demand.shape)
+            high = np.full(demand.shape, vdd)
+            for _ in range(DIODE_STEPS):
+                middle = 0.5 * (low + high)
+                carried = self.current(rows[diode][:, None], middle, middle) * widths[diode][:, None] + \
+                    self.current(comp_rows[comp_copy][:, None], gate, middle) * comp_widths[comp_copy][:, None] * (1 - spread)
+                high = np.where(carried > demand, middle, high)
+                low = np.where(carried > demand, low, middle)
+            return 0.5 * (low + high)
+
+        # a gate-voltage spread turns into a current spread by gm / I where the device runs
+        nominal = share(0.0)
+        spread = np.clip(copy_sigma[:, None] * self.gm_per_a(comp_rows[comp_copy][:, None], gate, nominal), 0.0, SPREAD_MOST)
+        gates = {"nominal": nominal.reshape(shape + [len(slews)]), "3sigma": share(spread).reshape(shape + [len(slews)])}
+
+        # the path output against the hold source at the threshold
+        found, shape = self._sub(grid, QUASI_AXES[side])
+        threshold = self._threshold(corner, found, side)
+        hold = self._hold(lane, corner, found, side, threshold)
+        node_f = self._node_f(corner, found, side)
+        swing_v = threshold - REST_V if side == "rise" else vdd - REST_V - threshold
+        drop = vdd - threshold if side == "rise" else threshold
+        out_rows, out_widths = self._devices(corner, found, [("rx_path", output)])
+        mirror_sigma = self._sigma(found, "rx_path", (diode, output))
+        column = shape + [1]
+        out_rows = out_rows[output].reshape(column)
+        out_widths = out_widths[output].reshape(column)
+        drop, hold, node_f, swing_v, mirror_sigma = (value.reshape(column) for value in (drop, hold, node_f, swing_v, mirror_sigma))
+        found_slews = {}
+        for label, path_gate in gates.items():
+            factor = 1.0 if label == "nominal" else 1 + np.clip(mirror_sigma * self.gm_per_a(out_rows, path_gate, drop), 0.0, SPREAD_MOST)
+            out_a = self.current(out_rows, path_gate, drop) * out_widths * factor
+
+            # the current beyond the hold source's charges the node only while the ramp lasts
+            excess_c = np.maximum(out_a - hold, 0.0) * model.SWING_V / (slews * 1e9)
+            found_slews[label] = limited_slew(SCREEN_SLEWS_VNS, node_f * swing_v - excess_c)
+        return found_slews, threshold.reshape(shape)
+
+    def evaluate(self, grid=space.GRID):
+        """Figures of every candidate of the grid at every corner, in the grid's order."""
+        full = tuple(len(grid[axis]) for axis in AXES)
+        count = int(np.prod(full))
+        figures = {name: np.zeros((count, len(self.corners))) for name in FIGURES}
+        for lane, corner in enumerate(self.corners):
+            unit_ff = float(self.passives[corner["name"]]["mim_unit_ff"])
+            cset_f = self.cset_units * unit_ff * 1e-15
+
+            # iq: the path outputs draw k times what their diodes carry, the rest is as at the base
+            found, shape = self._sub(grid, IQ_AXES)
+            _, _, m2_a, _, _, _, _ = self._path_rest(lane, corner, found, "rise")
+            _, _, m6_a, _, _, _, _ = self._path_rest(lane, corner, found, "fall")
+            base = self.rest_iq_a[lane] - 2 * (self._current("rx_path.M2")[lane] + self._current("rx_path.MUP")[lane])
+            iq = (base + 2 * (m2_a + m6_a)).reshape(shape)
+            figures["iq_ua"][:, lane] = np.broadcast_to(iq * 1e6, full).reshape(-1)
+
+            for side in ("rise", "fall"):
+                slews, threshold = self._quasi(lane, corner, grid, side, cset_f)
+                figures[f"quasi_{side}_vns"][:, lane] = np.broadcast_to(slews["nominal"], full).reshape(-1)
+                figures[f"residual_3sigma_{side}_vns"][:, lane] = np.broadcast_to(slews["3sigma"], full).reshape(-1)
+                label = "threshold_set1_pct" if side == "rise" else "threshold_set2_pct"
+                figures[label][:, lane] = np.broadcast_to(100 * threshold / corner["vdd"], full).reshape(-1)
+
+        candidates = space.candidates(grid)
+        rows = []
+        for index, candidate in enumerate(candidates):
+            row = Rows(candidate, index)
+            row.figures = {name: values[index] for name, values in figures.items()}
+            row.iq_ua = float(row.figures["iq_ua"].max())
+            row.area_um2 = area_um2(self.sized(candidate), candidate, self.cset_units)
+            rows.append(row)
+        return rows
+
+    def corner_table(self, row):
+        """Figures of one row by corner name."""
+        return {corner["name"]: {name: float(values[lane]) for name, values in row.figures.items()}
+                for lane, corner in enumerate(self.corners)}
+
+    def _fixed_rows(self, corner, name):
+        device = self.base_sizing.device("rx_path", name)
+        return self.tables.row(corner["process"], corner["temp"], device.model, device.l_um, device.w_um, device.nf)
+
+
+def reference_candidate(base):
+    """The candidate nearest the searched devices that the base file holds, whose rest
+    point stands for every candidate's bias and standing currents."""
+    rx = base["cells"]["rx_path"]
+    ratios = base["ratios"]
+    return space.Candidate(
+        mirror_k=ratios["mirror_k"],
+        mirror_l_um=(rx["M1"]["l_um"], rx["M5"]["l_um"]),
+        mirror_scale=rx["M1"]["w_um"] / (space.MIRROR_FINGER_UM["M1"] * space.MIRROR_DIODE_FINGERS),
+        idwn_fingers=rx["MDN"]["nf"],
+        iup_fingers=rx["MUP"]["nf"],
+        ccm_m=int(ratios["ccm_m"]),
+        copy_scale=base["cells"]["comp_input"]["MPS"]["nf"] / space.COPY_FINGERS["P"],
+        set1_pull_up_um=rx["MB1P"]["w_um"],
+        set2_pull_down_um=rx["MIN"]["w_um"],
+    )
+
+
+def area_um2(sized, candidate, cset_units):
+    total_units = cset_units * (2 + candidate.ccm_m)
+    rows, columns = space.placement.core_shape(total_units)
+    total = (total_units + 2 * (rows + columns) + 4) * UNIT_PITCH_UM ** 2
+    for entries in sized.values():
+        total += sum(e["w_um"] * (e["l_um"] + DIFFUSION_UM) for e in entries.values())
+    return total
+
+
+# transient check: one receiver path with the front of the other, and the compensation stage
+HALF_NODES = model.PATH_NODES + ("X_R", "A1_R", "A2_R") + model.COMP_NODES
+RESET_FRONT = ("MNI", "MPI", "M1", "M5", "M2", "M6")
+
+
+def half_circuit(candidate_sizing):
+    transistors = [model._transistor(candidate_sizing, "rx_path", entry) for entry in model.PATH]
+    for entry in model.PATH:
+        if entry[0] in RESET_FRONT:
+            transistors.append(model._transistor(candidate_sizing, "rx_path", model._reset_side(entry), prefix="reset."))
+    transistors += [model._transistor(candidate_sizing, "comp_input", entry) for entry in model.COMP]
+    couplings = [Coupling("CSET", "X", "VPS"), Coupling("CRST", "X_R", "VPR"), Coupling("CCM", "XC", "VCC")]
+    held = ["VDDH", "VSSH", *model.HELD_BIAS, "SET1_R", "SET2_R"]
+    return Circuit(list(HALF_NODES), held, transistors, [], couplings)
+
+
+def _half_guess(vdd):
+    path = {"X": 0.9, "A1": vdd - 0.6, "A2": 0.5, "SET1": 0.05, "SET2": vdd - 0.05, "S1B": vdd,
+            "D1": 0.0, "D2": 0.0, "O1": vdd, "DETB": vdd, "DET": 0.0, "X_R": 0.9, "A1_R": vdd - 0.6, "A2_R": 0.5,
+            "XC": 0.9, "PC": vdd - 0.8, "PD": vdd - 0.3, "NC": 0.7, "ND": 0.3}
+    return [path[node] for node in HALF_NODES]
+
+
+CASE_DETECTS = {"ramp_rise": False, "ramp_fall": False, "edge_fall": True, "edge_rise": True,
+                "edge_fall_in_rise": True, "edge_rise_in_fall": True}
+
+
+@dataclass(frozen=True)
+class CheckCase:
+    name: str
+    case: model.Case
+    detect: bool
+
+
+class Check:
+    """Ramps at the target's slew times its margin, and single edges of the least VCC
+    over the margin, at rest and inside a ramp, on one path of the receiver."""
+
+    def __init__(self, base, tables, passives, corners, capacitor_units, target):
+        self.base = base
+        self.tables = tables
+        self.passives = passives
+        self.corners = corners
+        self.cset_units = capacitor_units
+        self.target = target
+        bias_model = model.Model(sizing.parse(space.sizing_data(base, reference_candidate(base), capacitor_units), "the base file"),
+                                 tables, passives)
+        self.bias, _, _, _ = bias_model.bias_points(corners)
+
+    def worst_corners(self, row, count=WORST_CORNERS):
+        """The corners where the screen puts each decision nearest its limit: least
+        quasi-static slew of each polarity, highest SET1 threshold and lowest SET2
+        threshold, each by count, in the order of the limits file."""
+        names = [corner["name"] for corner in self.corners]
+        chosen = set()
+        for figure, lowest in (("quasi_rise_vns", True), ("quasi_fall_vns", True),
+                               ("threshold_set1_pct", False), ("threshold_set2_pct", True)):
+            values = row.figures[figure]
+            order = sorted(range(len(names)), key=lambda lane: (values[lane] if lowest else -values[lane], lane))
+            chosen |= set(order[:count])
+        return sorted(chosen)
+
+    def cases(self, lanes=None):
+        target = self.target
+        slew = target.margin * target.cmti_vns
+        dynamic = target.margin * target.cmti_dynamic_vns
+        vcc = min(target.supply_v) / target.margin
+        start = model.RAMP_START_NS
+        inside = start + model.EDGE_IN_RAMP_NS - model.EDGE_NS / 2
+        found = []
+        for lane in range(len(self.corners)) if lanes is None else lanes:
+            corner = self.corners[lane]
+            found += [
+                (lane, CheckCase("ramp_rise", model.Case(corner, corner["vdd"], 1, slew), False)),
+                (lane, CheckCase("ramp_fall", model.Case(corner, corner["vdd"], -1, slew), False)),
+                (lane, CheckCase("edge_fall", model.Case(corner, vcc, edges=((start, False),)), True)),
+                (lane, CheckCase("edge_rise", model.Case(corner, vcc, edges=((start, True),)), True)),
+                (lane, CheckCase("edge_fall_in_rise", model.Case(corner, vcc, 1, dynamic, edges=((inside, False),)), True)),
+                (lane, CheckCase("edge_rise_in_fall", model.Case(corner, vcc, -1, dynamic, edges=((inside, True),)), True)),
+            ]
+        return found
+
+    def run(self, candidate, cases=None):
+        """Each case's verdict and, for an edge, the time from its middle to DET at half the supply."""
+        data = space.sizing_data(self.base, candidate, self.cset_units)
+        candidate_sizing = sizing.parse(data, "candidate")
+        circuit = half_circuit(candidate_sizing)
+        cases = self.cases() if cases is None else cases
+        held = []
+        couplings = {"CSET": [], "CRST": [], "CCM": []}
+        for lane, check in cases:
+            corner = check.case.corner
+            vdd = corner["vdd"]
+            values = {"VDDH": vdd, "VSSH": 0.0, "SET1_R": 0.0, "SET2_R": vdd}
+            values.update({node: self.bias[node][lane] for node in model.HELD_BIAS})
+            held.append([values[node] for node in circuit.held])
+            unit_f = float(self.passives[corner["name"]]["mim_unit_ff"]) * 1e-15
+            couplings["CSET"].append(self.cset_units * unit_f)
+            couplings["CRST"].append(self.cset_units * unit_f)
+            couplings["CCM"].append(self.cset_units * candidate.ccm_m * unit_f)
+        lanes = Lanes(circuit, self.tables, [check.case.corner for _, check in cases], held, couplings_f=couplings)
+        solved = lanes.settle(np.array([_half_guess(check.case.corner["vdd"]) for _, check in cases]))
+        lanes.follow_capacitance = True
+        end_ns = max(check.case.end_ns for _, check in cases) - max(model.AFTER_RAMP_NS, model.AFTER_EDGE_NS) + AFTER_NS
+        time_ns = np.arange(0.0, end_ns + 1e-9, CHECK_STEP_PS * 1e-3)
+        plates = np.stack([check.case.plates(time_ns) for _, check in cases], axis=1)
+        det = circuit.unknown.index("DET")
+        wave = np.zeros((len(time_ns), len(cases)))
+        wave[0] = solved[:, det]
+        for index in range(1, len(time_ns)):
+            solved = lanes.step(solved, CHECK_STEP_PS * 1e-12, plates[index] - plates[index - 1])
+            wave[index] = solved[:, det]
+        results = []
+        for column, (lane, check) in enumerate(cases):
+            half = 0.5 * check.case.corner["vdd"]
+            above = wave[:, column] > half
+            width_ns = _longest_run(above) * CHECK_STEP_PS * 1e-3
+            detected = width_ns >= DETECTION_WIDTH_NS
+            delay = None
+            if check.detect and detected:
+                crossing = model.crossing_ns(time_ns, wave[:, column], half, after_ns=model.RAMP_START_NS)
+                edge_middle = check.case.edges[0][0] + model.EDGE_NS / 2
+                delay = None if crossing is None else crossing - edge_middle
+            results.append({"corner": check.case.corner["name"], "case": check.name,
+                            "passed": detected == check.detect, "det_high_ns": width_ns, "delay_ns": delay})
+        return results
+
+
+def _longest_run(flags):
+    best = run = 0
+    for flag in flags:
+        run = run + 1 if flag else 0
+        best = max(best, run)
+    return best
+
+
+# the direction in which each axis makes a case of the check easier to hold; an axis
+# left out is taken to matter in either direction, and an axis of the other decision
+# node (None) not at all
+SET1_SIDE = {"iup_fingers": None, "set2_pull_down_um": None}
+SET2_SIDE = {"idwn_fingers": None, "set1_pull_up_um": None}
+ROBUST = {
+    "ramp_rise": {"idwn_fingers": 1, "set1_pull_up_um": 1, "mirror_k": -1, **SET1_SIDE},
+    "ramp_fall": {"iup_fingers": 1, "set2_pull_down_um": 1, "mirror_k": -1, **SET2_SIDE},
+    "edge_fall": {"mirror_k": 1, "idwn_fingers": -1, "set1_pull_up_um": -1, **SET1_SIDE},
+    "edge_fall_in_rise": {"mirror_k": 1, "idwn_fingers": -1, "set1_pull_up_um": -1, **SET1_SIDE},
+    "edge_rise": {"mirror_k": 1, "iup_fingers": -1, "set2_pull_down_um": -1, **SET2_SIDE},
+    "edge_rise_in_fall": {"mirror_k": 1, "iup_fingers": -1, "set2_pull_down_um": -1, **SET2_SIDE},
+}
+
+
+def dominated(candidate, failed, case):
+    """Whether a candidate is no easier than one that failed a case of the check: equal on
+    every axis that matters either way, and no further on the others in the direction
+    that helps."""
+    directions = ROBUST[case]
+    for axis in AXES:
+        mine, theirs = getattr(candidate, axis), getattr(failed, axis)
+        direction = directions.get(axis, 0)
+        if direction is None:
+            continue
+        if direction == 0 and mine != theirs:
+            return False
+        if direction > 0 and mine > theirs:
+            return False
+        if direction < 0 and mine < theirs:
+            return False
+    return True
+
+
+def pick(rows, margin):
+    """The row of least cost that holds every row by the margin asked for; None if none."""
+    fitting = [row for row in rows if row.holds(margin)]
+    if not fitting:
+        return None
+    return min(fitting, key=lambda row: row.cost())
+
+
+def best_missing(rows, margin):
+    """The row that comes nearest: checked first, then fewest misses, then the
+    greatest least margin, then cost."""
+    if not rows:
+        raise SearchError("no candidate to choose from")
+    return min(rows, key=lambda row: (not row.checked, len(row.misses(margin)), -row.least_margin, row.cost()))

@@ -1,0 +1,279 @@
+import json
+import time
+from pathlib import Path
+
+import numpy as np
+import yaml
+
+from ortolan import devices, margins, model, search, space, target as targets
+from ortolan.engine import ModelError
+
+ROOT = Path(__file__).resolve().parent.parent
+BASE = ROOT / "design" / "ccls_rx.base.yaml"
+SIZING = ROOT / "design" / "ccls_rx.sizing.yaml"
+REPORT = ROOT / "doc" / "reports" / "sizing.md"
+LIMITS = ROOT / "signoff" / "ccls_rx.limits.toml"
+TABLES = ROOT / "build" / "tables"
+
+# CPU time of one run of the hold bench at tt on one core, the sizing of the default target
+# at 0.25 k and 20 uA IDWN (signoff sim signoff/ccls_rx.toml hold --schematic --corner tt
+# --samples 0), for the cost of a sweep of the same grid in ngspice
+HOLD_RUN_S = 20.3
+
+
+class SizeError(Exception):
+    pass
+
+
+def load_base(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizeError(f"{path}: base file not found")
+    try:
+        base = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as error:
+        raise SizeError(f"{path}: not valid YAML ({error})") from None
+    if not isinstance(base, dict):
+        raise SizeError(f"{path}: expected a mapping at the top level")
+    try:
+        space.check_base(base, str(path))
+    except space.SpaceError as error:
+        raise SizeError(str(error)) from None
+    return base
+
+
+class Inputs:
+    """What the search reads: target, base, corners and the device tables."""
+
+    def __init__(self, target, base, tables, passives, mismatch, corners, base_path=BASE):
+        self.target = target
+        self.base = base
+        self.base_path = Path(base_path)
+        self.tables = tables
+        self.passives = passives
+        self.mismatch = mismatch
+        self.corners = corners
+        try:
+            unit_ff = float(passives["tt"]["mim_unit_ff"])
+        except (KeyError, TypeError, ValueError):
+            raise SizeError("passives hold no MIM unit at tt: run make tables") from None
+        self.cset_units = space.capacitor_units(target.capacitor_ff, unit_ff)
+        self.unit_ff = unit_ff
+
+
+def read_inputs(target_path, base_path=BASE, tables_folder=TABLES, limits=LIMITS):
+    target = targets.load(target_path)
+    base = load_base(base_path)
+    corners = targets.corners(target, limits)
+    for corner in corners:
+        corner["temp"] = float(corner["temp"])
+    folder = Path(tables_folder)
+    tables = devices.load(folder, margins.points(corners))
+    passives = devices.read_json(folder / "passives.json", "passives")
+    mismatch = devices.read_json(folder / "mismatch.json", "mismatch")
+    return Inputs(target, base, tables, passives, mismatch, corners, base_path)
+
+
+def screen_margins(row, target):
+    """Margin of each quasi-static row: predicted over limit for a least, limit over
+    predicted for a most."""
+    figures = row.figures
+    quasi = min(figures["quasi_rise_vns"].min(), figures["quasi_fall_vns"].min())
+    residual = min(figures["residual_3sigma_rise_vns"].min(), figures["residual_3sigma_fall_vns"].min())
+    row.margins = {
+        "iq": target.iq_ua / row.iq_ua,
+        "cmti_quasi_static": quasi / target.cmti_vns,
+        "cmti_residual_3sigma": residual / target.cmti_vns,
+    }
+
+
+def run_search(inputs, grid=space.GRID, checked=search.CHECKED_CANDIDATES):
+    """Screen every candidate, then check the cheapest that the screen passes, in order of
+    cost, until one holds or the count runs out. Returns every row and the chosen one."""
+    target = inputs.target
+    screen = search.Screen(inputs.base, inputs.tables, inputs.passives, inputs.mismatch, inputs.corners, inputs.cset_units)
+    rows = screen.evaluate(grid)
+    for row in rows:
+        screen_margins(row, target)
+    passing = sorted((row for row in rows if row.least_margin >= target.margin), key=lambda row: row.cost())
+    checker = search.Check(inputs.base, inputs.tables, inputs.passives, inputs.corners, inputs.cset_units, target)
+    chosen = None
+    failures = []
+    walked = []
+    for row in passing:
+        if len(walked) == checked:
+            break
+        if any(search.dominated(row.candidate, failed, case) for failed, case in failures):
+            row.skipped = True
+            continue
+        walked.append(row)
+        row.checks = checker.run(row.candidate, checker.cases(checker.worst_corners(row)))
+        row.checked = True
+        delays = [check["delay_ns"] for check in row.checks if check["delay_ns"] is not None]
+        if delays:
+            row.margins["delay_to_det"] = target.delay_ns / max(delays)
+        if row.holds(target.margin):
+            chosen = row
+            break
+        failures += [(row.candidate, check["case"]) for check in row.checks if not check["passed"]]
+    if chosen is None and not passing:
+        for row in sorted(rows, key=lambda row: (-row.least_margin, row.cost()))[:1]:
+            row.checks = checker.run(row.candidate, checker.cases(checker.worst_corners(row)))
+            row.checked = True
+    return rows, chosen, checker
+
+
+def generated_sizing(inputs, row, generator):
+    data = space.sizing_data(inputs.base, row.candidate, inputs.cset_units)
+    header = [
+        f"# Generated by {generator}; do not edit. The target is {inputs.target.path}",
+        f"# and the hand-written base {_shown_path(inputs.base_path)}; the search chose {row.candidate.label()}.",
+    ]
+    return "\n".join(header) + "\n" + yaml.safe_dump(data, sort_keys=False, default_flow_style=None, width=120)
+
+
+def _shown_path(path):
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def _figure(value, digits=0):
+    return "-" if value is None else f"{value:.{digits}f}"
+
+
+def report(inputs, rows, chosen, checker, seconds, generator, second_table=None):
+    target = inputs.target
+    shown = chosen if chosen is not None else search.best_missing(rows, target.margin)
+    lines = [
+        "# Sizing of ccls_rx",
+        "",
+        f"Generated by `{generator}` from the target {target.path} and the base file {_shown_path(inputs.base_path)}; do not edit.",
+        "",
+        "## Target",
+        "",
+        "| Key | Value |",
+        "|---|---|",
+        f"| cmti_vns | {target.cmti_vns:g} |",
+        f"| supply_v | {target.supply_v[0]:g} to {target.supply_v[1]:g} |",
+        f"| temperature_c | {target.temperature_c[0]:g} to {target.temperature_c[1]:g} |",
+        f"| capacitor_ff | {target.capacitor_ff:g} ({inputs.cset_units} units of {inputs.unit_ff:.2f} fF at tt) |",
+        f"| cmti_dynamic_vns | {target.cmti_dynamic_vns:g} |",
+        f"| delay_ns | {target.delay_ns:g} |",
+        f"| iq_ua | {target.iq_ua:g} |",
+        f"| margin | {target.margin:g} |",
+        "",
+        "## Search",
+        "",
+        f"The search screened {len(rows)} candidates of the grid at {len(inputs.corners)} corners and checked "
+        f"{sum(row.checked for row in rows)} of them in transient, in {seconds:.1f} s of CPU.",
+    ]
+    if chosen is None:
+        lines += ["", f"No candidate holds every row by {target.margin:g}. The best found is {shown.candidate.label()}, "
+                  "and the sizing file was left as it was. It misses:", ""]
+        lines += [f"- {line}" for line in shown.misses(target.margin)]
+    else:
+        lines += ["", f"Chosen: {chosen.candidate.label()}. Its predicted iq is {chosen.iq_ua:.0f} uA at the worst corner "
+                  f"and its area estimate {chosen.area_um2:.0f} um2."]
+    lines += ["", "| Row | Least margin |", "|---|--:|"]
+    lines += [f"| {name} | {value:.2f} |" for name, value in sorted(shown.margins.items())]
+
+    lines += ["", "## Margins at every corner", "",
+              "Quasi-static figures of the screen: iq, the decision thresholds in percent of the supply, and the slew at which "
+              "the residual, nominal and with copy and mirror three sigma apart, moves a decision node to its threshold "
+              "within the ramp.", "",
+              "| Corner | iq uA | thr SET1 % | thr SET2 % | rise V/ns | fall V/ns | 3-sigma rise V/ns | 3-sigma fall V/ns |",
+              "|---|--:|--:|--:|--:|--:|--:|--:|"]
+    table = {corner["name"]: {name: float(values[lane]) for name, values in shown.figures.items()}
+             for lane, corner in enumerate(inputs.corners)}
+    for name, figures in table.items():
+        lines.append(f"| {name} | {figures['iq_ua']:.0f} | {figures['threshold_set1_pct']:.0f} | {figures['threshold_set2_pct']:.0f} "
+                     f"| {figures['quasi_rise_vns']:.0f} | {figures['quasi_fall_vns']:.0f} "
+                     f"| {figures['residual_3sigma_rise_vns']:.0f} | {figures['residual_3sigma_fall_vns']:.0f} |")
+
+    if shown.checked:
+        slew = target.margin * target.cmti_vns
+        lines += ["", "## Transient check", "",
+                  f"One receiver path with the front of the other and the compensation stage, at the corners where the screen "
+                  f"puts a decision nearest its limit: ramps of {slew:g} V/ns must leave DET low, and single edges of "
+                  f"{min(target.supply_v) / target.margin:.2f} V (the least VCC over the margin), at rest and inside ramps of "
+                  f"{target.margin * target.cmti_dynamic_vns:g} V/ns, must hold DET above half the supply for "
+                  f"{search.DETECTION_WIDTH_NS:g} ns. The delay runs from the middle of the edge to DET at half the supply; "
+                  "the latch and output buffer are not in it.", "",
+                  "| Corner | Case | Verdict | DET high ns | Delay to DET ns |", "|---|---|---|--:|--:|"]
+        for check in shown.checks:
+            lines.append(f"| {check['corner']} | {check['case']} | {'held' if check['passed'] else 'missed'} "
+                         f"| {check['det_high_ns']:.2f} | {_figure(check['delay_ns'], 3)} |")
+
+    runs = len(rows) * len(inputs.corners)
+    lines += ["", "## Cost against a sweep", "",
+              f"A sweep of the same grid in ngspice would run the hold bench once for each candidate at each corner, "
+              f"{runs} runs, without mismatch samples. At {HOLD_RUN_S:.1f} s of CPU for one hold run of the default "
+              f"target's sizing at tt on one core, that is "
+              f"{runs * HOLD_RUN_S / 3600:.0f} hours of CPU, against {seconds:.1f} s for the search."]
+    if second_table is not None:
+        lines += ["", second_table.rstrip()]
+    return "\n".join(lines) + "\n"
+
+
+def summary(inputs, rows, chosen, generator):
+    """The chosen or best row as plain data."""
+    target = inputs.target
+    shown = chosen if chosen is not None else search.best_missing(rows, target.margin)
+    return {
+        "generator": generator,
+        "target": target.path,
+        "held": chosen is not None,
+        "candidate": shown.candidate.as_dict(),
+        "iq_ua": shown.iq_ua,
+        "area_um2": shown.area_um2,
+        "margins": shown.margins,
+        "misses": shown.misses(target.margin),
+        "corners": {corner["name"]: {name: float(values[lane]) for name, values in shown.figures.items()}
+                    for lane, corner in enumerate(inputs.corners)},
+        "checks": shown.checks,
+    }
+
+
+def main(arguments):
+    started = time.process_time()
+    generator = f"python3 -m ortolan size {arguments.target}"
+    if Path(arguments.base).resolve() != BASE:
+        generator += f" --base {arguments.base}"
+    inputs = read_inputs(arguments.target, arguments.base, arguments.tables, arguments.limits)
+    second = None
+    if arguments.second_table:
+        path = Path(arguments.second_table)
+        if not path.is_file():
+            raise SizeError(f"{path}: table of the second target not found")
+        second = path.read_text()
+    rows, chosen, checker = run_search(inputs)
+    seconds = time.process_time() - started
+    target = inputs.target
+    print(f"{len(rows)} candidates screened at {len(inputs.corners)} corners, "
+          f"{sum(row.checked for row in rows)} checked in transient, {seconds:.1f} s of CPU")
+    out = Path(arguments.report)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(report(inputs, rows, chosen, checker, seconds, generator, second))
+    print(f"wrote {out}")
+    if arguments.json:
+        out = Path(arguments.json)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(json.dumps(summary(inputs, rows, chosen, generator), indent=1) + "\n")
+        print(f"wrote {out}")
+    if chosen is None:
+        best = search.best_missing(rows, target.margin)
+        print(f"no sizing holds every row by {target.margin:g}; best found: {best.candidate.label()}")
+        for line in best.misses(target.margin):
+            print(f"miss: {line}")
+        return 2
+    print(f"chosen: {chosen.candidate.label()}")
+    for name, value in sorted(chosen.margins.items()):
+        print(f"margin {name}: {value:.2f}")
+    out = Path(arguments.sizing_out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(generated_sizing(inputs, chosen, generator))
+    print(f"wrote {out}")
+    return 0

@@ -1,0 +1,2 @@
+- cmti_vns: 50
+- capacitor_ff: 100

@@ -13,24 +13,38 @@ the bursts with current mirrors and stores the state in an SR latch. The
 design is described in doc/ccls_rx.rst, and doc/design_review.rst holds the
 review table of the plan.
 
-The sizing tool's margin model is written: from device tables of the kit it
-predicts, for a sizing file, the static CMTI of each latch state and ramp
-polarity, the decision-node excursions, the delay and iq at every corner
-(doc/reports/margins.md). The search that writes a sizing from a target is
-not written yet, so the sizes are still kept by hand in
-design/ccls_rx.sizing.yaml, which is the one source of device sizes for the
-netlists and the layouts.
+The sizing tool reads a target (specs/ccls_rx.yaml holds the
+specification's own) and a hand-written base file
+(design/ccls_rx.base.yaml) that holds every device the search does not
+choose. It screens a fixed grid of mirror sizes and lengths, the mirror
+ratio k, the IUP and IDWN units, the CCM ratio m, the compensation copies and
+the decision thresholds at every corner that the target spans, checks the
+cheapest candidates in a transient of one receiver path, and writes the
+sizing file design/ccls_rx.sizing.yaml and its margin report
+doc/reports/sizing.md. The sizing file is the one source of device sizes for
+the netlists and the layouts. The margin model predicts, for any sizing
+file, the static CMTI of each latch state and ramp polarity, the
+decision-node excursions, the delay and iq at every corner
+(doc/reports/margins.md).
 
 ## Commands
 
 | Command | Does |
 |---|---|
-| `make signoff` | builds every netlist and layout from source and runs `signoff run signoff/ccls_rx.toml` |
+| `make size` | builds the device tables, sizes the default target specs/ccls_rx.yaml and writes design/ccls_rx.sizing.yaml and doc/reports/sizing.md |
 | `make test` | installs what the tests need and runs them with pytest |
 
+`make signoff` builds every netlist and layout from source and runs
+`signoff run signoff/ccls_rx.toml`. `python3 -m ortolan size TARGET` sizes
+another target (`--sizing` and `--report` name the files written), and
+`make second-target` sizes specs/second_200ff.yaml into build/second and
+runs the hold and trip-slew benches on it at three corners.
+`python3 -m ortolan reference` prints the reference's consistency checks
+beside the model's own arithmetic.
+
 `make netlists` and `make layouts` build one view alone. `make tables`
-writes the device tables of the kit under build/tables (about 4 minutes on
-eight cores), `make margins` prints the margin table of the sizing file at
+writes the device tables of the kit under build/tables (about 10 minutes on
+six cores, with every geometry that the search can choose), `make margins` prints the margin table of the sizing file at
 every corner, and `make margins-check` runs the model and the benches at
 tt, sf_1v98_125c and ss_1v60_m40c and compares them. `make test-tables`
 runs the tests that need the full tables, which `make test` leaves out.
@@ -86,8 +100,9 @@ search that would use it is not written yet.
 | Folder | Holds |
 |---|---|
 | ortolan/ | the Python package and its command line |
-| design/ | the sizing file |
-| doc/reports/ | reports of the bias, compensation, hold, transfer and trip-slew runs, the margin model, the characterization and the sign-off time |
+| specs/ | sizing targets, the specification's own first |
+| design/ | the hand-written base file and the generated sizing file |
+| doc/reports/ | the sizing report, and reports of the bias, compensation, hold, transfer and trip-slew runs, the margin model, the characterization and the sign-off time |
 | xschem/ | schematics and symbols |
 | layout/ | the Magic device script and the klayout.db placement scripts |
 | signoff/ | sign-off configuration, the locked limits copy and the pending list |
