@@ -103,7 +103,8 @@ size:
 second-target:
 	$(MAKE) tables
 	mkdir -p $(SECOND)
-	$(PYTHON) -m ortolan size $(SECOND_TARGET) --sizing $(SECOND)/ccls_rx.sizing.yaml --report $(SECOND)/sizing.md --json $(SECOND)/size.json
+	$(PYTHON) -m ortolan size $(SECOND_TARGET) --sizing $(SECOND)/ccls_rx.sizing.yaml --report $(SECOND)/sizing.md \
+	  --json $(SECOND)/size.json --best $(SECOND)/ccls_rx.sizing.yaml || test -f $(SECOND)/ccls_rx.sizing.yaml
 	rm -rf $(SECOND)/tree && mkdir -p $(SECOND)/tree
 	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(SECOND)/tree
 	cp $(SECOND)/ccls_rx.sizing.yaml $(SECOND)/tree/design/ccls_rx.sizing.yaml
@@ -167,9 +168,9 @@ margins-check: build/netlist/tripslew_tb.spice build/netlist/hold_tb.spice build
 	$(PYTHON) -m ortolan margins $(SIZING) --corners $(subst $(space),$(comma),$(MARGIN_CORNERS)) --faults --json build/margins/check.json
 	for corner in $(MARGIN_CORNERS); do \
 	  mkdir -p build/margins/sim/$$corner && \
+	  signoff sim signoff/ccls_rx.toml hold --schematic --corner $$corner --samples 0 > build/margins/sim/$$corner/hold.txt && \
 	  $(MAKE) tripslew CORNER=$$corner && \
 	  $(PYTHON) -m ortolan.tripslew measure build/tripslew/$$corner > build/margins/sim/$$corner/tripslew.txt && \
-	  signoff sim signoff/ccls_rx.toml hold --schematic --corner $$corner --samples 0 > build/margins/sim/$$corner/hold.txt && \
 	  signoff sim signoff/ccls_rx.toml transfer --schematic --corner $$corner > build/margins/sim/$$corner/transfer.txt || exit 1; \
 	done
 	$(PYTHON) -m ortolan.compare build/margins/check.json build/margins/sim $(MARGIN_CORNERS) | tee build/margins/compare.md

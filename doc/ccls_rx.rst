@@ -6,9 +6,9 @@ devices. It is the current-mirror receiver of "A 600-V Fully-Integrated
 Hybrid-Burst Capacitor Coupling Level Shifter with 130-V/ns Common Mode
 Transient Immunity" (section II.B), placed in a floating 1.8 V domain that
 rides on the switching node VSW. Device sizes come from
-design/ccls_rx.sizing.yaml, which is still the hand sizing: the sizing that
-ortolan size writes for the specification's own target misses a mismatch
-row on the schematic (doc/reports/sizing.md, signoff/pending).
+design/ccls_rx.sizing.yaml, which ortolan size generates from the target
+specs/ccls_rx.yaml and the hand-written base file design/ccls_rx.base.yaml
+(doc/reports/sizing.md).
 
 Ports
 -----
@@ -88,8 +88,8 @@ at least twelve times the gate area of its follower, so a ramp or an edge
 at X does not kick the follower gates.
 
 SET1 drives a buffer whose first inverter has a high threshold (MB1P
-4 um wide against MB1N 0.42 um, both 0.15 um long), and SET2 drives an
-inverter with a low threshold (MIN 1.5 um against MIP 0.84 um). Both
+6 um wide against MB1N 0.42 um, both 0.15 um long), and SET2 drives an
+inverter with a low threshold (MIN 1 um against MIP 0.84 um). Both
 outputs are low at rest, and an OR gate of near-minimum devices (MON1,
 MON2, MOP1, MOP2 with MOIN, MOIP) combines them into DET. The start of a
 rising ramp lifts SET1 of both paths for a few hundred picoseconds while
@@ -98,8 +98,8 @@ longer, so the high threshold lets the edges through and stops the ramp
 glitch. A falling ramp lowers SET2 far less, and the low threshold of the
 SET2 inverter keeps it clear of that. Each threshold comes from the ratio
 of two short devices, because a weak long device would also slow the
-detecting edge. IDWN is 40 uA and IUP 20 uA. Neither draws current at
-rest.
+detecting edge. k is 0.25, IDWN 20 uA and IUP 15 uA. Neither hold source
+draws more at rest than the mirror output it holds.
 
 Common-mode compensation
 ------------------------
@@ -130,8 +130,10 @@ M1 and M2 have a length of 0.5 um rather than the 0.35 um minimum. At the
 fast hot corners M1 runs below threshold with only 0.13 V across it, and a
 0.35 um M2 at 1.3 V then copies more than three times its share, which
 lifted SET1 to a third of the supply and asserted DET at rest at
-ff_1v98_125c. At 0.5 um SET1 rests below 5 % of the supply at every
-corner.
+ff_1v98_125c. At 0.5 um SET1 of the hand sizing rested below 5 % of the
+supply at every corner; in the generated sizing, whose M5 and M6 are 0.5 um
+long too, it rests at 7.2 % at fs_1v98_125c and lower elsewhere (sign-off
+on the schematic of the generated sizing, rest bench).
 
 Capacitor array
 ---------------

@@ -532,33 +532,91 @@ of the margin model with it.
      - doc/reports/margins.md; the glitches of both polarities within 26 %
        of the trip-slew bench at three corners
    * - N6
-     - The sizing that ortolan size chose for the specification's own
-       target (k 0.25, IDWN 20 uA, IUP 15 uA, mirrors at half width) held
-       every nominal corner of the hold bench on the schematic, but
-       cmti_static_mc_hot fell to 0 V/ns in sample 7 at sf_1v98_125c, with
-       10 of 40 samples below 20 V/ns; the low state flipped during the
-       first rising ramp of 10 V/ns.
-     - a generated sizing would lose a row that the hand sizing holds
-     - None yet. The hand sizing stays in design/. The screen's
-       three-sigma residual spreads the copies and the path mirrors only;
-       the standing current of the input stages against their replicas is
-       the suspected cause and was not run.
-     - sign-off run of the generated sizing on the schematic (spec group);
-       open (ortolan:sizer)
+     - The first sizing that ortolan size chose for the specification's
+       own target (k 0.25, IDWN 20 uA, IUP 15 uA, mirrors at half width,
+       MB1P 4 um) held every nominal corner of the hold bench on the
+       schematic, but cmti_static_mc_hot fell to 0 V/ns in 10 of 40
+       samples at sf_1v98_125c: the low state flipped in the first rising
+       ramp of 10 V/ns. The screen's three-sigma residual had it at
+       159 V/ns there.
+     - a generated sizing loses a row that the hand sizing holds
+     - The transient check draws eight mismatch samples (a threshold
+       shift of every transistor by the kit's spread, the same die at every
+       corner and for every candidate) at the corners at the top of both
+       spans and runs them in a 10 V/ns ramp. That sizing then fails the
+       check, and the sizing chosen now holds 75 V/ns in all 40 samples at
+       sf_1v98_125c.
+     - sign-off on the schematic of the chosen sizing (cmti_static_mc_hot
+       75 V/ns); tests/test_search.py, the sample cases
    * - N7
-     - The search's transient check predicts that the hand sizing does not
-       detect a falling VPS edge of 1.23 V (the least VCC over the margin
-       1.3) at ss_1v60_125c, ss_1v98_125c, fs_1v60_125c and fs_1v98_125c.
-     - the edge margin in VCC is below 1.3 at the hot slow-PMOS corners
-     - None; the prediction was not run in a bench.
-     - python3 -m ortolan size, check of the base file's own candidate
+     - The second sizing chosen (as N6 with MB1P 6 um) missed cmti_dynamic
+       at ff_1v98_125c and fs_1v98_125c with VCC 1.6 V: the falling edge
+       of a set burst inside a 5 V/ns rising ramp lifted SET1 to 1.31 V,
+       only just past the buffer's threshold, where the check's transient
+       gave D1 a pulse of 0.27 and 0.29 ns.
+     - the check's transient makes an edge stronger than the transfer
+       bench does (review N4, the delay 30 % short)
+     - An edge must hold its detector's output above half the supply for
+       0.35 ns, between the 0.29 ns that missed and the 0.32 ns of the
+       corners that held, and the hand sizing's least of 0.38 ns. The
+       in-ramp edges sit where the transfer bench puts them.
+     - sign-off on the schematic of the chosen sizing (cmti_dynamic 5 V/ns
+       at every corner and VCC)
    * - N8
      - The search skips a candidate that is no easier than one that failed
        a case of the transient check on every axis that helps that case,
        taking each such axis to act in one direction (IDWN, the SET1
        pull-up and a smaller k help against a rising ramp, and the reverse
-       helps an edge).
+       helps an edge), and runs the cases that failed earlier candidates
+       first.
      - a candidate that breaks the assumed direction is never checked
      - None; the directions follow the decision-node current balance and
        were not tested axis by axis.
-     - tests/test_search.py, the dominance cases
+     - tests/test_search.py, the dominance cases; tests/test_size.py, the
+       walk
+   * - N9
+     - With the margin of 1.3 on every row, no candidate of the grid holds
+       iq: the least iq that passes the transient check is 236 uA in the
+       model at fs_1v98_125c, and 300 / 1.3 is 231 uA.
+     - the specification's own target has no sizing
+     - The target holds iq by its own iq_margin, 1.05 in specs/ccls_rx.yaml,
+       because iq comes from operating points and the model gives it within
+       5 % of the hold bench (258.5 against 248 uA for the hand sizing,
+       236 against 226 uA for the chosen one).
+     - sign-off on the schematic of the chosen sizing (iq 226 uA)
+   * - N10
+     - The check's transient fails the nominal receiver in a 10 V/ns ramp
+       at sf_1v98_125c for MB1P 4 um, where the hold bench holds 75 V/ns;
+       every mismatch sample there fails with it.
+     - the search rejects some sizings that would hold
+     - None; the check errs on the safe side here.
+     - python3 -m ortolan size, check of that candidate's samples
+   * - N11
+     - In the chosen sizing the SET1 and SET2 sides turn only one edge of a
+       burst at rest into a pulse at ff_1v60_m40c with VCC 1.6 V, where the
+       hand sizing turned three and four.
+     - the redundancy of the burst is lost at that corner, though the own
+       rows (at least one edge) hold
+     - None; the search does not predict the rest-edge count.
+     - sign-off on the schematic of the chosen sizing (rest_edges_set1 and
+       rest_edges_set2)
+   * - N12
+     - No candidate of the grid holds the second target (200 fF, 30 V/ns)
+       by 1.3 in the search. Those that pass the transient check reach a
+       quasi-static slew of only 1.27 times 30 V/ns in the screen, where the
+       compensation input stage, taken from the base file, runs out of
+       headroom carrying m C S at twice the capacitance; the best found
+       misses an edge inside a rising ramp at fs_1v98_125c in the check.
+       The benches hold that sizing better than the screen says: the
+       trip-slew bench flips rising ramps at 73 and 84 V/ns at tt and
+       ss_1v60_m40c where the screen gives 63 and 48 V/ns, and the hold
+       bench holds 50 V/ns at sf_1v98_125c.
+     - the tool cannot size a larger capacitor on its own, and its screen
+       is pessimistic on the headroom of the compensation stage
+     - None yet; the search would have to size the compensation input
+       stage with the capacitor, and the screen's headroom bound
+       (the compensation gate no lower than 0.3 V below VSSH) is not
+       fitted to the bench.
+     - make second-target, the second target's table in
+       doc/reports/sizing.md; the trip-slew run at sf_1v98_125c stalled
+       in ngspice and was stopped after 36 minutes of CPU

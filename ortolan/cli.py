@@ -27,6 +27,7 @@ def main(argv=None):
     size_parser.add_argument("--report", default="doc/reports/sizing.md", help="margin report written")
     size_parser.add_argument("--second-table", help="Markdown section appended to the report")
     size_parser.add_argument("--json", help="the chosen sizing's figures, written as JSON")
+    size_parser.add_argument("--best", help="where no sizing holds the target, write the best one found here")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "margins":

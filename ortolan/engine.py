@@ -80,6 +80,10 @@ class Lanes:
         self.held_v = np.asarray(held_v, dtype=float).reshape(count, len(circuit.held))
         self.follow_capacitance = False
 
+        # a threshold shift of each lane's transistors, in the table's sense, for mismatch samples
+        self.threshold_shift_v = None
+        self.newton_steps = NEWTON_STEPS
+
         transistors = circuit.transistors
         self.names = [t.name for t in transistors]
         self.sign = np.array([devices.polarity(t.flavour) for t in transistors])
@@ -168,7 +172,10 @@ class Lanes:
         lanes = np.arange(self.count)[:, None]
         vd, vg, vs, vb = (volts[lanes, terminals[:, k][None, :]] for k in range(4))
         sign = self.sign[None, :] if columns is None else self.sign[columns][None, :]
-        return sign * (vg - vs), sign * (vd - vs), sign * (vs - vb)
+        vgs = sign * (vg - vs)
+        if self.threshold_shift_v is not None:
+            vgs = vgs - (self.threshold_shift_v if columns is None else self.threshold_shift_v[:, columns])
+        return vgs, sign * (vd - vs), sign * (vs - vb)
 
     def currents(self, solved):
         """Current into every solved node from the transistors and resistors, its jacobian,
@@ -218,7 +225,7 @@ class Lanes:
         if self.follow_capacitance:
             before, self.capacitance = self.charge(previous)
             after = before
-        for iteration in range(NEWTON_STEPS if self.follow_capacitance else 1):
+        for iteration in range(self.newton_steps if self.follow_capacitance else 1):
             current, jacobian = self.currents(guess)
             if self.follow_capacitance:
                 # charge, not capacitance times a step, so that a capacitance that falls

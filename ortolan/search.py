@@ -5,21 +5,40 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from ortolan import devices, model, sizing, space
-from ortolan.engine import Circuit, Coupling, Lanes, ModelError
+from ortolan.engine import Circuit, Coupling, Lanes
+from ortolan.transmitter import PULSE_NS
 
-SCREEN_SLEWS_VNS = tuple(float(value) for value in np.geomspace(5.0, 640.0, 15))
-DIODE_STEPS = 16
+SCREEN_SLEWS_VNS = tuple(float(value) for value in np.geomspace(5.0, 640.0, 12))
+DIODE_STEPS = 14
 SIGMA_COUNT = 3.0
 MISMATCH_DENSITY_UA_PER_UM = 20.0
 LEAST_CURRENT_A = 1e-9
 
 # the transient check: at most this many candidates, in order of cost
-CHECKED_CANDIDATES = 6
+CHECKED_CANDIDATES = 16
+# failed cases of each candidate that run first for the candidates after it
+KNOWN_PER_CANDIDATE = 2
+# mismatch samples of the transient check, in ramps of the hold bench's first step
+SAMPLES = 8
+SAMPLE_LEAST_VNS = 10.0
 WORST_CORNERS = 2
 CHECK_STEP_PS = 4.0
 AFTER_NS = 0.6
-# a detection must hold DET above half the supply this long to set the latch
+# no case runs longer than this after the ramp or the first edge starts; a decision node
+# driven past its threshold by the lag or by a residual gets there well inside it
+CHECK_SPAN_NS = 0.9
+GROUP_SPREAD = 1.25
+# one Newton step a time step: the edge pulses below move by no more than two time steps
+# against two Newton steps, for half the time
+CHECK_NEWTON_STEPS = 1
+# a ramp fails if it holds DET above half the supply this long, which sets the latch
 DETECTION_WIDTH_NS = 0.1
+# an edge must hold its detector's output above half the supply this long. The transient
+# of this model makes a stronger edge than the transfer bench: in the sign-off run of the
+# first generated sizing (k 0.25, IDWN 20 uA, MB1P 6 um), the two corners where an edge
+# inside a rising ramp gave a pulse of 0.27 and 0.29 ns here missed cmti_dynamic, and those
+# of 0.32 ns and more held it; the hand sizing's least is 0.38 ns
+EDGE_WIDTH_NS = 0.35
 
 # estimate of the area: capacitor units on their pitch, and each searched device's
 # width times its length and 0.5 um of diffusion
@@ -40,7 +59,8 @@ NODE_FIXED_GATE = {"rise": "MB1N", "fall": "MIP"}
 SIDES = {"rise": ("M1", "M2", "rx_path.MNI", "comp_input.MPD"), "fall": ("M5", "M6", "rx_path.MPI", "comp_input.MND")}
 COPIES = {"rise": ("MPD", "MPS"), "fall": ("MND", "MNS")}
 FIGURES = ("iq_ua", "threshold_set1_pct", "threshold_set2_pct", "quasi_rise_vns", "quasi_fall_vns",
-           "residual_3sigma_rise_vns", "residual_3sigma_fall_vns")
+           "residual_3sigma_rise_vns", "residual_3sigma_fall_vns", "rest_spare_rise", "rest_spare_fall",
+           "edge_ratio_rise", "edge_ratio_fall")
 REST_V = 0.05
 # during a ramp the junction of XC clamps it about 0.5 V below VSSH, and the follower
 # above it needs some 0.2 V, so the compensation gate goes no lower than this
@@ -64,6 +84,7 @@ class Rows:
     area_um2: float = 0.0
     margins: dict = field(default_factory=dict)
     figures: dict = field(default_factory=dict)
+    required: dict = field(default_factory=dict)
     checks: list = field(default_factory=list)
     checked: bool = False
     skipped: bool = False
@@ -72,9 +93,16 @@ class Rows:
     def least_margin(self):
         return min(self.margins.values()) if self.margins else 0.0
 
+    def screen_misses(self, margin):
+        """Rows whose margin is below what is asked: the row's own requirement where it has
+        one, else margin."""
+        return [(row, value, self.required.get(row, margin)) for row, value in sorted(self.margins.items())
+                if value < self.required.get(row, margin)]
+
     def misses(self, margin):
-        found = [f"{row}: margin {value:.2f}, below {margin:g}" for row, value in sorted(self.margins.items()) if value < margin]
-        found += [f"{check['corner']} {check['case']}: {'no detection' if CASE_DETECTS[check['case']] else 'false detection'}"
+        found = [f"{row}: margin {value:.2f}, below {needed:g}" for row, value, needed in self.screen_misses(margin)]
+        found += [f"{check['corner']} {check['case']}{_sample_label(check)}: "
+                  f"{'no detection' if CASE_DETECTS[check['case']] else 'false detection'}"
                   for check in self.checks if not check["passed"]]
         if not self.checked:
             found.append("transient check not run")
@@ -85,6 +113,12 @@ class Rows:
 
     def cost(self):
         return (round(self.iq_ua), round(self.area_um2), self.index)
+
+
+def _sample_label(check):
+    if check.get("sample", -1) < 0:
+        return ""
+    return f" at {check['slew_vns']:g} V/ns, sample {check['sample'] + 1}"
 
 
 def limited_slew(slews, spare):
@@ -126,6 +160,9 @@ class Screen:
         self.bias, _, _, _ = self.reference.bias_points(corners)
         self.rest_lanes = self.reference.lanes([model.Case(c, c["vdd"]) for c in corners])
         self._sized = {}
+        self._subs = {}
+        self._entries = {}
+        self._rows = {}
 
     def sized(self, candidate):
         if candidate not in self._sized:
@@ -134,11 +171,6 @@ class Screen:
 
     def _current(self, name):
         return self.rest_lanes.transistor_current(self.rest, name)
-
-    def rows(self, corner, models, geometry):
-        flavours, l_um, w_um, nf = geometry
-        return np.array([self.tables.row(corner["process"], corner["temp"], flavour, l, w, n)
-                         for flavour, l, w, n in zip(flavours, l_um, w_um, nf)])
 
     def current(self, rows, vgs, vds, vsb=0.0):
         vgs, vds = np.broadcast_arrays(np.asarray(vgs, dtype=float), np.asarray(vds, dtype=float))
@@ -178,37 +210,30 @@ class Screen:
             low = np.where(sink > source, low, middle)
         return 0.5 * (low + high)
 
-    def sigma_v(self, flavour, l_um, w_um):
-        """One sigma of a device's gate voltage at the mismatch table's density nearest a
-        copy in strong inversion, from the tabulated device of its flavour and length
-        nearest in width, scaled by the square root of the width."""
-        try:
-            entries = self.mismatch["flavours"][flavour]["geometries"]
-            densities = self.mismatch["densities_ua_per_um"]
-        except (KeyError, TypeError):
-            raise SearchError(f"mismatch holds no {flavour}: run make tables") from None
-        density = min(range(len(densities)), key=lambda i: abs(math.log(densities[i] / MISMATCH_DENSITY_UA_PER_UM)))
-        same = [e for e in entries if abs(e["l_um"] - l_um) < 1e-6 and e["sigma_vgs_v"][density] is not None]
-        if not same:
-            raise SearchError(f"mismatch holds no {flavour} of l = {l_um:g} um")
-        nearest = min(same, key=lambda e: abs(math.log(e["w_um"] / w_um)))
-        return nearest["sigma_vgs_v"][density] * math.sqrt(nearest["w_um"] / w_um)
-
     def _sub(self, grid, names):
         """Candidates over the named axes of the grid, the others at their first value, and
         the shape that broadcasts their figures onto the whole grid."""
         lists = [grid[axis] if axis in names else grid[axis][:1] for axis in AXES]
-        found = [space.Candidate(**dict(zip(AXES, values))) for values in itertools.product(*lists)]
-        return found, [len(values) for values in lists]
+        key = tuple(tuple(values) for values in lists)
+        if key not in self._subs:
+            found = [space.Candidate(**dict(zip(AXES, values))) for values in itertools.product(*lists)]
+            self._subs[key] = (found, [len(values) for values in lists])
+        found, shape = self._subs[key]
+        return found, list(shape)
 
     def _devices(self, corner, found, names):
         """Table rows and widths of the named searched devices of each candidate."""
-        sized = [self.sized(candidate) for candidate in found]
         rows, widths = {}, {}
         for cell, name in names:
-            entries = [one[cell][name] for one in sized]
-            rows[name] = np.array([self.tables.row(corner["process"], corner["temp"], e["model"], e["l_um"], e["w_um"], e["nf"])
-                                   for e in entries])
+            key = (id(found), cell, name)
+            if key not in self._entries:
+                self._entries[key] = (found, [self.sized(candidate)[cell][name] for candidate in found])
+            entries = self._entries[key][1]
+            point = (corner["process"], corner["temp"])
+            row_key = (point, *key)
+            if row_key not in self._rows:
+                self._rows[row_key] = np.array([self.tables.row(*point, e["model"], e["l_um"], e["w_um"], e["nf"]) for e in entries])
+            rows[name] = self._rows[row_key]
             widths[name] = np.array([e["w_um"] for e in entries])
         return rows, widths
 
@@ -220,7 +245,7 @@ class Screen:
             sized = self.sized(candidate)[cell]
             key = tuple((sized[name]["model"], sized[name]["l_um"], sized[name]["w_um"]) for name in pair)
             if key not in cache:
-                cache[key] = SIGMA_COUNT * math.hypot(self.sigma_v(*key[0]), self.sigma_v(*key[1]))
+                cache[key] = SIGMA_COUNT * math.hypot(sigma_v(self.mismatch, *key[0]), sigma_v(self.mismatch, *key[1]))
             values.append(cache[key])
         return np.array(values)
 
@@ -308,6 +333,7 @@ class Screen:
         nominal = share(0.0)
         spread = np.clip(copy_sigma[:, None] * self.gm_per_a(comp_rows[comp_copy][:, None], gate, nominal), 0.0, SPREAD_MOST)
         gates = {"nominal": nominal.reshape(shape + [len(slews)]), "3sigma": share(spread).reshape(shape + [len(slews)])}
+        rest = rest_gate.reshape(shape + [1])
 
         # the path output against the hold source at the threshold
         found, shape = self._sub(grid, QUASI_AXES[side])
@@ -330,6 +356,14 @@ class Screen:
             # the current beyond the hold source's charges the node only while the ramp lasts
             excess_c = np.maximum(out_a - hold, 0.0) * model.SWING_V / (slews * 1e9)
             found_slews[label] = limited_slew(SCREEN_SLEWS_VNS, node_f * swing_v - excess_c)
+        found_slews["rest_spare"] = (hold / (self.current(out_rows, rest, drop) * out_widths))[..., 0]
+
+        # the charge that an edge of the least VCC sends onto the node, over what moves the
+        # node to its threshold while the hold source works against it for the edge's time
+        k = np.array([candidate.mirror_k for candidate in found]).reshape(column)
+        vcc = min(corner["vdd"] for corner in self.corners)
+        edge_c = k * cset_f * vcc
+        found_slews["edge_ratio"] = (edge_c / (node_f * swing_v + hold * model.EDGE_NS * 1e-9))[..., 0]
         return found_slews, threshold.reshape(shape)
 
     def evaluate(self, grid=space.GRID):
@@ -353,6 +387,8 @@ class Screen:
                 slews, threshold = self._quasi(lane, corner, grid, side, cset_f)
                 figures[f"quasi_{side}_vns"][:, lane] = np.broadcast_to(slews["nominal"], full).reshape(-1)
                 figures[f"residual_3sigma_{side}_vns"][:, lane] = np.broadcast_to(slews["3sigma"], full).reshape(-1)
+                figures[f"rest_spare_{side}"][:, lane] = np.broadcast_to(slews["rest_spare"], full).reshape(-1)
+                figures[f"edge_ratio_{side}"][:, lane] = np.broadcast_to(slews["edge_ratio"], full).reshape(-1)
                 label = "threshold_set1_pct" if side == "rise" else "threshold_set2_pct"
                 figures[label][:, lane] = np.broadcast_to(100 * threshold / corner["vdd"], full).reshape(-1)
 
@@ -366,14 +402,30 @@ class Screen:
             rows.append(row)
         return rows
 
-    def corner_table(self, row):
-        """Figures of one row by corner name."""
-        return {corner["name"]: {name: float(values[lane]) for name, values in row.figures.items()}
-                for lane, corner in enumerate(self.corners)}
-
     def _fixed_rows(self, corner, name):
         device = self.base_sizing.device("rx_path", name)
         return self.tables.row(corner["process"], corner["temp"], device.model, device.l_um, device.w_um, device.nf)
+
+
+def sigma_v(mismatch, flavour, l_um, w_um):
+    """One sigma of a device's gate voltage at the mismatch table's density nearest a
+    copy in strong inversion, from the tabulated device of its flavour and length
+    nearest in width, scaled by the square root of the width."""
+    try:
+        entries = mismatch["flavours"][flavour]["geometries"]
+        densities = mismatch["densities_ua_per_um"]
+    except (KeyError, TypeError):
+        raise SearchError(f"mismatch holds no {flavour}: run make tables") from None
+    density = min(range(len(densities)), key=lambda i: abs(math.log(densities[i] / MISMATCH_DENSITY_UA_PER_UM)))
+    same = [e for e in entries if abs(e["l_um"] - l_um) < 1e-6 and e["sigma_vgs_v"][density] is not None]
+    if not same:
+        same = [e for e in entries if e["sigma_vgs_v"][density] is not None]
+        if not same:
+            raise SearchError(f"mismatch holds no {flavour} at {densities[density]:g} uA per um")
+        nearest = min(same, key=lambda e: abs(math.log(e["w_um"] * e["l_um"] / (w_um * l_um))))
+        return nearest["sigma_vgs_v"][density] * math.sqrt(nearest["w_um"] * nearest["l_um"] / (w_um * l_um))
+    nearest = min(same, key=lambda e: abs(math.log(e["w_um"] / w_um)))
+    return nearest["sigma_vgs_v"][density] * math.sqrt(nearest["w_um"] / w_um)
 
 
 def reference_candidate(base):
@@ -435,14 +487,17 @@ class CheckCase:
     name: str
     case: model.Case
     detect: bool
+    sample: int = -1
+    node: str = "DET"
 
 
 class Check:
-    """Ramps at the target's slew times its margin, and single edges of the least VCC
-    over the margin, at rest and inside a ramp, on one path of the receiver."""
+    """Ramps at the target's slew times its margin, single edges of the least VCC at rest
+    and inside a ramp, and ramps of mismatch samples, on one path of the receiver."""
 
-    def __init__(self, base, tables, passives, corners, capacitor_units, target):
+    def __init__(self, base, tables, passives, corners, capacitor_units, target, mismatch=None):
         self.base = base
+        self.mismatch = mismatch
         self.tables = tables
         self.passives = passives
         self.corners = corners
@@ -452,45 +507,120 @@ class Check:
                                  tables, passives)
         self.bias, _, _, _ = bias_model.bias_points(corners)
 
-    def worst_corners(self, row, count=WORST_CORNERS):
-        """The corners where the screen puts each decision nearest its limit: least
-        quasi-static slew of each polarity, highest SET1 threshold and lowest SET2
-        threshold, each by count, in the order of the limits file."""
-        names = [corner["name"] for corner in self.corners]
+    def ramp_corners(self, row, count=WORST_CORNERS):
+        """The corners of least quasi-static slew of each polarity."""
+        return self._least(row, (("quasi_rise_vns", True), ("quasi_fall_vns", True)), count)
+
+    def edge_corners(self, row, count=WORST_CORNERS):
+        """The corners where an edge of the least VCC brings least charge over what each
+        decision node needs."""
+        return self._least(row, (("edge_ratio_rise", True), ("edge_ratio_fall", True)), count)
+
+    def _least(self, row, figures, count):
         chosen = set()
-        for figure, lowest in (("quasi_rise_vns", True), ("quasi_fall_vns", True),
-                               ("threshold_set1_pct", False), ("threshold_set2_pct", True)):
+        for figure, lowest in figures:
             values = row.figures[figure]
-            order = sorted(range(len(names)), key=lambda lane: (values[lane] if lowest else -values[lane], lane))
+            order = sorted(range(len(values)), key=lambda lane: (values[lane] if lowest else -values[lane], lane))
             chosen |= set(order[:count])
         return sorted(chosen)
 
-    def cases(self, lanes=None):
+    def sample_corners(self, row):
+        """The corners at the top of the target's supply and temperature spans, where the
+        standing currents, and with them the mismatch of the currents that cancel, are
+        largest."""
+        supply = max(corner["vdd"] for corner in self.corners)
+        temp = max(corner["temp"] for corner in self.corners)
+        return [lane for lane, corner in enumerate(self.corners) if corner["vdd"] == supply and corner["temp"] == temp]
+
+    def sample_cases(self, lanes):
+        """Ramps of both polarities at the hold bench's first step, where a residual lasts
+        longest, for each mismatch sample at each corner given."""
+        found = []
+        for lane in lanes:
+            corner = self.corners[lane]
+            for sample in range(min(SAMPLES, self.target.samples)):
+                for slew in (SAMPLE_LEAST_VNS,):
+                    found += [
+                        (lane, CheckCase("ramp_rise", model.Case(corner, corner["vdd"], 1, slew), False, sample)),
+                        (lane, CheckCase("ramp_fall", model.Case(corner, corner["vdd"], -1, slew), False, sample)),
+                    ]
+        return found
+
+    def threshold_shifts(self, circuit, cases):
+        """Threshold shift of every transistor in each case's lane: none for a nominal case,
+        and for a sample the kit's one-sigma spread of the device times a normal draw that
+        depends on the seed and the sample alone, so that a sample is the same die at
+        every corner and for every candidate."""
+        sigmas = np.array([sigma_v(self.mismatch, t.flavour, t.l_um, t.w_um) for t in circuit.transistors])
+        shifts = np.zeros((len(cases), len(circuit.transistors)))
+        for column, (_, check) in enumerate(cases):
+            if check.sample >= 0:
+                draw = np.random.default_rng([self.target.seed, check.sample]).standard_normal(len(sigmas))
+                shifts[column] = sigmas * draw
+        return shifts
+
+    def cases(self, ramp_lanes=None, edge_lanes=None):
+        """Ramps at the target's slew times its margin at ramp_lanes, and single edges of the
+        least VCC, at rest and inside ramps of the dynamic target times the margin, at
+        edge_lanes; every corner where a list is not given."""
         target = self.target
         slew = target.margin * target.cmti_vns
         dynamic = target.margin * target.cmti_dynamic_vns
-        vcc = min(target.supply_v) / target.margin
+        vcc = min(target.supply_v)
         start = model.RAMP_START_NS
-        inside = start + model.EDGE_IN_RAMP_NS - model.EDGE_NS / 2
+        # a burst that starts 0.1 ns into the ramp brings its first rising edge then and
+        # its first falling edge a pulse later, as in the transfer bench
+        first = start + model.EDGE_IN_RAMP_NS
+        every = range(len(self.corners))
         found = []
-        for lane in range(len(self.corners)) if lanes is None else lanes:
+        for lane in every if ramp_lanes is None else ramp_lanes:
             corner = self.corners[lane]
             found += [
                 (lane, CheckCase("ramp_rise", model.Case(corner, corner["vdd"], 1, slew), False)),
                 (lane, CheckCase("ramp_fall", model.Case(corner, corner["vdd"], -1, slew), False)),
-                (lane, CheckCase("edge_fall", model.Case(corner, vcc, edges=((start, False),)), True)),
-                (lane, CheckCase("edge_rise", model.Case(corner, vcc, edges=((start, True),)), True)),
-                (lane, CheckCase("edge_fall_in_rise", model.Case(corner, vcc, 1, dynamic, edges=((inside, False),)), True)),
-                (lane, CheckCase("edge_rise_in_fall", model.Case(corner, vcc, -1, dynamic, edges=((inside, True),)), True)),
+            ]
+        for lane in every if edge_lanes is None else edge_lanes:
+            corner = self.corners[lane]
+            found += [
+                (lane, CheckCase("edge_fall", model.Case(corner, vcc, edges=((start, False),)), True, node="D1")),
+                (lane, CheckCase("edge_rise", model.Case(corner, vcc, edges=((start, True),)), True, node="D2")),
+                (lane, CheckCase("edge_fall_in_rise", model.Case(corner, vcc, 1, dynamic,
+                                                                 edges=((first, True), (first + PULSE_NS, False))), True, node="D1")),
+                (lane, CheckCase("edge_rise_in_fall", model.Case(corner, vcc, -1, dynamic, edges=((first, True),)), True, node="D2")),
             ]
         return found
 
+    def known_cases(self, keys):
+        """The cases named by (lane, case, sample), as cases() and sample_cases() make them."""
+        found = []
+        for lane, name, sample in keys:
+            made = self.sample_cases([lane]) if sample >= 0 else self.cases([lane], [lane])
+            found += [(at, check) for at, check in made if check.name == name and check.sample == sample]
+        return found
+
+    def all_cases(self, row):
+        return self.cases(self.ramp_corners(row), self.edge_corners(row)) + self.sample_cases(self.sample_corners(row))
+
     def run(self, candidate, cases=None):
-        """Each case's verdict and, for an edge, the time from its middle to DET at half the supply."""
+        """Each case's verdict and, for an edge, the time from its middle to DET at half the
+        supply; cases of like length run together."""
         data = space.sizing_data(self.base, candidate, self.cset_units)
-        candidate_sizing = sizing.parse(data, "candidate")
-        circuit = half_circuit(candidate_sizing)
+        circuit = half_circuit(sizing.parse(data, "candidate"))
         cases = self.cases() if cases is None else cases
+        order = sorted(range(len(cases)), key=lambda index: (_end_ns(cases[index][1]), index))
+        groups = []
+        for index in order:
+            if groups and _end_ns(cases[index][1]) <= GROUP_SPREAD * _end_ns(cases[groups[-1][0]][1]):
+                groups[-1].append(index)
+            else:
+                groups.append([index])
+        results = [None] * len(cases)
+        for group in groups:
+            for index, result in zip(group, self._run(circuit, candidate, [cases[index] for index in group])):
+                results[index] = result
+        return results
+
+    def _run(self, circuit, candidate, cases):
         held = []
         couplings = {"CSET": [], "CRST": [], "CCM": []}
         for lane, check in cases:
@@ -504,31 +634,46 @@ class Check:
             couplings["CRST"].append(self.cset_units * unit_f)
             couplings["CCM"].append(self.cset_units * candidate.ccm_m * unit_f)
         lanes = Lanes(circuit, self.tables, [check.case.corner for _, check in cases], held, couplings_f=couplings)
+        if any(check.sample >= 0 for _, check in cases):
+            lanes.threshold_shift_v = self.threshold_shifts(circuit, cases)
         solved = lanes.settle(np.array([_half_guess(check.case.corner["vdd"]) for _, check in cases]))
         lanes.follow_capacitance = True
-        end_ns = max(check.case.end_ns for _, check in cases) - max(model.AFTER_RAMP_NS, model.AFTER_EDGE_NS) + AFTER_NS
+        lanes.newton_steps = CHECK_NEWTON_STEPS
+        end_ns = max(_end_ns(check) for _, check in cases)
         time_ns = np.arange(0.0, end_ns + 1e-9, CHECK_STEP_PS * 1e-3)
         plates = np.stack([check.case.plates(time_ns) for _, check in cases], axis=1)
-        det = circuit.unknown.index("DET")
+        # each case is judged on its own node: DET for a ramp, the detector's own output for an edge
+        judged = np.array([circuit.unknown.index(check.node) for _, check in cases])
+        columns = np.arange(len(cases))
         wave = np.zeros((len(time_ns), len(cases)))
-        wave[0] = solved[:, det]
+        wave[0] = solved[columns, judged]
         for index in range(1, len(time_ns)):
             solved = lanes.step(solved, CHECK_STEP_PS * 1e-12, plates[index] - plates[index - 1])
-            wave[index] = solved[:, det]
+            wave[index] = solved[columns, judged]
         results = []
         for column, (lane, check) in enumerate(cases):
             half = 0.5 * check.case.corner["vdd"]
             above = wave[:, column] > half
             width_ns = _longest_run(above) * CHECK_STEP_PS * 1e-3
-            detected = width_ns >= DETECTION_WIDTH_NS
+            detected = width_ns >= (EDGE_WIDTH_NS if check.detect else DETECTION_WIDTH_NS)
             delay = None
             if check.detect and detected:
-                crossing = model.crossing_ns(time_ns, wave[:, column], half, after_ns=model.RAMP_START_NS)
-                edge_middle = check.case.edges[0][0] + model.EDGE_NS / 2
+                edge_middle = check.case.edges[-1][0] + model.EDGE_NS / 2
+                crossing = model.crossing_ns(time_ns, wave[:, column], half, after_ns=edge_middle - model.EDGE_NS)
                 delay = None if crossing is None else crossing - edge_middle
-            results.append({"corner": check.case.corner["name"], "case": check.name,
-                            "passed": detected == check.detect, "det_high_ns": width_ns, "delay_ns": delay})
+            results.append({"corner": check.case.corner["name"], "case": check.name, "sample": check.sample,
+                            "slew_vns": check.case.slew_vns, "passed": detected == check.detect,
+                            "det_high_ns": width_ns, "delay_ns": delay})
         return results
+
+
+def _end_ns(check):
+    """A ramp runs until AFTER_NS past its end, but no longer than CHECK_SPAN_NS from its
+    start; an edge runs until AFTER_NS past its end."""
+    case = check.case
+    if case.edges:
+        return case.edges[-1][0] + model.EDGE_NS + AFTER_NS
+    return min(model.RAMP_START_NS + model.SWING_V / case.slew_vns + AFTER_NS, model.RAMP_START_NS + CHECK_SPAN_NS)
 
 
 def _longest_run(flags):

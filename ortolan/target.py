@@ -22,6 +22,7 @@ class Target:
     delay_ns: float
     iq_ua: float
     margin: float
+    iq_margin: float
     samples: int
     seed: int
     name: str
@@ -71,7 +72,7 @@ def load(path):
     if not isinstance(data, dict):
         raise TargetError(f"{path}: not a YAML mapping of target keys")
 
-    unknown = [str(key) for key in data if key not in REQUIRED and key not in DEFAULTS and key != "name"]
+    unknown = [str(key) for key in data if key not in REQUIRED and key not in DEFAULTS and key not in ("name", "iq_margin")]
     if unknown:
         raise TargetError(f"{path}: unknown key {', '.join(unknown)}")
     missing = [key for key in REQUIRED if key not in data]
@@ -88,6 +89,7 @@ def load(path):
         supply_v=_span(values["supply_v"], "supply_v", path, positive=True),
         temperature_c=_span(values["temperature_c"], "temperature_c", path, positive=False),
         margin=_number(values["margin"], "margin", path, least=1),
+        iq_margin=_number(values.get("iq_margin", values["margin"]), "iq_margin", path, least=1),
         samples=_count(values["samples"], "samples", path, least=1),
         seed=_count(values["seed"], "seed", path, least=0),
         name=name,

@@ -66,6 +66,9 @@ def with_models(netlist, folder, corner="tt", extra=""):
     body = lines[1:end] + extra.splitlines() + lines[end:]
     deck = Path(folder) / "bench.spice"
     deck.write_text("\n".join([lines[0], f".lib {{models}} {corner}", *body]) + "\n")
+
+    # the kit's devices of several fingers need the compatibility mode that signoff sets
+    (Path(folder) / ".spiceinit").write_text(INIT)
     return deck
 
 

@@ -232,7 +232,7 @@ INVERTER_DECK = """* first inverter of the SET1 buffer, input swept
 .temp 27
 vdd vdd 0 1.8
 vin in 0 0
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xn out in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 .control
 set num_threads=1
@@ -252,7 +252,7 @@ def test_set1_buffer_threshold_matches_an_ngspice_sweep(tmp_path):
 
     tables = devices.load(CASES / "tables", [("tt", 27.0)])
     loaded = sizing.load(ROOT / "design" / "ccls_rx.sizing.yaml")
-    assert (loaded.device("rx_path", "MB1P").w_um, loaded.device("rx_path", "MB1N").w_um) == (4.0, 0.42)
+    assert (loaded.device("rx_path", "MB1P").w_um, loaded.device("rx_path", "MB1N").w_um) == (6.0, 0.42)
     predicted = margins.switching_v(tables, CORNER, loaded, "rx_path", "MB1P", "MB1N")
     assert predicted == pytest.approx(float(found.group(1)), abs=0.02)
 

@@ -194,19 +194,112 @@ def test_every_case_has_its_directions():
 
 
 # worst corners
-@pytest.mark.parametrize("order, expected", [((0, 1, 2), ["ss_1v60_m40c", "ff_1v98_m40c"]),
-                                             ((2, 1, 0), ["ff_1v98_m40c", "ss_1v60_m40c"])])
-def test_worst_corners_in_both_orders(order, expected):
-    figures = {"quasi_rise_vns": [90.0, 70.0, 80.0], "quasi_fall_vns": [95.0, 85.0, 75.0],
-               "threshold_set1_pct": [60.0, 66.0, 63.0], "threshold_set2_pct": [33.0, 30.0, 36.0]}
+def corner_checker(order):
     # built without its constructor, which reads the device tables
     checker = object.__new__(search.Check)
-    checker.corners = [{"name": name} for name in ("tt", "ss_1v60_m40c", "ff_1v98_m40c")]
-    checker.corners = [checker.corners[lane] for lane in order]
-    found = search.Rows(reference(), 0, figures={name: np.array([values[lane] for lane in order])
-                                                   for name, values in figures.items()})
-    chosen = [checker.corners[lane]["name"] for lane in checker.worst_corners(found, count=1)]
-    assert chosen == expected
+    corners = [{"name": "tt", "vdd": 1.8, "temp": 27.0}, {"name": "ss_1v60_m40c", "vdd": 1.6, "temp": -40.0},
+               {"name": "ff_1v98_m40c", "vdd": 1.98, "temp": -40.0}, {"name": "sf_1v98_125c", "vdd": 1.98, "temp": 125.0},
+               {"name": "fs_1v98_125c", "vdd": 1.98, "temp": 125.0}]
+    checker.corners = [corners[lane] for lane in order]
+    return checker
+
+
+FIGURES = {"quasi_rise_vns": [90.0, 70.0, 80.0, 95.0, 99.0], "quasi_fall_vns": [95.0, 85.0, 75.0, 99.0, 97.0],
+           "edge_ratio_rise": [3.1, 2.9, 3.5, 3.0, 3.2], "edge_ratio_fall": [5.0, 5.2, 4.8, 5.1, 4.9]}
+
+
+def ordered_row(order):
+    return search.Rows(reference(), 0, figures={name: np.array([values[lane] for lane in order]) for name, values in FIGURES.items()})
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3, 4), (4, 3, 2, 1, 0)])
+def test_ramp_and_edge_corners_in_both_orders(order):
+    checker = corner_checker(order)
+    row = ordered_row(order)
+    ramps = {checker.corners[lane]["name"] for lane in checker.ramp_corners(row, count=1)}
+    edges = {checker.corners[lane]["name"] for lane in checker.edge_corners(row, count=1)}
+    assert ramps == {"ss_1v60_m40c", "ff_1v98_m40c"}
+    assert edges == {"ss_1v60_m40c", "ff_1v98_m40c"}
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3, 4), (4, 3, 2, 1, 0)])
+def test_samples_run_at_the_top_of_both_spans(order):
+    checker = corner_checker(order)
+    chosen = {checker.corners[lane]["name"] for lane in checker.sample_corners(ordered_row(order))}
+    assert chosen == {"sf_1v98_125c", "fs_1v98_125c"}
+
+
+# mismatch samples
+MISMATCH = {"densities_ua_per_um": [1.0, 20.0], "flavours": {"nfet_01v8": {"geometries": [
+    {"l_um": 1.0, "w_um": 10.0, "nf": 1, "sigma_vgs_v": [0.006, 0.004]},
+    {"l_um": 1.0, "w_um": 1.0, "nf": 1, "sigma_vgs_v": [0.02, 0.012]}]}}}
+
+
+def test_sigma_scales_with_the_root_of_the_width():
+    assert search.sigma_v(MISMATCH, "nfet_01v8", 1.0, 40.0) == pytest.approx(0.004 / 2)
+    assert search.sigma_v(MISMATCH, "nfet_01v8", 1.0, 1.0) == pytest.approx(0.012)
+
+
+def test_sigma_of_another_length_scales_with_the_root_of_the_area():
+    assert search.sigma_v(MISMATCH, "nfet_01v8", 4.0, 10.0) == pytest.approx(0.004 / 2)
+
+
+def test_sigma_of_a_flavour_without_table_fails():
+    with pytest.raises(search.SearchError, match="pfet_01v8"):
+        search.sigma_v(MISMATCH, "pfet_01v8", 1.0, 1.0)
+
+
+def sample_checker():
+    checker = object.__new__(search.Check)
+    checker.mismatch = MISMATCH
+    checker.target = type("Target", (), {"seed": 1})()
+    return checker
+
+
+def test_a_sample_is_the_same_die_at_every_corner():
+    from ortolan.engine import Circuit, Transistor
+    circuit = Circuit(["A"], ["B"], [Transistor("one", "nfet_01v8", 10.0, 1.0, 1, "A", "A", "B", "B"),
+                                     Transistor("two", "nfet_01v8", 1.0, 1.0, 1, "A", "A", "B", "B")])
+    corner = {"name": "tt", "vdd": 1.8}
+    hot = {"name": "sf_1v98_125c", "vdd": 1.98}
+    cases = [(0, search.CheckCase("ramp_rise", model_case(corner), False)),
+             (0, search.CheckCase("ramp_rise", model_case(corner), False, 0)),
+             (1, search.CheckCase("ramp_fall", model_case(hot), False, 0)),
+             (1, search.CheckCase("ramp_fall", model_case(hot), False, 1))]
+    shifts = sample_checker().threshold_shifts(circuit, cases)
+    assert np.all(shifts[0] == 0)
+    assert np.array_equal(shifts[1], shifts[2])
+    assert not np.array_equal(shifts[2], shifts[3])
+
+    # each draw is the device's sigma times a standard normal of the seed and sample
+    draw = np.random.default_rng([1, 0]).standard_normal(2)
+    assert shifts[1] == pytest.approx(np.array([0.004, 0.012]) * draw)
+
+
+def model_case(corner):
+    from ortolan import model
+    return model.Case(corner, corner["vdd"], 1, 10.0)
+
+
+def test_a_threshold_shift_acts_as_a_gate_offset(tmp_path):
+    from tests.test_margins import CORNER, GAIN_A_PER_V2_UM, THRESHOLD_V, write_square_law
+    from ortolan.engine import Circuit, Lanes, Resistor, Transistor
+    tables = write_square_law(tmp_path)
+    circuit = Circuit(
+        ["A"], ["VDDH", "VSSH", "OUT"],
+        [Transistor("diode", "nfet_01v8", 8.0, 1.0, 1, "A", "A", "VSSH", "VSSH"),
+         Transistor("output", "nfet_01v8", 8.0, 1.0, 1, "OUT", "A", "VSSH", "VSSH")],
+        [Resistor("feed", "VDDH", "A")])
+    lanes = Lanes(circuit, tables, [CORNER, CORNER], [[1.8, 0.0, 1.8]] * 2, {"feed": [20e3, 20e3]})
+    lanes.threshold_shift_v = np.array([[0.0, 0.0], [0.0, 0.05]])
+    solved = lanes.settle(np.array([[0.7], [0.7]]))
+    gate = solved[1, 0]
+    output = lanes.transistor_current(solved, "output")
+
+    # the shifted output runs as if its gate were 50 mV lower
+    expected = GAIN_A_PER_V2_UM["nfet_01v8"] / 2 * 8.0 * (gate - 0.05 - THRESHOLD_V["nfet_01v8"]) ** 2
+    assert output[1] == pytest.approx(expected, rel=0.02)
+    assert output[1] < output[0]
 
 
 # area
@@ -225,3 +318,26 @@ def test_area_of_the_reference_by_hand():
     devices = sum(entry["w_um"] * (entry["l_um"] + search.DIFFUSION_UM) for cell in sized.values() for entry in cell.values())
     # 8 units in a 2 x 4 core inside a ring of 16 dummies
     assert search.area_um2(sized, candidate, 2) == pytest.approx(24 * 49.0 + devices)
+
+
+# rows with their own requirement
+def test_a_row_is_held_to_its_own_requirement():
+    found = row()
+    found.margins["iq"] = 1.1
+    assert [miss[0] for miss in found.screen_misses(1.3)] == ["iq"]
+    found.required = {"iq": 1.05}
+    assert found.screen_misses(1.3) == []
+    found.margins["iq"] = 1.049
+    assert [miss[0] for miss in found.screen_misses(1.3)] == ["iq"]
+
+
+# cases that failed before
+def test_known_cases_are_the_cases_named():
+    from ortolan import target
+    checker = corner_checker((0, 1, 2, 3, 4))
+    checker.target = target.load(ROOT / "specs" / "ccls_rx.yaml")
+    found = checker.known_cases([(3, "ramp_rise", 2), (1, "edge_fall_in_rise", -1)])
+    assert [(lane, check.name, check.sample) for lane, check in found] == [(3, "ramp_rise", 2), (1, "edge_fall_in_rise", -1)]
+    assert found[0][1].case.slew_vns == search.SAMPLE_LEAST_VNS
+    assert found[1][1].node == "D1"
+    assert found[1][1].case.vcc_v == 1.6

@@ -30,8 +30,10 @@ def figures(iq_ua=(230.0, 210.0), rise=(90.0, 80.0), fall=(85.0, 95.0), residual
 
 
 def checks(passed=True):
-    return [{"corner": "ss_1v60_m40c", "case": "ramp_rise", "passed": passed, "det_high_ns": 0.0, "delay_ns": None},
-            {"corner": "ss_1v60_m40c", "case": "edge_fall", "passed": True, "det_high_ns": 1.25, "delay_ns": 0.812}]
+    return [{"corner": "ss_1v60_m40c", "case": "ramp_rise", "sample": -1, "slew_vns": 65.0, "passed": passed,
+             "det_high_ns": 0.0, "delay_ns": None},
+            {"corner": "ss_1v60_m40c", "case": "edge_fall", "sample": -1, "slew_vns": 0.0, "passed": True,
+             "det_high_ns": 1.25, "delay_ns": 0.812}]
 
 
 def stub_row(index, candidate, passed=True, **values):
@@ -56,7 +58,7 @@ def run(monkeypatch, tmp_path, passed=True, **extra):
     monkeypatch.setattr(size, "run_search", lambda given: (rows, chosen, None))
     arguments = argparse.Namespace(target="specs/ccls_rx.yaml", base=str(BASE), tables="build/tables",
                                    limits="signoff/ccls_rx.limits.toml", sizing_out=str(tmp_path / "ccls_rx.sizing.yaml"),
-                                   report=str(tmp_path / "reports" / "sizing.md"), second_table=None, json=None)
+                                   report=str(tmp_path / "reports" / "sizing.md"), second_table=None, json=None, best=None)
     vars(arguments).update(extra)
     return size.main(arguments)
 
@@ -99,16 +101,16 @@ class StubCheck:
     def __init__(self, *arguments):
         pass
 
-    def worst_corners(self, row):
-        return [1]
+    def all_cases(self, row):
+        return ["all"]
 
-    def cases(self, lanes):
-        return lanes
+    def known_cases(self, keys):
+        return list(keys)
 
     def run(self, candidate, cases):
-        StubCheck.runs.append(candidate)
-        return [{"corner": "ss_1v60_m40c", "case": case, "passed": False, "det_high_ns": 0.0, "delay_ns": None}
-                for case in StubCheck.failing.get(candidate, [])] + checks()[1:]
+        StubCheck.runs.append((candidate, "known" if cases != ["all"] else "all"))
+        return [{"corner": "ss_1v60_m40c", "case": case, "sample": -1, "slew_vns": 65.0, "passed": False, "det_high_ns": 0.0,
+                 "delay_ns": None} for case in StubCheck.failing.get(candidate, [])] + checks()[1:]
 
 
 def walk(monkeypatch, checked=search.CHECKED_CANDIDATES):
@@ -131,7 +133,8 @@ def test_search_checks_in_order_of_cost_and_skips_the_dominated(monkeypatch):
     rows, chosen = walk(monkeypatch)
     stronger, weaker, failed, cheapest = rows
     assert chosen is stronger
-    assert StubCheck.runs == [failed.candidate, stronger.candidate]
+    # the case that failed runs first, alone, for the next candidate
+    assert StubCheck.runs == [(failed.candidate, "all"), (stronger.candidate, "known"), (stronger.candidate, "all")]
     assert weaker.skipped and not weaker.checked
     assert not cheapest.checked
     assert cheapest.margins["cmti_quasi_static"] == pytest.approx(64 / 50)
@@ -141,7 +144,7 @@ def test_search_checks_in_order_of_cost_and_skips_the_dominated(monkeypatch):
 def test_search_stops_at_the_count(monkeypatch):
     rows, chosen = walk(monkeypatch, checked=1)
     assert chosen is None
-    assert StubCheck.runs == [rows[2].candidate]
+    assert StubCheck.runs == [(rows[2].candidate, "all")]
     assert search.best_missing(rows, 1.3) is rows[2]
 
 
@@ -178,8 +181,9 @@ def test_main_writes_the_same_files_twice(monkeypatch, tmp_path, capsys):
 
     sizing_text, report, summary = found[0]
     sizing.parse(yaml.safe_load(sizing_text), "written")
-    assert "| cmti_quasi_static | 1.60 |" in report
-    assert "| ss_1v60_m40c | edge_fall | held | 1.25 | 0.812 |" in report
+    assert "| cmti_quasi_static | 1.60 | 1.3 |" in report
+    assert "| iq | 1.30 | 1.05 |" in report
+    assert "| ss_1v60_m40c | edge_fall | - | held | 1.25 | 0.812 |" in report
     assert json.loads(summary)["held"] is True
     assert "chosen: k 0.375" in capsys.readouterr().out
 
@@ -251,3 +255,14 @@ def test_base_without_a_searched_device(tmp_path):
 def test_passives_without_the_unit():
     with pytest.raises(size.SizeError, match="no MIM unit at tt"):
         size.Inputs(target.load(TARGET), size.load_base(BASE), None, {"ss_1v60_m40c": {"mim_unit_ff": 49.9}}, None, CORNERS)
+
+
+def test_best_found_is_written_only_where_asked(monkeypatch, tmp_path):
+    sizing_file = tmp_path / "ccls_rx.sizing.yaml"
+    best = tmp_path / "best" / "ccls_rx.sizing.yaml"
+    assert run(monkeypatch, tmp_path, passed=False, best=str(best)) == 2
+    assert not sizing_file.exists()
+    lines = best.read_text().splitlines()
+    assert lines[2] == "# No candidate held every row; this is the best found, and it misses:"
+    assert "false detection" in lines[3]
+    sizing.parse(yaml.safe_load(best.read_text()), "best")

@@ -32,7 +32,7 @@ def refused(tmp_path, data, message):
 
 def test_default_sizing_loads():
     loaded = sizing.load(DEFAULT)
-    assert loaded.device("rx_path", "M2").w_um / loaded.device("rx_path", "M1").w_um == pytest.approx(0.375)
+    assert loaded.device("rx_path", "M2").w_um / loaded.device("rx_path", "M1").w_um == pytest.approx(0.25)
     assert loaded.capacitors.ccm_units / loaded.capacitors.cset_units == 2
     assert 95 < loaded.capacitors.unit_ff * loaded.capacitors.cset_units < 105
 
@@ -116,7 +116,7 @@ def test_ccm_ratio_must_match_m(tmp_path):
 def test_hold_current_must_match_units(tmp_path):
     data = default_data()
     data["currents"]["idwn_ua"] = 45
-    refused(tmp_path, data, "MDN carries 40 uA")
+    refused(tmp_path, data, "MDN carries 20 uA")
 
 
 def test_decoupling_below_ratio(tmp_path):

@@ -211,3 +211,30 @@ def test_limits_corner_without_supply(tmp_path):
     limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 27\n')
     with pytest.raises(target.TargetError, match="corner tt has no supply"):
         target.corners(target.load(DEFAULT), limits)
+
+
+# iq margin
+def test_iq_margin_defaults_to_the_margin(tmp_path):
+    data = yaml.safe_load(DEFAULT.read_text())
+    data.pop("iq_margin", None)
+    path = tmp_path / "plain.yaml"
+    path.write_text(yaml.safe_dump(data))
+    loaded = target.load(path)
+    assert loaded.iq_margin == loaded.margin
+
+
+def test_iq_margin_of_the_default_target():
+    assert target.load(DEFAULT).iq_margin == 1.05
+
+
+@pytest.mark.parametrize("value, accepted", [(0.999, False), (1.0, True)])
+def test_iq_margin_just_past_one(tmp_path, value, accepted):
+    data = yaml.safe_load(DEFAULT.read_text())
+    data["iq_margin"] = value
+    path = tmp_path / "iq.yaml"
+    path.write_text(yaml.safe_dump(data))
+    if accepted:
+        assert target.load(path).iq_margin == value
+    else:
+        with pytest.raises(target.TargetError, match="iq_margin"):
+            target.load(path)

@@ -19,6 +19,7 @@ def summary(**changes):
         "generator": "python3 -m ortolan size specs/second_200ff.yaml",
         "target": "specs/second_200ff.yaml",
         "held": True,
+        "misses": [],
         "candidate": {"mirror_k": 0.375, "ccm_m": 2},
         "corners": {
             "tt": {"iq_ua": 231.4, "quasi_rise_vns": 151.2, "quasi_fall_vns": 322.0},
@@ -52,7 +53,7 @@ def test_least_trip_of_the_two_states(tmp_path):
     found = rows(text)
     assert [cell.strip() for cell in found["tt"]] == ["tt", "231", "142", "151", "129", "322", "281", "100"]
     assert [cell.strip() for cell in found["ss_1v60_m40c"]] == ["ss_1v60_m40c", "199", "152", "101", "88", "250", "213", "100"]
-    assert "holding every row" in text
+    assert "The sizing holds every row by the target's margin." in text
 
 
 def test_corners_in_the_order_asked(tmp_path):
@@ -61,8 +62,9 @@ def test_corners_in_the_order_asked(tmp_path):
 
 
 def test_summary_not_held(tmp_path):
-    text = trial.table(trial.read_summary(write(tmp_path, summary(held=False))), tmp_path / "sim", CORNERS)
-    assert "holding not every row" in text
+    document = summary(held=False, misses=["fs_1v98_125c edge_fall_in_rise: no detection"])
+    text = trial.table(trial.read_summary(write(tmp_path, document)), tmp_path / "sim", CORNERS)
+    assert "best found was written instead; it misses fs_1v98_125c edge_fall_in_rise: no detection." in text
 
 
 def test_main_prints_the_table(tmp_path, capsys):
@@ -113,8 +115,9 @@ def test_summary_missing(tmp_path):
     assert trial.main([str(tmp_path / "size.json"), str(tmp_path / "sim"), "tt"]) == 1
 
 
-@pytest.mark.parametrize("key", ["generator", "held"])
+@pytest.mark.parametrize("key", ["generator", "held", "misses"])
 def test_summary_without_a_key_the_table_reads(tmp_path, key):
     document = summary()
     del document[key]
     assert trial.main([str(write(tmp_path, document)), str(tmp_path / "sim"), *CORNERS]) == 1
+

@@ -43,7 +43,7 @@ runs the hold and trip-slew benches on it at three corners.
 beside the model's own arithmetic.
 
 `make netlists` and `make layouts` build one view alone. `make tables`
-writes the device tables of the kit under build/tables (about 10 minutes on
+writes the device tables of the kit under build/tables (about 15 minutes on
 six cores, with every geometry that the search can choose), `make margins` prints the margin table of the sizing file at
 every corner, and `make margins-check` runs the model and the benches at
 tt, sf_1v98_125c and ss_1v60_m40c and compares them. `make test-tables`

@@ -20,7 +20,11 @@ and `--faults` adds the specification's two faults.
 (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt) and each of the eleven
 process and temperature pairs of the limits file, and writes
 build/tables/FLAVOUR/PROCESS_TEMP.npz. Each file holds every device of the
-sizing file at its own width and finger count, because the kit's corner and
+base file design/ccls_rx.base.yaml and every geometry that the search of
+ortolan size can give a searched device, each at its own width and finger
+count, so that every sizing the search writes is covered; the tables
+follow the base file, not the generated sizing. Each width keeps its own
+finger count because the kit's corner and
 mismatch shifts follow the whole width (at fs, 125 C an nfet_01v8 of eight
 0.42 um fingers has a threshold 67 mV below that of one finger of the same
 width). ngspice runs these devices with `ngbehavior=hsa`, which the sign-off
@@ -40,9 +44,12 @@ vsd, vbs). build/tables/passives.json holds the bias resistor and the MIM
 unit at each corner's library section and temperature, and
 build/tables/mismatch.json the spread of the gate voltage of each device
 over 40 samples of the kit's local mismatch (tt_mm, seed 1) at 1 and
-20 uA/um. The tables of the first sizing (tests/cases/ccls_rx_466f310.sizing.yaml)
-are written alongside. The whole set takes 4 min 34 s on six cores and 25
-core-minutes, and 293 MB.
+20 uA/um, for the devices of the base file; a geometry of the search takes
+the spread of its flavour and length at the nearest width, scaled by the
+square root of the width. The tables of the first sizing (tests/cases/ccls_rx_466f310.sizing.yaml)
+are written alongside. With the geometries of the search the whole set
+took about 15 minutes on six cores and holds 464 MB (make tables at the
+commit that added the search).
 
 ## Circuit
 
@@ -80,7 +87,82 @@ capacitance times the voltage step on a 0.2 V grid of the capacitances.
 | 3-sigma trip slew | the ramps again with each compensation copy weaker than its diode by three sigma of the copy pair and the path mirror together, from the kit's mismatch at 20 uA/um |
 | limit | lag when the trip lies below 0.85 of the quasi-static trip (the slew at which SET1 or SET2 reaches its gate's threshold with the ramp held for ever), headroom when the compensation diode then carries less than 0.9 of m C S, residual otherwise |
 
-## Against simulation
+## Against simulation, generated sizing
+
+The sizing that `python3 -m ortolan size specs/ccls_rx.yaml` chose (k 0.25,
+mirrors 0.5 um long, IDWN 20 uA, IUP 15 uA, MB1P 6 um, MIN 1 um) was run
+through the same comparison: the model of the commit that added the search
+(`make margins-check`, 361 s of CPU for the three corners with the faults),
+the hold and transfer benches from `signoff sim` and the trip-slew bench at
+each corner, and `python3 -m ortolan.compare` on the lot.
+
+| Corner | Figure | Model | Simulated | Model / simulated | Within 30 % |
+|---|---|--:|--:|--:|---|
+| tt | trip_high_rise_vns | 134 | 129 | 1.04 | yes |
+| tt | trip_high_fall_vns | 400 | 400 | 1.00 | yes |
+| tt | trip_low_rise_vns | 134 | 129 | 1.04 | yes |
+| tt | trip_low_fall_vns | 400 | 400 | 1.00 | yes |
+| tt | glitch_set1_rise20_pct | 34.2 | 35.4 | 0.97 | yes |
+| tt | glitch_set2_fall20_pct below the supply | 20.7 | 26.2 | 0.79 | yes |
+| tt | edge_set1_rest_pct | 98.6 | 94.3 | 1.05 | yes |
+| tt | edge_set2_rest_pct below the supply | 99.3 | 99 | 1.00 | yes |
+| tt | edge_set1_rest_width_ns | 0.817 | 0.929 | 0.88 | yes |
+| tt | edge_set2_rest_width_ns | 0.907 | 1.03 | 0.88 | yes |
+| tt | edge_set1_rise20_pct | 100 | 96.5 | 1.04 | yes |
+| tt | edge_set2_fall20_pct below the supply | 101 | 101 | 1.00 | yes |
+| tt | iq_ua | 128 | 117 | 1.10 | yes |
+| tt | delay_ns@vddl=1.6 | 0.421 | 0.611 | 0.69 | no |
+| tt | delay_ns@vddl=1.98 | 0.405 | 0.587 | 0.69 | no |
+| tt | detector1_edges (an edge sets the latch) | 1 | 1 | - | yes |
+| tt | detector2_edges (an edge sets the latch) | 1 | 1 | - | yes |
+| sf_1v98_125c | trip_high_rise_vns | 110 | 111 | 0.99 | yes |
+| sf_1v98_125c | trip_high_fall_vns | 400 | 400 | 1.00 | yes |
+| sf_1v98_125c | trip_low_rise_vns | 99.2 | 105 | 0.94 | yes |
+| sf_1v98_125c | trip_low_fall_vns | 400 | 400 | 1.00 | yes |
+| sf_1v98_125c | glitch_set1_rise20_pct | 54.2 | 53.4 | 1.02 | yes |
+| sf_1v98_125c | glitch_set2_fall20_pct below the supply | 19.7 | 25.2 | 0.78 | yes |
+| sf_1v98_125c | edge_set1_rest_pct | 97.8 | 92 | 1.06 | yes |
+| sf_1v98_125c | edge_set2_rest_pct below the supply | 99 | 98.6 | 1.00 | yes |
+| sf_1v98_125c | edge_set1_rest_width_ns | 0.855 | 0.959 | 0.89 | yes |
+| sf_1v98_125c | edge_set2_rest_width_ns | 0.921 | 1.02 | 0.90 | yes |
+| sf_1v98_125c | edge_set1_rise20_pct | 104 | 103 | 1.01 | yes |
+| sf_1v98_125c | edge_set2_fall20_pct below the supply | 101 | 101 | 1.00 | yes |
+| sf_1v98_125c | iq_ua | 158 | 146 | 1.08 | yes |
+| sf_1v98_125c | delay_ns@vddl=1.6 | 0.403 | 0.572 | 0.70 | yes |
+| sf_1v98_125c | delay_ns@vddl=1.98 | 0.383 | 0.52 | 0.74 | yes |
+| sf_1v98_125c | detector1_edges (an edge sets the latch) | 1 | 1 | - | yes |
+| sf_1v98_125c | detector2_edges (an edge sets the latch) | 1 | 1 | - | yes |
+| ss_1v60_m40c | trip_high_rise_vns | 148 | 146 | 1.01 | yes |
+| ss_1v60_m40c | trip_high_fall_vns | 400 | 400 | 1.00 | yes |
+| ss_1v60_m40c | trip_low_rise_vns | 148 | 146 | 1.01 | yes |
+| ss_1v60_m40c | trip_low_fall_vns | 400 | 400 | 1.00 | yes |
+| ss_1v60_m40c | glitch_set1_rise20_pct | 24.8 | 29.5 | 0.84 | yes |
+| ss_1v60_m40c | glitch_set2_fall20_pct below the supply | 13.8 | 22.4 | 0.61 | no |
+| ss_1v60_m40c | edge_set1_rest_pct | 97.8 | 92.8 | 1.05 | yes |
+| ss_1v60_m40c | edge_set2_rest_pct below the supply | 99.6 | 99.1 | 1.00 | yes |
+| ss_1v60_m40c | edge_set1_rest_width_ns | 0.71 | 0.816 | 0.87 | yes |
+| ss_1v60_m40c | edge_set2_rest_width_ns | 0.866 | 1.03 | 0.84 | yes |
+| ss_1v60_m40c | edge_set1_rise20_pct | 101 | 99 | 1.02 | yes |
+| ss_1v60_m40c | edge_set2_fall20_pct below the supply | 101 | 101 | 1.00 | yes |
+| ss_1v60_m40c | iq_ua | 62.8 | 57.1 | 1.10 | yes |
+| ss_1v60_m40c | delay_ns@vddl=1.6 | 0.593 | 0.835 | 0.71 | yes |
+| ss_1v60_m40c | delay_ns@vddl=1.98 | 0.577 | 0.836 | 0.69 | no |
+| ss_1v60_m40c | detector1_edges (an edge sets the latch) | 1 | 1 | - | yes |
+| ss_1v60_m40c | detector2_edges (an edge sets the latch) | 1 | 1 | - | yes |
+
+47 of 51 figures agree within 30 %; 4 miss.
+
+The rising trip slews agree within 6 % and the falling ones both run out at
+400 V/ns, in the model and the trip-slew bench alike. The misses are the
+delay, 0.69 of the transfer bench at tt and at ss_1v60_m40c with VCC
+1.98 V and 0.70 to 0.74 elsewhere, as with the hand sizing, and the SET2
+glitch of a falling ramp at ss_1v60_m40c, 13.8 % below the supply in the
+model against 22.4 % in the bench. With IUP at half width the model still
+holds 121 V/ns at tt and 81 V/ns at sf_1v98_125c, where the sign-off's
+fault run fails cmti_static; the open CCM path gives 0 V/ns at all three
+corners, as in the sign-off.
+
+## Against simulation, hand sizing
 
 The comparison below was written by
 `python3 -m ortolan.compare build/margins/check.json build/margins/sim tt sf_1v98_125c ss_1v60_m40c`
