@@ -266,3 +266,40 @@ def test_best_found_is_written_only_where_asked(monkeypatch, tmp_path):
     assert lines[2] == "# No candidate held every row; this is the best found, and it misses:"
     assert "false detection" in lines[3]
     sizing.parse(yaml.safe_load(best.read_text()), "best")
+
+
+# the search itself, on the full tables of make tables, which CI does not build (make test-tables runs it)
+TABLES = ROOT / "build" / "tables"
+
+
+def search_once(tmp_path, target_path, name):
+    arguments = argparse.Namespace(target=str(target_path), base=str(BASE), tables=str(TABLES),
+                                   limits=str(ROOT / "signoff" / "ccls_rx.limits.toml"),
+                                   sizing_out=str(tmp_path / name / "ccls_rx.sizing.yaml"),
+                                   report=str(tmp_path / name / "sizing.md"), second_table=None,
+                                   json=str(tmp_path / name / "size.json"), best=None)
+    return size.main(arguments), tmp_path / name
+
+
+@pytest.mark.tables
+def test_two_searches_write_the_same_sizing(tmp_path):
+    first = search_once(tmp_path, TARGET, "first")
+    second = search_once(tmp_path, TARGET, "second")
+    assert first[0] == second[0] == 0
+    assert (first[1] / "ccls_rx.sizing.yaml").read_bytes() == (second[1] / "ccls_rx.sizing.yaml").read_bytes()
+    assert (first[1] / "size.json").read_bytes() == (second[1] / "size.json").read_bytes()
+
+
+@pytest.mark.tables
+def test_a_target_just_past_what_the_grid_holds(tmp_path):
+    # the chosen sizing's least quasi-static slew over the margin is the most that any
+    # candidate of the grid can hold; a target a little above every candidate's is refused
+    rows, _, _ = size.run_search(size.read_inputs(TARGET, BASE, TABLES))
+    reach = max(min(row.figures["quasi_rise_vns"].min(), row.figures["quasi_fall_vns"].min()) for row in rows)
+    data = yaml.safe_load(TARGET.read_text())
+    data["cmti_vns"] = round(float(reach) / data["margin"] * 1.01, 3)
+    path = tmp_path / "past.yaml"
+    path.write_text(yaml.safe_dump(data))
+    code, folder = search_once(tmp_path, path, "past")
+    assert code == 2
+    assert not (folder / "ccls_rx.sizing.yaml").exists()

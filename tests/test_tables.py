@@ -280,3 +280,30 @@ def test_charges_rise_with_the_gate_as_cgg_says(flavour):
     slope = (charge[high] - charge[low]) / (vgs[high] - vgs[low])
     cgg = table["caps_f_per_um"][geometry, vsb, grid_index(vgs, 1.2), vds, tables.CAPACITANCES.index("cgg")]
     assert slope == pytest.approx(cgg, rel=0.1)
+
+
+# geometries of the search
+def test_space_geometries_hold_every_searched_device_of_a_candidate():
+    import yaml
+    from ortolan import space
+
+    base_path = Path(__file__).resolve().parent.parent / "design" / "ccls_rx.base.yaml"
+    base = yaml.safe_load(base_path.read_text())
+    found = tables.space_geometries(base_path, "pfet_01v8_lvt")
+    candidate = space.candidates()[-1]
+    m1 = space.searched_devices(base, candidate)["rx_path"]["M1"]
+    assert tables.Geometry(m1["l_um"], m1["w_um"], m1["nf"]) in found
+    assert all(isinstance(geometry, tables.Geometry) for geometry in found)
+    assert not tables.space_geometries(base_path, "nfet_01v8") & found
+
+
+def test_space_of_a_missing_base_fails(tmp_path):
+    with pytest.raises(tables.TableError, match="no search space read"):
+        tables.space_geometries(tmp_path / "absent.yaml", "nfet_01v8")
+
+
+def test_space_of_a_base_without_a_searched_device_fails(tmp_path):
+    path = tmp_path / "base.yaml"
+    path.write_text("cells: {rx_path: {}, comp_input: {}}\ncurrents: {}\n")
+    with pytest.raises(tables.TableError, match="no search space read"):
+        tables.space_geometries(path, "nfet_01v8")
