@@ -108,9 +108,9 @@ second-target:
 	rm -rf $(SECOND)/tree && mkdir -p $(SECOND)/tree
 	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(SECOND)/tree
 	cp $(SECOND)/ccls_rx.sizing.yaml $(SECOND)/tree/design/ccls_rx.sizing.yaml
+	$(MAKE) -C $(SECOND)/tree netlists
 	for corner in $(SECOND_CORNERS); do \
 	  mkdir -p $(SECOND)/sim/$$corner && \
-	  $(MAKE) -C $(SECOND)/tree netlists && \
 	  (cd $(SECOND)/tree && signoff sim signoff/ccls_rx.toml hold --schematic --corner $$corner --samples 0) > $(SECOND)/sim/$$corner/hold.txt && \
 	  $(MAKE) -C $(SECOND)/tree tripslew CORNER=$$corner && \
 	  (cd $(SECOND)/tree && $(PYTHON) -m ortolan.tripslew measure build/tripslew/$$corner) > $(SECOND)/sim/$$corner/tripslew.txt || exit 1; \

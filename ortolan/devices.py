@@ -1,4 +1,5 @@
 import json
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -223,3 +224,39 @@ def read_json(path, what):
         return json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise TableError(f"{path} is not readable {what}: {error}") from None
+
+
+def spread_v(mismatch, flavour, l_um, w_um, nf, density_ua_per_um):
+    """One sigma of a device's gate voltage in the mismatch run, at the tabulated density
+    nearest the one asked: the device itself where the run held it, else the device of its
+    flavour and length nearest in width, scaled by the square root of the width."""
+    try:
+        entries = mismatch["flavours"][flavour]["geometries"]
+        densities = mismatch["densities_ua_per_um"]
+    except (KeyError, TypeError):
+        raise TableError(f"mismatch holds no {flavour}: run make tables") from None
+    nearest = min(range(len(densities)), key=lambda index: abs(math.log(densities[index] / max(density_ua_per_um, 1e-3))))
+    found = [entry for entry in entries if abs(entry["l_um"] - l_um) < 1e-6 and entry["sigma_vgs_v"][nearest] is not None]
+    if not found:
+        raise TableError(f"mismatch holds no {flavour} l={l_um:g} um at {densities[nearest]:g} uA per um")
+    exact = [entry for entry in found if abs(entry["w_um"] - w_um) < 1e-6 and entry["nf"] == nf]
+    entry = exact[0] if exact else min(found, key=lambda entry: abs(math.log(entry["w_um"] / w_um)))
+    return entry["sigma_vgs_v"][nearest] * math.sqrt(entry["w_um"] / w_um)
+
+
+def inverter_threshold_v(tables, vdd, up_rows, up_w_um, down_rows, down_w_um, steps):
+    """Input level at which a static inverter's output sits at half the supply, by bisection;
+    the rows and widths may be arrays of like shape, one inverter each."""
+    shape = np.broadcast_shapes(np.shape(up_rows), np.shape(up_w_um), np.shape(down_rows), np.shape(down_w_um))
+    low = np.zeros(shape)
+    high = np.full(shape, float(vdd))
+    half = np.full(shape, vdd / 2)
+    still = np.zeros(shape)
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        source = channel(tables, np.broadcast_to(up_rows, shape), vdd - middle, half, still)[0] * up_w_um
+        sink = channel(tables, np.broadcast_to(down_rows, shape), middle, half, still)[0] * down_w_um
+        high = np.where(sink > source, middle, high)
+        low = np.where(sink > source, low, middle)
+    return 0.5 * (low + high)
+

@@ -18,6 +18,7 @@ POLARITIES = {"rise": 1, "fall": -1}
 GLITCH_SLEW_VNS = 20.0
 DELAY_VCC_V = (1.6, 1.98)
 SIGMA_COUNT = 3.0
+THRESHOLD_STEPS = 40
 REFINE_STEPS = 3
 MISMATCH_DENSITY_UA_PER_UM = 20.0
 ASSERTED = 0.5
@@ -44,21 +45,10 @@ def points(found):
 
 def switching_v(tables, corner, sizing, cell, pull_up, pull_down):
     """Input level at which a static inverter's output sits at half the supply."""
-    vdd = corner["vdd"]
     up = sizing.device(cell, pull_up)
     down = sizing.device(cell, pull_down)
     rows = [tables.row(corner["process"], corner["temp"], d.model, d.l_um, d.w_um, d.nf) for d in (up, down)]
-    low, high = 0.0, vdd
-    for _ in range(40):
-        middle = 0.5 * (low + high)
-        half = np.array([vdd / 2])
-        source_up = devices.channel(tables, np.array([rows[0]]), np.array([vdd - middle]), half, np.zeros(1))[0][0] * up.w_um
-        sink_down = devices.channel(tables, np.array([rows[1]]), np.array([middle]), half, np.zeros(1))[0][0] * down.w_um
-        if sink_down > source_up:
-            high = middle
-        else:
-            low = middle
-    return 0.5 * (low + high)
+    return float(devices.inverter_threshold_v(tables, corner["vdd"], rows[0], up.w_um, rows[1], down.w_um, THRESHOLD_STEPS))
 
 
 def _peak(wave, after, time_ns, upward=True):
@@ -96,24 +86,13 @@ def worst(entries, key, lowest=True):
 def pair_sigma(mismatch, sizing, cell, names, density_ua_per_um):
     """Gate-voltage spread (one sigma) between two devices that share a gate voltage,
     from the kit's spread of each device at the nearest tabulated current density."""
-    densities = mismatch["densities_ua_per_um"]
-    nearest = min(range(len(densities)), key=lambda index: abs(math.log(densities[index] / max(density_ua_per_um, 1e-3))))
     total = 0.0
     for name in names:
         device = sizing.device(cell, name)
         try:
-            entries = mismatch["flavours"][device.model]["geometries"]
-        except (KeyError, TypeError):
-            raise ModelError(f"mismatch holds no {device.model}: run make tables") from None
-        # a device that the mismatch run did not hold takes the spread of its flavour and
-        # length at the nearest width, scaled by the square root of the width
-        found = [entry for entry in entries if abs(entry["l_um"] - device.l_um) < 1e-6
-                 and entry["sigma_vgs_v"][nearest] is not None]
-        if not found:
-            raise ModelError(f"mismatch holds no {device.model} l={device.l_um:g} um at {densities[nearest]:g} uA per um")
-        exact = [entry for entry in found if abs(entry["w_um"] - device.w_um) < 1e-6 and entry["nf"] == device.nf]
-        entry = exact[0] if exact else min(found, key=lambda entry: abs(math.log(entry["w_um"] / device.w_um)))
-        sigma = entry["sigma_vgs_v"][nearest] * math.sqrt(entry["w_um"] / device.w_um)
+            sigma = devices.spread_v(mismatch, device.model, device.l_um, device.w_um, device.nf, density_ua_per_um)
+        except devices.TableError as error:
+            raise ModelError(f"{cell}.{name}: {error}") from None
         total += sigma ** 2
     return math.sqrt(total)
 

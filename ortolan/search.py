@@ -197,19 +197,6 @@ class Screen:
             low = np.where(above, low, middle)
         return 0.5 * (low + high)
 
-    def switching_v(self, corner, up_rows, up_w, down_rows, down_w):
-        vdd = corner["vdd"]
-        shape = np.broadcast_shapes(np.shape(up_w), np.shape(down_w))
-        low = np.zeros(shape)
-        high = np.full(shape, vdd)
-        for _ in range(DIODE_STEPS):
-            middle = 0.5 * (low + high)
-            source = self.current(up_rows, vdd - middle, vdd / 2) * up_w
-            sink = self.current(down_rows, middle, vdd / 2) * down_w
-            high = np.where(sink > source, middle, high)
-            low = np.where(sink > source, low, middle)
-        return 0.5 * (low + high)
-
     def _sub(self, grid, names):
         """Candidates over the named axes of the grid, the others at their first value, and
         the shape that broadcasts their figures onto the whole grid."""
@@ -243,9 +230,9 @@ class Screen:
         values = []
         for candidate in found:
             sized = self.sized(candidate)[cell]
-            key = tuple((sized[name]["model"], sized[name]["l_um"], sized[name]["w_um"]) for name in pair)
+            key = tuple((sized[name]["model"], sized[name]["l_um"], sized[name]["w_um"], sized[name]["nf"]) for name in pair)
             if key not in cache:
-                cache[key] = SIGMA_COUNT * math.hypot(sigma_v(self.mismatch, *key[0]), sigma_v(self.mismatch, *key[1]))
+                cache[key] = SIGMA_COUNT * math.hypot(*(devices.spread_v(self.mismatch, *geometry, MISMATCH_DENSITY_UA_PER_UM) for geometry in key))
             values.append(cache[key])
         return np.array(values)
 
@@ -266,9 +253,11 @@ class Screen:
         rows, widths = self._devices(corner, found, [("rx_path", name) for name in THRESHOLD_SEARCHED[side]])
         if side == "rise":
             fixed = self.base_sizing.device("rx_path", "MB1N")
-            return self.switching_v(corner, rows["MB1P"], widths["MB1P"], self._fixed_rows(corner, "MB1N"), fixed.w_um)
+            return devices.inverter_threshold_v(self.tables, corner["vdd"], rows["MB1P"], widths["MB1P"],
+                                                self._fixed_rows(corner, "MB1N"), fixed.w_um, DIODE_STEPS)
         fixed = self.base_sizing.device("rx_path", "MIP")
-        return self.switching_v(corner, self._fixed_rows(corner, "MIP"), fixed.w_um, rows["MIN"], widths["MIN"])
+        return devices.inverter_threshold_v(self.tables, corner["vdd"], self._fixed_rows(corner, "MIP"), fixed.w_um,
+                                            rows["MIN"], widths["MIN"], DIODE_STEPS)
 
     def _node_f(self, corner, found, side):
         """Capacitance of a decision node: the drains of its mirror output and hold source,
@@ -407,27 +396,6 @@ class Screen:
         return self.tables.row(corner["process"], corner["temp"], device.model, device.l_um, device.w_um, device.nf)
 
 
-def sigma_v(mismatch, flavour, l_um, w_um):
-    """One sigma of a device's gate voltage at the mismatch table's density nearest a
-    copy in strong inversion, from the tabulated device of its flavour and length
-    nearest in width, scaled by the square root of the width."""
-    try:
-        entries = mismatch["flavours"][flavour]["geometries"]
-        densities = mismatch["densities_ua_per_um"]
-    except (KeyError, TypeError):
-        raise SearchError(f"mismatch holds no {flavour}: run make tables") from None
-    density = min(range(len(densities)), key=lambda i: abs(math.log(densities[i] / MISMATCH_DENSITY_UA_PER_UM)))
-    same = [e for e in entries if abs(e["l_um"] - l_um) < 1e-6 and e["sigma_vgs_v"][density] is not None]
-    if not same:
-        same = [e for e in entries if e["sigma_vgs_v"][density] is not None]
-        if not same:
-            raise SearchError(f"mismatch holds no {flavour} at {densities[density]:g} uA per um")
-        nearest = min(same, key=lambda e: abs(math.log(e["w_um"] * e["l_um"] / (w_um * l_um))))
-        return nearest["sigma_vgs_v"][density] * math.sqrt(nearest["w_um"] * nearest["l_um"] / (w_um * l_um))
-    nearest = min(same, key=lambda e: abs(math.log(e["w_um"] / w_um)))
-    return nearest["sigma_vgs_v"][density] * math.sqrt(nearest["w_um"] / w_um)
-
-
 def reference_candidate(base):
     """The candidate nearest the searched devices that the base file holds, whose rest
     point stands for every candidate's bias and standing currents."""
@@ -495,7 +463,7 @@ class Check:
     """Ramps at the target's slew times its margin, single edges of the least VCC at rest
     and inside a ramp, and ramps of mismatch samples, on one path of the receiver."""
 
-    def __init__(self, base, tables, passives, corners, capacitor_units, target, mismatch=None):
+    def __init__(self, base, tables, passives, corners, capacitor_units, target, mismatch, bias):
         self.base = base
         self.mismatch = mismatch
         self.tables = tables
@@ -503,9 +471,7 @@ class Check:
         self.corners = corners
         self.cset_units = capacitor_units
         self.target = target
-        bias_model = model.Model(sizing.parse(space.sizing_data(base, reference_candidate(base), capacitor_units), "the base file"),
-                                 tables, passives)
-        self.bias, _, _, _ = bias_model.bias_points(corners)
+        self.bias = bias
 
     def ramp_corners(self, row, count=WORST_CORNERS):
         """The corners of least quasi-static slew of each polarity."""
@@ -551,7 +517,8 @@ class Check:
         and for a sample the kit's one-sigma spread of the device times a normal draw that
         depends on the seed and the sample alone, so that a sample is the same die at
         every corner and for every candidate."""
-        sigmas = np.array([sigma_v(self.mismatch, t.flavour, t.l_um, t.w_um) for t in circuit.transistors])
+        sigmas = np.array([devices.spread_v(self.mismatch, t.flavour, t.l_um, t.w_um, t.nf, MISMATCH_DENSITY_UA_PER_UM)
+                           for t in circuit.transistors])
         shifts = np.zeros((len(cases), len(circuit.transistors)))
         for column, (_, check) in enumerate(cases):
             if check.sample >= 0:

@@ -97,7 +97,7 @@ def run_search(inputs, grid=space.GRID, checked=search.CHECKED_CANDIDATES):
         screen_margins(row, target)
     passing = sorted((row for row in rows if not row.screen_misses(target.margin)), key=lambda row: row.cost())
     checker = search.Check(inputs.base, inputs.tables, inputs.passives, inputs.corners, inputs.cset_units, target,
-                           inputs.mismatch)
+                           inputs.mismatch, screen.bias)
     chosen = None
     failures = []
     walked = []

@@ -236,17 +236,22 @@ MISMATCH = {"densities_ua_per_um": [1.0, 20.0], "flavours": {"nfet_01v8": {"geom
 
 
 def test_sigma_scales_with_the_root_of_the_width():
-    assert search.sigma_v(MISMATCH, "nfet_01v8", 1.0, 40.0) == pytest.approx(0.004 / 2)
-    assert search.sigma_v(MISMATCH, "nfet_01v8", 1.0, 1.0) == pytest.approx(0.012)
+    from ortolan import devices
+    assert devices.spread_v(MISMATCH, "nfet_01v8", 1.0, 40.0, 4, 20.0) == pytest.approx(0.004 / 2)
+    assert devices.spread_v(MISMATCH, "nfet_01v8", 1.0, 1.0, 1, 20.0) == pytest.approx(0.012)
+    assert devices.spread_v(MISMATCH, "nfet_01v8", 1.0, 1.0, 1, 1.0) == pytest.approx(0.02)
 
 
-def test_sigma_of_another_length_scales_with_the_root_of_the_area():
-    assert search.sigma_v(MISMATCH, "nfet_01v8", 4.0, 10.0) == pytest.approx(0.004 / 2)
+def test_sigma_of_another_length_fails():
+    from ortolan import devices
+    with pytest.raises(devices.TableError, match="l=4 um"):
+        devices.spread_v(MISMATCH, "nfet_01v8", 4.0, 10.0, 1, 20.0)
 
 
 def test_sigma_of_a_flavour_without_table_fails():
-    with pytest.raises(search.SearchError, match="pfet_01v8"):
-        search.sigma_v(MISMATCH, "pfet_01v8", 1.0, 1.0)
+    from ortolan import devices
+    with pytest.raises(devices.TableError, match="pfet_01v8"):
+        devices.spread_v(MISMATCH, "pfet_01v8", 1.0, 1.0, 1, 20.0)
 
 
 def sample_checker():

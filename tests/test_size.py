@@ -88,7 +88,7 @@ class StubScreen:
     rows = []
 
     def __init__(self, *arguments):
-        pass
+        self.bias = {}
 
     def evaluate(self, grid):
         return StubScreen.rows
