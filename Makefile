@@ -6,7 +6,8 @@ export PDK_ROOT PDK
 
 SIZING := design/ccls_rx.sizing.yaml
 CELLS := cap_array rx_path latch bias por comp_input ccls_rx
-DRAWN := cap_array rx_path
+ROWS := rx_path comp_input bias por latch
+DRAWN := cap_array $(ROWS)
 BENCHES := balance rest hold transfer bias powerup copy lag tripslew
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
@@ -46,16 +47,27 @@ build/netlist/%_tb.spice: xschem/%_tb.sch $(SCHEMATICS) $(wildcard ortolan/*.py)
 # layouts
 layouts: $(LAYOUTS)
 
-build/layout/%/devices.done: build/sizes/%.devices.tcl layout/devices.tcl
-	@rm -rf $(@D)/devices
+# the capacitor array takes its unit from ortolan export; every transistor cell
+# lists its own devices through the row generator
+build/layout/cap_array/devices.tcl: build/sizes/cap_array.devices.tcl
 	@mkdir -p $(@D)
-	DEVICES=build/sizes/$*.devices.tcl CELL=$* OUT=$(@D)/devices \
+	cp $< $@
+
+build/layout/%/devices.tcl: layout/%.py layout/rows.py $(SIZING) build/netlist/%.spice ortolan/sizing.py
+	PYTHONPATH=. $(KLAYOUT_PYTHON) layout/$*.py devices $(SIZING) build/netlist/$*.spice $@
+
+build/layout/%/devices.done: build/layout/%/devices.tcl layout/devices.tcl
+	@rm -rf $(@D)/devices
+	DEVICES=$< CELL=$* OUT=$(@D)/devices \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl > $(@D)/devices.log 2>&1
 	@touch $@
 
-build/gds/%.gds: layout/%.py layout/geometry.py build/layout/%/devices.done $(SIZING)
+build/gds/cap_array.gds: layout/cap_array.py layout/geometry.py build/layout/cap_array/devices.done $(SIZING)
 	@mkdir -p $(@D)
-	PYTHONPATH=. $(KLAYOUT_PYTHON) layout/$*.py $(SIZING) build/layout/$*/devices $@
+	PYTHONPATH=. $(KLAYOUT_PYTHON) layout/cap_array.py $(SIZING) build/layout/cap_array/devices $@
+
+build/gds/%.gds: layout/%.py layout/rows.py layout/geometry.py build/layout/%/devices.done $(SIZING) build/netlist/%.spice
+	PYTHONPATH=. $(KLAYOUT_PYTHON) layout/$*.py gds $(SIZING) build/netlist/$*.spice build/layout/$*/devices $@
 
 # device tables
 TABLE_LIMITS := signoff/ccls_rx.limits.toml

@@ -138,7 +138,7 @@ on the schematic of the generated sizing, rest bench).
 Capacitor array
 ---------------
 
-The unit is a 4.8 um by 4.8 um cap_mim_m3_1 of about 49.7 fF at the typical
+The unit is a 4.8 um by 4.8 um cap_mim_m3_1 of 49.0 fF at the typical
 corner. CSET and CRST are two units each and CCM four, placed as
 point-symmetric pairs about the centre of a 2 by 4 core, so the three
 centroids coincide. A ring of sixteen dummy units with both plates on GND

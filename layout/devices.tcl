@@ -1,14 +1,20 @@
 # draws every device of one cell with the kit's generators, one GDS each
-# environment: DEVICES (list written by ortolan export), CELL (prefix of the device cells), OUT (folder)
+# environment: DEVICES (list of name, model and parameters), CELL (prefix of the device cells), OUT (folder)
 
-set style(mosfet) {guard 1 full_metal 1 topc 1 botc 0 viagb 100 viasrc -25 viadrn -25}
+# no guard ring: the rows of a cell carry the taps
+set style(mosfet) {guard 0 full_metal 1 topc 1 botc 0 viasrc 100 viadrn 100 viagate 100}
+set style(res) {guard 0}
 set style(mim) {}
 
 proc draw {name generator parameters} {
   global style
   load $name -silent
   box values 0 0 0 0
-  if {[string match cap_mim* $generator]} {set class mim} {set class mosfet}
+  switch -glob $generator {
+    cap_mim* {set class mim}
+    res_* {set class res}
+    default {set class mosfet}
+  }
   set merged [dict merge [sky130::sky130_fd_pr__${generator}_defaults] $style($class) $parameters]
   sky130::sky130_fd_pr__${generator}_draw $merged
   save $name

@@ -32,7 +32,7 @@ def main(argv=None):
 
     if arguments.command == "margins":
         from ortolan import margins
-        from ortolan.devices import TableError
+        from ortolan.tables import TableError
         from ortolan.engine import ModelError
         try:
             return margins.main(arguments)
@@ -42,7 +42,7 @@ def main(argv=None):
 
     if arguments.command == "size":
         from ortolan import search, size, space, target
-        from ortolan.devices import TableError
+        from ortolan.tables import TableError
         from ortolan.engine import ModelError
         try:
             return size.main(arguments)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ortolan.tables import temp_label
+from ortolan.tables import TableError, temp_label
 
 FLAVOURS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
 GRIDS = ("vsb_v", "vgs_v", "vds_v")
@@ -22,10 +22,6 @@ CHARGES = ("qg", "qd", "qs")
 
 # capacitance is read at this bias, in volts, until an operating point is known
 CAPACITANCE_BIAS_V = {"vsb_v": 0.0, "vgs_v": 0.9, "vds_v": 0.9}
-
-
-class TableError(Exception):
-    pass
 
 
 def polarity(flavour):

@@ -23,13 +23,15 @@ FLAVORS = {
 
 KITS = ("sky130A",)
 
-# capacitance of cap_mim_m3_1 at the typical corner
-MIM_AREA_FF_PER_UM2 = 2.0
-MIM_PERIMETER_FF_PER_UM = 0.19
+# cap_mim_m3_1 as libs.tech/combined models it: sw_cap_mim_ca in fF per um2 times
+# (w + sw_cap_mim_dw) (l + sw_cap_mim_dw) in um, with no perimeter term, the two taken
+# from continuous/parameters_cap_{nom,high,low}.spice at corner_factor = 1
+MIM_CORNERS = {"typical": (2.0, 0.15), "high": (2.23, 0.245), "low": (1.78, 0.055)}
 
 
-def mim_ff(w_um, l_um):
-    return MIM_AREA_FF_PER_UM2 * w_um * l_um + MIM_PERIMETER_FF_PER_UM * 2 * (w_um + l_um)
+def mim_ff(w_um, l_um, cap="typical"):
+    area_ff_per_um2, widening_um = MIM_CORNERS[cap]
+    return area_ff_per_um2 * (w_um + widening_um) * (l_um + widening_um)
 
 
 def model_name(model):

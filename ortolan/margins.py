@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from ortolan import devices, model
-from ortolan.tables import TableError as LimitsError, limits_corners
+from ortolan.tables import TableError, limits_corners
 from ortolan.engine import ModelError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,7 +32,7 @@ IQ_MOST_UA = 300.0
 def corners(path=LIMITS):
     try:
         found = limits_corners(path)
-    except LimitsError as error:
+    except TableError as error:
         raise ModelError(str(error)) from None
     for corner in found:
         corner["temp"] = float(corner["temp"])
@@ -91,7 +91,7 @@ def pair_sigma(mismatch, sizing, cell, names, density_ua_per_um):
         device = sizing.device(cell, name)
         try:
             sigma = devices.spread_v(mismatch, device.model, device.l_um, device.w_um, device.nf, density_ua_per_um)
-        except devices.TableError as error:
+        except TableError as error:
             raise ModelError(f"{cell}.{name}: {error}") from None
         total += sigma ** 2
     return math.sqrt(total)

@@ -52,12 +52,25 @@ class Sizing:
     def device(self, cell, name):
         return self.cells[cell][name]
 
+    def cell_devices(self, cell, schematics=None):
+        """Every sized device of a cell, with the bias units that take their size from currents."""
+        devices = dict(self.cells.get(cell, {}))
+        for name, (unit, count, nf) in unit_devices(schematics or SCHEMATICS).get(cell, {}).items():
+            reference = self.currents[unit]
+            devices[name] = Device(name, reference.model, reference.w_um * count, reference.l_um, nf)
+        return devices
+
 
 SCHEMATICS = Path(__file__).resolve().parent.parent / "xschem"
 
 # a device size in a schematic reads tcleval($cell(NAME.w)); the capacitor
 # array, the bias units and the ratios have their own sections
 DEVICE_REFERENCE = re.compile(r"\$(\w+)\((\w+)\.(?:w|l|nf)\)")
+
+# a bias unit device reads its width as $currents(unit_nfet.w), or as a whole
+# multiple of it, with the unit's length
+UNIT_REFERENCE = re.compile(
+    r"\{name=(\w+) [^}]*?W=\"tcleval\((?:\[expr (\d+) \* )?\$currents\((unit_nfet|unit_pfet)\.w\)\]?\)\"[^}]*? nf=(\d+)")
 OWN_SECTIONS = ("cap_array", "currents", "ratios")
 
 RATIO_KEYS = ("mirror_k", "ccm_m", "copy", "copy_error_e")
@@ -176,6 +189,17 @@ def required_devices(folder=SCHEMATICS):
     if not required:
         raise SizingError(f"{folder}: no schematic sizes a device from the sizing file")
     return required
+
+
+def unit_devices(folder=SCHEMATICS):
+    """Devices of the cell schematics sized as bias units: unit, count of units and fingers, by cell."""
+    found = {}
+    for schematic in sorted(Path(folder).glob("*.sch")):
+        if schematic.stem.endswith("_tb"):
+            continue
+        for name, count, unit, nf in UNIT_REFERENCE.findall(schematic.read_text()):
+            found.setdefault(schematic.stem, {})[name] = (unit, int(count or 1), int(nf))
+    return found
 
 
 def load(path, schematics=SCHEMATICS):

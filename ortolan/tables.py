@@ -72,6 +72,7 @@ SWEEP_FILE = "sweep.txt"
 CAPS_FILE = "caps.txt"
 
 
+# the one error of the device tables, which ortolan.devices raises too
 class TableError(ValueError):
     pass
 

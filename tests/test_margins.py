@@ -225,6 +225,18 @@ def test_the_command_refuses_missing_tables(tmp_path, capsys):
     assert "make tables" in capsys.readouterr().err
 
 
+def test_the_command_reports_an_error_of_the_table_generator(tmp_path, capsys):
+    from ortolan import cli, tables
+
+    # ortolan.tables names a table by a whole number of degrees and refuses 27.5 C
+    assert devices.TableError is tables.TableError
+    limits = tmp_path / "warm.limits.toml"
+    limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27.5\n')
+    sizing_file = str(ROOT / "design" / "ccls_rx.sizing.yaml")
+    assert cli.main(["margins", sizing_file, "--tables", str(tmp_path), "--limits", str(limits)]) == 1
+    assert "not a whole number of degrees" in capsys.readouterr().err
+
+
 # the SET1 buffer's first inverter from the committed tt tables against an ngspice sweep
 
 INVERTER_DECK = """* first inverter of the SET1 buffer, input swept

@@ -16,7 +16,7 @@ TARGET = ROOT / "specs" / "ccls_rx.yaml"
 BASE = ROOT / "design" / "ccls_rx.base.yaml"
 CORNERS = [{"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27.0},
            {"name": "ss_1v60_m40c", "process": "ss", "vdd": 1.6, "temp": -40.0}]
-PASSIVES = {"tt": {"mim_unit_ff": 49.728}, "ss_1v60_m40c": {"mim_unit_ff": 49.9}}
+PASSIVES = {"tt": {"mim_unit_ff": 49.005}, "ss_1v60_m40c": {"mim_unit_ff": 49.9}}
 
 
 def inputs(base_path=BASE):

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from ortolan import cli, export, sizing
+from ortolan import cli, export, kit, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT = ROOT / "design" / "ccls_rx.sizing.yaml"
@@ -35,6 +35,15 @@ def test_default_sizing_loads():
     assert loaded.device("rx_path", "M2").w_um / loaded.device("rx_path", "M1").w_um == pytest.approx(0.25)
     assert loaded.capacitors.ccm_units / loaded.capacitors.cset_units == 2
     assert 95 < loaded.capacitors.unit_ff * loaded.capacitors.cset_units < 105
+
+
+def test_mim_unit_matches_the_kit_model():
+    # the combined library gives these for a 4.8 um by 4.8 um cap_mim_m3_1
+    loaded = sizing.load(DEFAULT)
+    assert (loaded.capacitors.unit.w_um, loaded.capacitors.unit.l_um) == (4.8, 4.8)
+    assert loaded.capacitors.unit_ff == pytest.approx(49.005, rel=0.005)
+    assert kit.mim_ff(4.8, 4.8, "high") == pytest.approx(56.76, rel=0.005)
+    assert kit.mim_ff(4.8, 4.8, "low") == pytest.approx(41.96, rel=0.005)
 
 
 def test_missing_file(tmp_path):
