@@ -69,6 +69,13 @@ build/gds/cap_array.gds: layout/cap_array.py layout/geometry.py build/layout/cap
 build/gds/%.gds: layout/%.py layout/rows.py layout/geometry.py build/layout/%/devices.done $(SIZING) build/netlist/%.spice
 	PYTHONPATH=. $(KLAYOUT_PYTHON) layout/$*.py gds $(SIZING) build/netlist/$*.spice build/layout/$*/devices $@
 
+# centroids of the interdigitated arrays, read back from the drawn layouts
+MATCHED := rx_path comp_input
+
+.PHONY: matching
+matching: $(MATCHED:%=build/gds/%.gds)
+	for cell in $(MATCHED); do PYTHONPATH=. $(KLAYOUT_PYTHON) -m layout.matching build/gds/$$cell.gds --cell $$cell || exit 1; done
+
 # device tables
 TABLE_LIMITS := signoff/ccls_rx.limits.toml
 TABLE_FLAVOURS := nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt

@@ -44,8 +44,8 @@ latch      NOR latch with POR on its reset side and SET masked by POR,
 ccls_rx    the whole receiver
 ========== ===================================================================
 
-cap_array and rx_path have layouts. The other cells have schematics only,
-and ccls_rx is signed off on its schematic until it is drawn. The bias
+Every cell but ccls_rx has a layout, and ccls_rx is signed off on its
+schematic until it is drawn. The bias
 generator and the power-on reset are described in doc/reports/bias.md and
 the compensation stage in doc/reports/compensation.md.
 
@@ -153,10 +153,36 @@ Layout
 ------
 
 Each device is drawn by the kit's Magic generators from the sizing file
-(layout/devices.tcl) and placed and wired by a klayout.db script for each
-cell (layout/cap_array.py, layout/rx_path.py). Every transistor has its own
-tap ring, and its gate is contacted on the side facing the routing channel.
-Every port is labelled on metal in the top cell.
+(layout/devices.tcl) and placed and wired by klayout.db scripts. The
+capacitor array has its own script (layout/cap_array.py). Every transistor
+cell (rx_path, comp_input, bias, por, latch) is a row table in its own
+script, built by the row generator layout/rows.py.
+
+A row holds the devices of one polarity side by side, each drawn without a
+guard ring, and its rail runs along its outer edge as one met1 strap over
+tap islands placed every 5 um, well inside the 15 um that the kit's
+latch-up rules allow. Rows come in pairs that face one routing channel, the
+nfets below and the pfets above, and a cell may stack pairs on a shared
+rail (comp_input puts its pfet decoupling in a second pair). Every source
+or drain column on the rail joins it directly, every other column and every
+gate bar leaves for the channel on a met2 strap, and each net takes one
+met3 track there. A net that enters two channels is joined by a met4 link,
+and two rails of one net by met4 at both ends of the cell. The upper row of
+a pair may move along the lower one until the channel routes with the
+fewest tracks. The generator reads each terminal through the contact stack
+of the kit's device cell, checks the row table against the schematic
+netlist before drawing, and labels every port, every inner net that a bench
+probes and every net of a matched array on the metal of its track or rail.
+The cells carry no deep n-well and no ring of their own, because the tub
+and its rings belong to the top cell.
+
+The mirrors M1/M2 and M5/M6 of rx_path, and the compensation diodes MPD and
+MND with their copies in comp_input, are interdigitated finger by finger in
+one array each, with a dummy finger at each end whose gate is tied to its
+source rail. Each script states its pattern, and ``make matching`` reads the
+drawn arrays back and prints the centroid offset of every pair. The cell
+sizes, extraction counts, simulation cost and offsets are in
+doc/reports/layout.md.
 
 The capacitor array is a 4 by 6 grid of units at a pitch of 9.6 um by
 6.4 um. Each core unit has the same met4 stub from its top plate to its own
@@ -168,35 +194,7 @@ bottom plates drop to met2 lanes under their columns and join the VPS, VPR
 and VCC bars at the top edge. The dummy plates join the met3 ground rails,
 which a via stack ties to the p+ substrate ring.
 
-rx_path has two rows, the pfets on top and the nfets below, with their
-channel sides facing one horizontal routing channel. Each source or drain
-column leaves on its own met2 strap, and each net has one met3 track in the
-channel. The followers MNI and MPI sit beside the mirror diodes M1 and M5
-so that X, A1 and A2 stay short. The deep n-well covers both rows, its n-well
-ring lies 0.5 um outside and 1.1 um inside its edge with an n+ ring on
-VDDH, and a p+ ring on VSSH lines the isolated p-well. X, A1, A2, NB, PB and DET
-are labelled on their met3 tracks inside the cell.
-
-.. list-table:: Cell sizes (sign-off run of .ci/run at commit 808344a)
-   :header-rows: 1
-
-   * - Cell
-     - Width (um)
-     - Height (um)
-     - Area (um2)
-   * - cap_array
-     - 56.66
-     - 36.73
-     - 2081.1
-   * - rx_path
-     - 88.75
-     - 25.73
-     - 2283.5
-
 The extracted top-plate nets carry about 10.6 fF of stray capacitance to
 the low side for each unit, about a fifth of the unit itself. It scales
 with the unit count, so the balance testbench reads CCM against m CSET
 within 0.12 % and against m CRST within 0.07 % at every corner (sign-off run of .ci/run at commit 808344a).
-Before M1 and M2 were lengthened, X, A1 and A2 of the extracted rx_path
-carried 15.3 fF, 16.6 fF and 15.9 fF of wiring and junction capacitance to
-other nets (signoff extract of commit fcadcd8).

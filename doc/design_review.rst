@@ -620,3 +620,71 @@ of the margin model with it.
      - make second-target, the second target's table in
        doc/reports/sizing.md; the trip-slew run at sf_1v98_125c stalled
        in ngspice and was stopped after 36 minutes of CPU
+
+Found while drawing the transistor cells
+----------------------------------------
+
+These came from the bias testbench run as a sign-off bench on the
+extracted bias and por cells at every corner, from one ngspice operating
+point of the kit's models, and from the matching check of the drawn arrays.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - The kit's corner files shift a device written with nf > 1 by the
+       bin of its total width, and a device drawn finger by finger by the
+       bin of its finger width, which is what every extracted netlist
+       gives. An nfet_01v8 of eight 1 um fingers at l = 1 um, vgs 0.8 V and
+       vds 0.9 V carries 42.27 uA at tt either way, but 53.7 uA as nf = 8
+       against 57.1 uA as eight devices at sf, and 51.4 against 53.3 uA at
+       ff. The extracted bias unit current differs from the schematic's by
+       -7.5 to +9.5 % at the process corners and by less than 0.4 % at tt.
+     - the schematic sign-off, the device tables and the margin model
+       misjudge every device of several fingers at the process corners;
+       the sign-off on extracted netlists is not affected
+     - None yet. The schematics and the device tables would have to write
+       each finger as its own device (m instead of nf) to agree with the
+       layout.
+     - the bias bench on the extracted cells against the schematic
+       (doc/reports/layout.md); open as ``ortolan:review:D1``
+   * - D2
+     - The bias testbench took the first fall of POR below VDDH/2 once VDDH
+       had passed 0.6 V. At the -40 C corners nothing in the por chain
+       conducts below about 0.85 V, and A, B and POR rest near VDDH/2 on
+       their capacitive dividers, so the first fall was decided by a few
+       millivolts: the extracted cell failed by 5 mV at sf_1v60_m40c
+       (margin -168 ns) and at five more cold corners, where the schematic
+       passed by as little.
+     - por_margin_fast failed after extraction at six corners, for no
+       release of the latch
+     - The chain counts as awake once POR has followed VDDH to 90 %, and
+       the testbench prints the VDDH at which that happens
+       (por_assert_fast_v, por_assert_slow_v).
+     - tests/test_bias.py, a POR resting at half the supply up to 0.85 V;
+       the bias bench at every corner on the extracted cells
+   * - D3
+     - The bias testbench measured the start-up current through device
+       current probes, which an extracted netlist renumbers, so the bench
+       could not run on the extracted cells.
+     - the bias and por rows could not be judged after extraction
+     - The start-up latch is judged by its nodes at rest, F near VSSH and E
+       near VDDH (startup_f_pct, startup_e_pct), which keeps MSW and MSJ
+       off.
+     - tests/test_bias.py; the bias bench at every corner on the extracted
+       cells
+   * - D4
+     - The nfet copies MNS and MNR of comp_input hold three finger pairs
+       each, so no row of whole pairs centres them on the diode MND: the
+       drawn pattern leaves each 0.160 um from it, a third of the finger
+       pitch (the pfet copies, seven pairs each, 0.069 um).
+     - a systematic copy error under a process gradient along the row
+     - None; the offset is below half a finger pitch, the check's limit. A
+       two-row common-centroid array would remove it.
+     - make matching

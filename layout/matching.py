@@ -1,4 +1,5 @@
 import argparse
+import importlib
 import math
 import sys
 from dataclasses import dataclass
@@ -6,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from layout import geometry
+from layout import geometry, rows
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 
@@ -291,6 +292,25 @@ def parse_pair(text):
     return names
 
 
+def cell_pairs(name):
+    """Devices and pairs of every matched array that a cell script draws, the first device of
+    each array paired with every other."""
+    try:
+        script = importlib.import_module(f"layout.{name}")
+    except ModuleNotFoundError:
+        raise MatchingError(f"no cell script layout/{name}.py") from None
+    devices, pairs = {}, []
+    for row in script.CELL.rows:
+        for entry in row.entries:
+            if isinstance(entry, rows.Matched):
+                for device in entry.devices:
+                    devices[device.name] = (device.drain, device.gate, device.source)
+                pairs += [(entry.devices[0].name, other.name) for other in entry.devices[1:]]
+    if not pairs:
+        raise MatchingError(f"cell {name} draws no matched array")
+    return devices, pairs
+
+
 def report(result):
     verdict = "ok" if result.ok else "FAIL"
     return (f"{result.first}/{result.second}  {result.first_fingers} and {result.second_fingers} fingers  "
@@ -305,11 +325,16 @@ def main(argv=None):
     parser.add_argument("--device", action="append", default=[], metavar="NAME=DRAIN,GATE,SOURCE")
     parser.add_argument("--pair", action="append", default=[], metavar="FIRST,SECOND")
     parser.add_argument("--top", default=None)
+    parser.add_argument("--cell", default=None, help="take the devices and pairs from layout/CELL.py")
     arguments = parser.parse_args(argv)
 
     try:
         devices = dict(parse_device(text) for text in arguments.device)
         pairs = [parse_pair(text) for text in arguments.pair]
+        if arguments.cell:
+            found, matched = cell_pairs(arguments.cell)
+            devices.update(found)
+            pairs += matched
         results = pair_offsets(arguments.gds, devices, pairs, arguments.top)
     except MatchingError as error:
         print(f"matching FAIL: {error}")

@@ -232,6 +232,8 @@ def check_schematic(cell, ports, devices, sizes):
         nets.update(terminals)
     for name, (row, device) in placed.items():
         model, terminals = devices[name]
+        if len(terminals) < (3 if isinstance(device, Resistor) else 4):
+            raise LayoutError(f"{cell.name}: {name} has {len(terminals)} terminals in the schematic")
         routed = (device.first, device.second) if isinstance(device, Resistor) else \
             (device.drain, device.gate, device.source)
         for net in routed:
@@ -617,6 +619,22 @@ def assign_tracks(pins):
     return tracks, track
 
 
+def rail_pins(cell_name, pins, lower_row, lower, upper_row, upper):
+    """A terminal on a rail that is not its own row's reaches that rail through the channel:
+    a strap from the rail beyond the end of both rows."""
+    drops = []
+    end = max(row_extent(lower).right, row_extent(upper).right)
+    for net in sorted({pin[0] for pin in pins} & set(RAILS.values())):
+        if net == lower_row.rail:
+            side = "bottom"
+        elif net == upper_row.rail:
+            side = "top"
+        else:
+            raise LayoutError(f"{cell_name}: {net} enters a channel between two rows of another rail")
+        drops.append((net, geometry.snap(end + EXIT_UM + len(drops) * LINK_PITCH_UM), 0.0, side))
+    return drops
+
+
 def face(cell_name, pins, row, elements):
     """Moves the upper row along the lower one until the channel between them can be routed,
     with the fewest tracks and then the least move."""
@@ -740,26 +758,36 @@ def build(cell, sizes, schematic, folder):
         for element in upper:
             element.offset += db.DVector(shift, 0)
         upper_pins = channel_pins(Placed(upper_row, upper, db.DTrans(0, True, 0, 0), row_extent(upper)), "top")
-        pairs.append((lower_row, lower, upper_row, upper, pins + upper_pins))
-    links = link_places([pins for *_, pins in pairs])
+        pairs.append((lower_row, lower, upper_row, upper, pins + upper_pins,
+                      rail_pins(cell.name, pins + upper_pins, lower_row, lower, upper_row, upper)))
+    links = link_places([pins for *_, pins, _ in pairs])
 
     # stack the pairs, each lower row facing up and each upper row down
     placed, channels, base = [], [], 0.0
-    for index, (lower_row, lower, upper_row, upper, pins) in enumerate(pairs):
+    for index, (lower_row, lower, upper_row, upper, pins, drops) in enumerate(pairs):
         if placed:
             shared = placed[-1].row.rail == lower_row.rail
             base = placed[-1].frame.disp.y - (RAIL_UM if shared else -STACK_GAP_UM)
         joins = [(net, x, 0.0, "link") for net, x in links.items() if any(pin[0] == net for pin in pins)]
-        tracks, count = assign_tracks(pins + joins)
+        tracks, count = assign_tracks(pins + joins + drops)
         below = Placed(lower_row, lower, db.DTrans(0, False, 0, base), row_extent(lower))
         height = max(2 * CHANNEL_MARGIN_UM + (count - 1) * TRACK_PITCH_UM + TRACK_UM, 1.0)
         channel_top = geometry.snap(base + below.width.top + height)
         width = row_extent(upper)
         above = Placed(upper_row, upper, db.DTrans(0, True, 0, geometry.snap(channel_top + width.top)), width)
         placed += [below, above]
-        channels.append((channel_pins(below, "bottom") + channel_pins(above, "top") + joins, tracks, channel_top))
+        rail_drops = []
+        for net, x, _, side in drops:
+            frame = below.frame if side == "bottom" else above.frame
+            y = (frame * db.DPoint(x, RAIL_UM / 2)).y
+            draw(top, "via", centred(x, y, VIA1_CUT_UM, VIA1_CUT_UM))
+            draw(top, "met2", centred(x, y, *VIA1_PAD_UM))
+            rail_drops.append((net, x, y, side))
+        channels.append((channel_pins(below, "bottom") + channel_pins(above, "top") + joins + rail_drops,
+                         tracks, channel_top))
     left = geometry.snap(min(entry.width.left for entry in placed) - CELL_MARGIN_UM)
-    right = geometry.snap(max(entry.width.right for entry in placed) + CELL_MARGIN_UM)
+    right = max(entry.width.right for entry in placed)
+    right = geometry.snap(max([right] + [x for *_, drops in pairs for _, x, _, _ in drops]) + CELL_MARGIN_UM)
 
     for entry in placed:
         for element in entry.elements:
@@ -795,7 +823,11 @@ def build(cell, sizes, schematic, folder):
     if missing:
         raise LayoutError(f"{cell.name}: port {', '.join(missing)} reaches no track or rail")
     port_shapes = {net: found[net] for net in ports}
-    probe_shapes = {net: found[net] for net in cell.probes}
+    # the nets of every matched array are named too, so that its fingers can be told apart
+    # when the drawn layout is read back
+    matched = [device.drain for row in cell.rows for entry in row.entries if isinstance(entry, Matched)
+               for device in entry.devices]
+    probe_shapes = {net: found[net] for net in dict.fromkeys([*cell.probes, *matched]) if net not in ports}
     for net, (name, box) in {**port_shapes, **probe_shapes}.items():
         centre = box.center()
         geometry.label(top, name, geometry.snap(centre.x), geometry.snap(centre.y), net, PIN_UM)
@@ -878,4 +910,5 @@ def main(cell, argv):
         else:
             sys.exit(usage)
     except (LayoutError, sizing.SizingError) as error:
-        sys.exit(f"{cell.name}: {error}")
+        message = str(error)
+        sys.exit(message if message.startswith(f"{cell.name}:") else f"{cell.name}: {message}")

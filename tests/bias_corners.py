@@ -4,9 +4,9 @@ from tempfile import TemporaryDirectory
 
 from tests import spice
 
-FIGURES = ("vdd_v", "unit_n_ua", "unit_p_ua", "bias_iq_ua", "por_iq_ua", "startup_ua", "por_rest_v",
+FIGURES = ("vdd_v", "unit_n_ua", "unit_p_ua", "bias_iq_ua", "por_iq_ua", "startup_f_pct", "startup_e_pct", "por_rest_v",
            "nb_kick_mv", "pb_kick_mv", "bias_settle_fast_ns", "por_fall_fast_ns", "por_margin_fast_ns",
-           "bias_settle_slow_ns", "por_fall_slow_ns", "por_margin_slow_ns")
+           "bias_settle_slow_ns", "por_fall_slow_ns", "por_margin_slow_ns", "por_assert_fast_v", "por_assert_slow_v")
 
 
 def simulate(corner):

@@ -22,7 +22,9 @@ def test_units_carry_the_unit_current_at_tt(typical):
 def test_rest_currents_at_tt(typical):
     assert typical["bias_iq_ua"] < 20
     assert typical["por_iq_ua"] < 5
-    assert typical["startup_ua"] < 0.1
+    # the start-up latch rests with F low and E high, so MSW and MSJ are off
+    assert typical["startup_f_pct"] < 5
+    assert typical["startup_e_pct"] > 95
     assert typical["por_rest_v"] < 0.18
 
 
@@ -73,3 +75,12 @@ def test_corner_sections(corner, section):
 def test_corner_without_a_section_is_refused(corner):
     with pytest.raises(ValueError, match=corner["name"]):
         spice.section(corner)
+
+
+def test_por_resting_at_half_supply_until_0v85_is_awake_only_once_asserted(tmp_path):
+    # at the cold corners nothing in the por chain conducts below about 0.85 V, so
+    # POR rests near VDDH/2 there; that is no release
+    figures = run(tmp_path, "bforce POR 0 v = v(VDDH) * (0.5 + 0.5 * u(v(VDDH) - 0.85)) * (1 - u(time - 6u))")
+    assert figures["por_assert_fast_v"] == pytest.approx(0.85, abs=0.02)
+    assert figures["por_fall_fast_ns"] == pytest.approx(6000, abs=10)
+    assert figures["por_margin_fast_ns"] > 0

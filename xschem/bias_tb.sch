@@ -80,17 +80,16 @@ C {code_shown.sym} -300 120 0 0 {name=control only_toplevel=false value="
 .param rise=100n kick=1
 .control
 set num_threads=1
-save all @m.xbias.xmsw.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmsip.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmsj.msky130_fd_pr__nfet_01v8[id]
 
 * fast rise, rest at 12 us, then the load drains kicked to VSSH for 1 us
 tran 1n 15u
-let startup = abs(@m.xbias.xmsw.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xbias.xmsip.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbias.xmsj.msky130_fd_pr__nfet_01v8[id])
 meas tran supply find v(vddh) at=12u
 meas tran unit_n find i(vunitn) at=12u
 meas tran unit_p find i(vunitp) at=12u
 meas tran iq find i(viq) at=12u
 meas tran por_iq find i(vporiq) at=12u
-meas tran startup_a find startup at=12u
+meas tran startup_f find v(xbias.f) at=12u
+meas tran startup_e find v(xbias.e) at=12u
 meas tran por_rest find v(por) at=12u
 meas tran nb_rest find v(nb) at=12u
 meas tran pb_rest find v(pb) at=12u
@@ -99,14 +98,16 @@ let unit_n_ua = unit_n * 1e6
 let unit_p_ua = unit_p * 1e6
 let bias_iq_ua = iq * 1e6
 let por_iq_ua = por_iq * 1e6
-let startup_ua = startup_a * 1e6
+let startup_f_pct = 100 * startup_f / supply
+let startup_e_pct = 100 * startup_e / supply
 let por_rest_v = por_rest
 echo \\"vdd_v = $&vdd_v\\"
 echo \\"unit_n_ua = $&unit_n_ua\\"
 echo \\"unit_p_ua = $&unit_p_ua\\"
 echo \\"bias_iq_ua = $&bias_iq_ua\\"
 echo \\"por_iq_ua = $&por_iq_ua\\"
-echo \\"startup_ua = $&startup_ua\\"
+echo \\"startup_f_pct = $&startup_f_pct\\"
+echo \\"startup_e_pct = $&startup_e_pct\\"
 echo \\"por_rest_v = $&por_rest_v\\"
 
 let nb_swing = abs(v(nb) - nb_rest)
@@ -123,7 +124,11 @@ let settled_p = 0.9 * unit_p
 let half = v(vddh) / 2
 meas tran settle_n when i(vunitn)=settled_n cross=last to=12u
 meas tran settle_p when i(vunitp)=settled_p cross=last to=12u
-meas tran awake when v(vddh)=0.6 rise=1
+* the chain is awake once POR has followed VDDH to 90 %, because at the cold
+* corners nothing in it conducts below about 0.85 V and POR rests near VDDH/2
+let asserting = v(por) - 0.9 * v(vddh) - 1m
+meas tran awake when asserting=0 rise=1
+meas tran por_assert find v(vddh) when asserting=0 rise=1
 meas tran por_fall when v(por)=half fall=1 td=$&awake
 let settle = settle_n
 if settle_p > settle_n
@@ -132,9 +137,11 @@ end
 let bias_settle_fast_ns = settle * 1e9
 let por_fall_fast_ns = por_fall * 1e9
 let por_margin_fast_ns = (por_fall - settle) * 1e9
+let por_assert_fast_v = por_assert
 echo \\"bias_settle_fast_ns = $&bias_settle_fast_ns\\"
 echo \\"por_fall_fast_ns = $&por_fall_fast_ns\\"
 echo \\"por_margin_fast_ns = $&por_margin_fast_ns\\"
+echo \\"por_assert_fast_v = $&por_assert_fast_v\\"
 
 * slow rise, no kick
 alterparam rise=10u
@@ -148,7 +155,11 @@ let settled_p = 0.9 * unit_p
 let half = v(vddh) / 2
 meas tran settle_n when i(vunitn)=settled_n cross=last
 meas tran settle_p when i(vunitp)=settled_p cross=last
-meas tran awake when v(vddh)=0.6 rise=1
+* the chain is awake once POR has followed VDDH to 90 %, because at the cold
+* corners nothing in it conducts below about 0.85 V and POR rests near VDDH/2
+let asserting = v(por) - 0.9 * v(vddh) - 1m
+meas tran awake when asserting=0 rise=1
+meas tran por_assert find v(vddh) when asserting=0 rise=1
 meas tran por_fall when v(por)=half fall=1 td=$&awake
 let settle = settle_n
 if settle_p > settle_n
@@ -157,8 +168,10 @@ end
 let bias_settle_slow_ns = settle * 1e9
 let por_fall_slow_ns = por_fall * 1e9
 let por_margin_slow_ns = (por_fall - settle) * 1e9
+let por_assert_slow_v = por_assert
 echo \\"bias_settle_slow_ns = $&bias_settle_slow_ns\\"
 echo \\"por_fall_slow_ns = $&por_fall_slow_ns\\"
 echo \\"por_margin_slow_ns = $&por_margin_slow_ns\\"
+echo \\"por_assert_slow_v = $&por_assert_slow_v\\"
 .endc
 "}

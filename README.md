@@ -42,7 +42,9 @@ runs the hold and trip-slew benches on it at three corners.
 `python3 -m ortolan reference` prints the reference's consistency checks
 beside the model's own arithmetic.
 
-`make netlists` and `make layouts` build one view alone. `make tables`
+`make netlists` and `make layouts` build one view alone, and `make matching`
+reads the interdigitated arrays back from the built layouts and prints the
+centroid offset of every matched pair. `make tables`
 writes the device tables of the kit under build/tables (about 15 minutes on
 six cores, with every geometry that the search can choose), `make margins` prints the margin table of the sizing file at
 every corner, and `make margins-check` runs the model and the benches at
@@ -59,7 +61,7 @@ goes under build/. The testbenches are xschem schematics in xschem/ named
 | transfer | delay, dynamic CMTI, edges lost in a PWM pattern at rest and with VSW following OUT, and bursts shortly after a ramp |
 | rest | DET, SET1 and SET2 of one path at rest |
 | balance | CCM against m CSET and m CRST with the strays of the capacitor array |
-| bias | unit currents, bias current and power-on reset margins |
+| bias | unit currents, bias current, the start-up latch at rest and the power-on reset margins; the sign-off runs it on the extracted bias and por |
 | powerup | OUT during VDDH rises of 100 ns and 10 us with VSW at 0 and 9 V |
 | copy | current left in the path mirrors when C S is drawn from the top plates |
 | tripslew | least slew that flips each latch state on each ramp polarity, to within 5 %, and the decision-node excursions of ramps and edges |
@@ -102,9 +104,9 @@ search that would use it is not written yet.
 | ortolan/ | the Python package and its command line |
 | specs/ | sizing targets, the specification's own first |
 | design/ | the hand-written base file and the generated sizing file |
-| doc/reports/ | the sizing report, and reports of the bias, compensation, hold, transfer and trip-slew runs, the margin model, the characterization and the sign-off time |
+| doc/reports/ | the sizing report, and reports of the bias, compensation, hold, transfer and trip-slew runs, the margin model, the layouts, the characterization and the sign-off time |
 | xschem/ | schematics and symbols |
-| layout/ | the Magic device script and the klayout.db placement scripts |
+| layout/ | the Magic device script, the row generator, one klayout.db script for each cell, the matching check and the stimulus decks of the simulation-cost runs |
 | signoff/ | sign-off configuration, the locked limits copy and the pending list |
 | doc/ | the design description and the review table |
 | tests/ | tests, with cases/ written here and faults/ for planted bugs |

@@ -84,11 +84,12 @@ runs to 25 us.
 | unit_n_ua, unit_p_ua | current of one load unit of each polarity at rest |
 | bias_iq_ua | VDDH current of bias and por at rest, without the loads |
 | por_iq_ua | VDDH current of por alone at rest |
-| startup_ua | sum of the currents in MSW, MSIP and MSJ at rest |
+| startup_f_pct, startup_e_pct | F and E of the start-up latch at rest, in percent of VDDH (F low and E high keep MSW and MSJ off) |
 | por_rest_v | POR at rest |
 | nb_kick_mv, pb_kick_mv | largest excursion of NB and PB while all load drains step from VDDH/2 to VSSH in 0.1 ns and back 1 us later |
 | bias_settle_fast_ns, bias_settle_slow_ns | later of the two load units' last crossing of 90 % of its final current |
-| por_fall_fast_ns, por_fall_slow_ns | first fall of POR below VDDH/2 once VDDH has passed 0.6 V |
+| por_assert_fast_v, por_assert_slow_v | VDDH at which POR first follows it to 90 % |
+| por_fall_fast_ns, por_fall_slow_ns | first fall of POR below VDDH/2 after that |
 | por_margin_fast_ns, por_margin_slow_ns | POR fall less bias settle, positive when POR falls after the bias is up |
 
 Rest is 12 us into the fast run, just before the load drains are stepped.
@@ -102,7 +103,11 @@ Every figure in this section comes from `python3 -m tests.bias_corners` at
 commit f17db10, after `make build/netlist/bias_tb.spice`. It runs the
 testbench at the 19 corners of the limits file, one ngspice process for each
 corner and two at a time. The tt_rchigh and tt_rclow corners use the hh and
-ll sections of the model library.
+ll sections of the model library. The definitions were those of that
+commit: the start-up figure was the sum of the currents in MSW, MSIP and
+MSJ (startup_ua), and POR's fall was taken once VDDH had passed 0.6 V. Both
+changed when the bench became a sign-off bench of the extracted cells, and
+doc/reports/layout.md gives its figures at every corner.
 
 | Corner | unit_n_ua | unit_p_ua | bias_iq_ua | bias_settle_fast_ns | por_fall_fast_ns | por_margin_fast_ns | bias_settle_slow_ns | por_fall_slow_ns | por_margin_slow_ns |
 |---|--:|--:|--:|--:|--:|--:|--:|--:|--:|
