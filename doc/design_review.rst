@@ -688,3 +688,18 @@ point of the kit's models, and from the matching check of the drawn arrays.
      - None; the offset is below half a finger pitch, the check's limit. A
        two-row common-centroid array would remove it.
      - make matching
+   * - D5
+     - After Magic's RC extraction comp_input simulates 162 times and
+       rx_path 17 times slower than its schematic (latch 6, bias 4.3, por
+       1.7 times). With every piece of VDDH and VSSH merged the two run 34
+       and 7.3 times slower, and with no resistor at all 10.8 and 2.9
+       times, because every finger becomes a device of its own.
+     - one transfer run of the whole extracted receiver would take far
+       longer than its 20-minute limit and CI's budget
+     - The rails are straps with tap islands and no device has a ring of
+       its own. The rest is set by the finger count and by the body
+       terminals in the well. The top cell's benches will need the
+       reduced-rail extraction that the plan allows, shown fair against
+       the full one, or fewer and wider fingers in the sizing.
+     - python3 -m ortolan.cost for every cell (doc/reports/layout.md); open
+       as ``ortolan:review:D5``

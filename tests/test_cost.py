@@ -50,7 +50,7 @@ def test_transient_time_against_wall_time(tmp_path):
     # several seconds and compared with the wall time of the same deck less that of an op
     deck = cost.fill(cost.DECKS / "latch.spice", spice.netlist("latch"))
     control = re.compile(r"^\.control$.*?^\.endc$", re.MULTILINE | re.DOTALL)
-    long = control.sub(".control\nset num_threads=1\ntran 25p 2u 0 25p\nrusage trantime\n.endc", deck)
+    long = control.sub(".control\nset num_threads=1\ntran 25p 4u 0 25p\nrusage trantime\n.endc", deck)
     quiet = control.sub(".control\nset num_threads=1\nop\n.endc", deck)
 
     run = cost.simulate(long, tmp_path / "tran")
