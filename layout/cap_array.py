@@ -118,15 +118,28 @@ def shape_boxes(cell, name):
     return boxes
 
 
+def region_boxes(region):
+    return [Box(*(value * geometry.DBU_UM for value in (polygon.bbox().left, polygon.bbox().bottom,
+                                                         polygon.bbox().right, polygon.bbox().top)))
+            for polygon in region.each()]
+
+
 def read_unit(layout, folder):
     path = Path(folder) / "cap_array_UNIT.gds"
     cell = geometry.read_device(layout, path)
-    metal3, capm, metal4 = (shape_boxes(cell, name) for name in ("met3", "capm", "met4"))
-    plates = [box for box in metal4 if capm and box.overlaps(capm[0])]
-    contacts = [box for box in metal4 if capm and box.left >= capm[0].right]
+    metal3, capm = (shape_boxes(cell, name) for name in ("met3", "capm"))
+
+    # the top plate is the met4 whose vias land on capm, the bottom-plate contact the met4
+    # whose vias land on met3 beside it
+    region = {name: db.Region(cell.begin_shapes_rec(geometry.layer(layout, name))).merged()
+              for name in ("capm", "via3", "met4")}
+    on_plate = region["via3"].interacting(region["capm"])
+    beside = region["via3"].not_interacting(region["capm"])
+    plates = region_boxes(region["met4"].interacting(on_plate))
+    contacts = region_boxes(region["met4"].interacting(beside))
     if len(metal3) != 1 or len(capm) != 1 or len(plates) != 1 or len(contacts) != 1:
-        raise RuntimeError(f"{path}: expected one met3 plate, one capm, a met4 top plate on it "
-                           f"and a met4 bottom-plate contact to its right")
+        raise RuntimeError(f"{path}: expected one met3 plate, one capm, a met4 top plate with its vias "
+                           f"on capm and a met4 bottom-plate contact with its vias on met3")
     return UnitCell(cell, metal3[0], capm[0], plates[0], contacts[0])
 
 
