@@ -126,7 +126,6 @@ class Cell:
 
 @dataclass
 class Finger:
-    x_um: float
     pad: db.DBox
     side: int
 
@@ -347,7 +346,7 @@ def mos_terminals(element):
     for index, gate in enumerate(gates):
         stripe = poly.interacting(db.Region(gate))
         pad = one_box(metal_over(cell, licon.interacting(stripe).not_interacting(diff)), f"{cell.name} gate {index}")
-        element.fingers.append(Finger(dbox(gate.bbox()).center().x, pad, 1 if pad.center().y > middle else -1))
+        element.fingers.append(Finger(pad, 1 if pad.center().y > middle else -1))
 
 
 def resistor_terminals(element):
@@ -371,7 +370,6 @@ def turn(element):
     element.columns = [trans * column for column in element.columns]
     for finger in element.fingers:
         finger.pad = trans * finger.pad
-        finger.x_um = (trans * db.DPoint(finger.x_um, 0)).x
     element.ends = {end: trans * pad for end, pad in element.ends.items()}
 
 
@@ -516,7 +514,7 @@ def wire_resistor(element, rail_top):
 
 
 def wire(element):
-    rise = DEVICE_START_UM - element.bbox.bottom
+    rise = geometry.snap(DEVICE_START_UM - element.bbox.bottom)
     rail_top, rail_middle = RAIL_UM - rise, RAIL_UM / 2 - rise
     if isinstance(element.entry, Resistor):
         wire_resistor(element, rail_top)
