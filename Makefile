@@ -25,7 +25,7 @@ all: signoff
 build/sizes/xschem_sizes.tcl: $(SIZING) ortolan/sizing.py ortolan/export.py ortolan/kit.py
 	$(PYTHON) -m ortolan export $(SIZING) build/sizes
 
-build/sizes/%.devices.tcl: build/sizes/xschem_sizes.tcl
+build/sizes/cap_array.devices.tcl: build/sizes/xschem_sizes.tcl
 	@test -f $@
 
 # netlists

@@ -137,9 +137,8 @@ def test_decoupling_below_ratio(tmp_path):
 def test_export_writes_every_table(tmp_path):
     paths = export.write(sizing.load(DEFAULT), tmp_path)
     names = {path.name for path in paths}
-    assert {"cap_array.devices.tcl", "rx_path.devices.tcl", "latch.devices.tcl", "xschem_sizes.tcl"} <= names
-    rx = (tmp_path / "rx_path.devices.tcl").read_text()
-    assert "{MNI sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.15 nf 4}}" in rx
+    assert names == {"cap_array.devices.tcl", "xschem_sizes.tcl"}
+    assert "{UNIT sky130_fd_pr__cap_mim_m3_1 {w 4.8 l 4.8}}" in (tmp_path / "cap_array.devices.tcl").read_text()
     assert "CCM.mf 4" in (tmp_path / "xschem_sizes.tcl").read_text()
 
 
