@@ -99,3 +99,8 @@ so their times overlap. The two runs were made one after the other, and
 998d38e differs from 5246822 only in two cleanups of the row generator that
 leave every GDS byte for byte the same.
 
+CI of commit 4f1843e, which adds only the export cleanup and this report's
+first table, ran on all eight cores of a clean clone with an empty HOME in
+1206 s (20 min 6 s): `make test` 525 s (494 tests), spec group 537 s,
+faults group 96 s.
+
