@@ -82,20 +82,12 @@ def read_top(gds_path, top=None):
     return layout, cell
 
 
-def flat(layout, cell, name):
-    number, datatype = geometry.LAYERS[name]
+def flat(layout, cell, name, table=geometry.LAYERS, kind=db.Region):
+    number, datatype = table[name]
     index = layout.find_layer(number, datatype)
     if index is None:
-        return db.Region()
-    return db.Region(layout.begin_shapes(cell, index))
-
-
-def flat_labels(layout, cell, name):
-    number, datatype = geometry.LABELS[name]
-    index = layout.find_layer(number, datatype)
-    if index is None:
-        return db.Texts()
-    return db.Texts(layout.begin_shapes(cell, index))
+        return kind()
+    return kind(layout.begin_shapes(cell, index))
 
 
 def net_names(net):
@@ -130,7 +122,7 @@ def extract_fingers(layout, cell):
     for name, region in layers:
         l2n.register(region, name)
 
-    labels = {name: flat_labels(layout, cell, name) for name in geometry.LABELS}
+    labels = {name: flat(layout, cell, name, geometry.LABELS, db.Texts) for name in geometry.LABELS}
     for name, texts in labels.items():
         l2n.register(texts, f"{name}_label")
 

@@ -641,15 +641,15 @@ def face(cell_name, pins, row, elements):
         for shift in sorted({step * SHIFT_UM, -step * SHIFT_UM}):
             probe = Placed(row, elements, db.DTrans(0, True, shift, 0), row_extent(elements))
             try:
-                tracks, count = assign_tracks(pins + channel_pins(probe, "top"))
+                _, count = assign_tracks(pins + channel_pins(probe, "top"))
             except LayoutError as error:
                 reason = reason or str(error)
                 continue
-            if best is None or count < best[2]:
-                best = (shift, tracks, count)
+            if best is None or count < best[1]:
+                best = (shift, count)
     if best is None:
         raise LayoutError(f"{cell_name}: no move of the {row.polarity} row lets its channel be routed ({reason})")
-    return best
+    return best[0]
 
 
 def draw(cell, name, box):
@@ -684,8 +684,7 @@ def draw_channel(top, pins, tracks, channel_top):
 
 # rails and taps
 
-def draw_rail(top, frame, row, left, right, taps):
-    trans = frame
+def draw_rail(top, trans, row, left, right, taps):
     draw(top, "met1", trans * db.DBox(left, 0, right, RAIL_UM))
     if not taps:
         return
@@ -752,7 +751,7 @@ def build(cell, sizes, schematic, folder):
     for index in range(0, len(rows), 2):
         (lower_row, lower), (upper_row, upper) = rows[index], rows[index + 1]
         pins = channel_pins(Placed(lower_row, lower, db.DTrans(), row_extent(lower)), "bottom")
-        shift, _, _ = face(cell.name, pins, upper_row, upper)
+        shift = face(cell.name, pins, upper_row, upper)
         for element in upper:
             element.offset += db.DVector(shift, 0)
         upper_pins = channel_pins(Placed(upper_row, upper, db.DTrans(0, True, 0, 0), row_extent(upper)), "top")

@@ -143,7 +143,7 @@ def test_each_port_shape_is_on_its_layer_and_holds_its_label(inverter):
         shape = db.Region(to_dbu * box)
         assert (shape - matching.flat(layout, top, name)).is_empty(), net
 
-        texts = [text for text in matching.flat_labels(layout, top, name).each() if text.string == net]
+        texts = [text for text in matching.flat(layout, top, name, geometry.LABELS, db.Texts).each() if text.string == net]
         assert len(texts) == 1, net
         point = db.DPoint(texts[0].x * layout.dbu, texts[0].y * layout.dbu)
         assert box.contains(point), net
