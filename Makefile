@@ -7,7 +7,7 @@ export PDK_ROOT PDK
 SIZING := design/ccls_rx.sizing.yaml
 CELLS := cap_array rx_path latch bias por comp_input ccls_rx
 ROWS := rx_path comp_input bias por latch
-DRAWN := cap_array $(ROWS)
+DRAWN := cap_array $(ROWS) ccls_rx
 BENCHES := balance rest hold transfer bias powerup copy lag tripslew
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
@@ -45,7 +45,7 @@ build/netlist/%_tb.spice: xschem/%_tb.sch $(SCHEMATICS) $(wildcard ortolan/*.py)
 	@grep -q '^\.end' $@ || { echo "xschem wrote no testbench into $@"; rm -f $@; exit 1; }
 
 # layouts
-layouts: $(LAYOUTS)
+layouts: $(LAYOUTS) build/pex/ccls_rx.spice
 
 # the capacitor array takes its unit from ortolan export; every transistor cell
 # lists its own devices through the row generator
@@ -62,12 +62,27 @@ build/layout/%/devices.done: build/layout/%/devices.tcl layout/devices.tcl
 	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl > $(@D)/devices.log 2>&1
 	@touch $@
 
-build/gds/cap_array.gds: layout/cap_array.py layout/geometry.py build/layout/cap_array/devices.done $(SIZING)
+# the top cell writes the capacitor array too, because the array's top-plate routes
+# and their shield reach up to the input tracks of the cells that it places
+build/gds/cap_array.gds build/gds/ccls_rx.gds &: layout/ccls_rx.py layout/cap_array.py layout/rows.py \
+  layout/geometry.py build/layout/cap_array/devices.done $(SIZING) $(ROWS:%=build/gds/%.gds)
 	@mkdir -p $(@D)
-	PYTHONPATH=. $(KLAYOUT_PYTHON) layout/cap_array.py $(SIZING) build/layout/cap_array/devices $@
+	PYTHONPATH=. $(KLAYOUT_PYTHON) layout/ccls_rx.py $(SIZING) build/layout/cap_array/devices build/gds
 
 build/gds/%.gds: layout/%.py layout/rows.py layout/geometry.py build/layout/%/devices.done $(SIZING) build/netlist/%.spice
 	PYTHONPATH=. $(KLAYOUT_PYTHON) layout/$*.py gds $(SIZING) build/netlist/$*.spice build/layout/$*/devices $@
+
+# the receiver's own extraction for the benches: Magic's capacitance with every
+# parallel finger in one instance
+build/pex/ccls_rx.spice: build/gds/ccls_rx.gds layout/extract.tcl ortolan/parasitics.py build/netlist/ccls_rx.spice
+	@mkdir -p $(@D)
+	RESISTANCE=none GDS=$< CELL=ccls_rx OUT=build/pex/ccls_rx.magic.spice \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/pex/ccls_rx.log 2>&1 || \
+	  { tail -5 build/pex/ccls_rx.log; exit 1; }
+	$(PYTHON) -m ortolan.parasitics build/pex/ccls_rx.magic.spice $@
+
+.PHONY: pex
+pex: build/pex/ccls_rx.spice
 
 # centroids of the interdigitated arrays, read back from the drawn layouts
 MATCHED := rx_path comp_input

@@ -189,12 +189,60 @@ The capacitor array is a 4 by 6 grid of units at a pitch of 9.6 um by
 lane in the channel on its left, with a ground shield between neighbouring
 lanes, and each point-symmetric pair of units joins below the array on a
 met3 bar of the same length. The top-plate ports leave at the bottom edge
-between ground stubs (XCM has one stub for each of its two pairs). The
+between ground stubs in the order XSET, XCM, XCM, XRST (XCM has one stub
+for each of its two pairs). The
 bottom plates drop to met2 lanes under their columns and join the VPS, VPR
 and VCC bars at the top edge. The dummy plates join the met3 ground rails,
 which a via stack ties to the p+ substrate ring.
 
-The extracted top-plate nets carry about 10.6 fF of stray capacitance to
-the low side for each unit, about a fifth of the unit itself. It scales
-with the unit count, so the balance testbench reads CCM against m CSET
-within 0.12 % and against m CRST within 0.07 % at every corner (sign-off run of .ci/run at commit 808344a).
+The extracted top-plate nets carry about 10.5 fF of stray capacitance to
+the low side for each unit, about a fifth of the unit itself, with their
+routes up to the receiver's inputs. It scales with the unit count, so the
+balance testbench reads CCM against m CSET within 0.09 % and against m
+CRST within 0.04 % at every corner (doc/reports/extracted.md).
+
+Top cell
+--------
+
+The top cell (layout/ccls_rx.py) places the transistor cells in three rows
+inside one deep n-well tub and the capacitor array below it, outside the
+tub. The set path and the mirrored reset path form the lowest row on
+either side of a 6 um lane, comp_input sits above both with its XC track
+over the lane and the POR beside it, and bias and latch form the top row.
+Between the rows, each net that joins two cells takes one met2 track, each
+pin drops to it on a met4 column, and the nets of the top row reach the
+lowest one on met4 risers between comp_input and the POR. Every cell's
+rails run out to met3 straps on its side of the tub (VSSH inside, VDDH
+outside), and met4 buses over the top row join the two sides.
+
+The tub is ringed by an n-well ring on VDDH over its edge and by a p+ ring
+on VSSH inside it. The n-well ring is fed from the VDDH port by a strap of
+its own, which keeps the ring's share of the tub's displacement current
+off the device supplies. The pfet rows' n-wells merge with the tub, so
+the rest returns through the rails' taps. Below every row whose nfets face
+a gap, an n-tap line on the VDDH straps keeps the tub's floor under those
+nfets within about 8 um of a tap. A p+ ring on GND surrounds the tub and
+the array together and is the only tap of the substrate. The rings carry
+2 um of met1 and met2 (1 um on the p+ ring).
+
+The three top-plate routes belong to the capacitor array, whose cell
+therefore reaches up to the input tracks and has a VSSH port. XSET and XRST
+leave the port fan to the left and right along a band below the lowest row
+and rise into their paths, and XCM joins its two stubs and rises in the
+lane to the XC track of comp_input. Every route runs on met4 over a met3
+plate on VSSH and between met4 guards on VSSH, because Magic gives a met4
+wire over a plate its whole fringe to the substrate unless a met4
+neighbour ends it. The balance testbench therefore judges every low-side
+stray of the top-plate nets on the array as drawn. The ports, XSET, XRST,
+XCM, SET, RESET and the decision and detector nodes of both paths
+(xset_set1, xset_set2, xset_d1, xset_d2 and the same for xrst) are labelled
+on metal in the top cell.
+
+The benches of the whole receiver run on the project's own extraction
+(``make pex``): Magic's capacitance of the flattened top cell, coupling and
+to the substrate, with no wire resistance, and every set of parallel
+fingers written as one instance with m and mult equal to the finger count,
+which keeps the kit's mismatch of the separate fingers. The sign-off checks
+that it matches the schematic and holds Magic's capacitance. The
+sign-off's own RC extraction, whose wells are resistor meshes, is kept for
+the comparison in doc/reports/extracted.md.

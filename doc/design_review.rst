@@ -134,9 +134,9 @@ Findings of the first plan
      - The hold bench presets once per latch state and alternates ramp
        polarity, and the dynamic ladder is one waveform that stops at its
        first failure.
-     - the run times of every bench at tt and the whole sign-off run on two
-       cores (doc/reports/timing.md); open for the extracted netlists, as
-       ccls_rx has no layout yet
+     - the run times of every bench at tt and of the whole sign-off run
+       on eight and on two cores, with the receiver's rows on its own
+       extraction (doc/reports/timing.md)
    * - R10
      - With VDDH rising and no burst, SET and RESET are asserted together
        and the NOR latch resolves by mismatch.
@@ -196,7 +196,8 @@ Suspected in the first review
      - The probe's input stages ran 36 to 41 uA each against 5 uA budgeted.
      - degrades iq
      - The replica sets the follower current (17.6 uA at tt, 1.8 V).
-     - open: iq of the hold bench at every corner
+     - iq of the hold bench at every corner on the extracted receiver
+       (216.6 uA at fs_1v98_125c, doc/reports/extracted.md)
    * - S4
      - At 50 V/ns and the high capacitor corner ICM reaches 3.0 mA, where
        Vsg is already 1.30 V at sf -40 C and 1.6 V.
@@ -284,8 +285,8 @@ Review of the changed plan
      - The copies take 16 to 51 % of the rest current of M1 and M5, and
        comp_input draws about 57 uA of its own at ff_1v98_125c. The whole
        receiver meets iq on the schematic (248 uA at fs_1v98_125c).
-     - hold bench iq on the schematic (doc/reports/hold.md); open on an
-       extracted netlist
+     - hold bench iq on the schematic (doc/reports/hold.md) and on the
+       extracted receiver (doc/reports/extracted.md)
    * - X4
      - A compensation stage of the same kind as the path's input stage
        lags its path, because its diode node carries gate width 80 plus
@@ -384,12 +385,33 @@ skewed by weak long devices, and each case was rerun with the old sizes.
      - cmti_dynamic of the transfer bench at every corner and vddl, 5 V/ns
        (doc/reports/transfer.md)
    * - T2
-     - At ss_1v60_125c with VSW at rest a 79 % SET1 edge made only a
-       0.16 ns SET pulse, and delay rose to 2.96 ns.
-     - blocks delay
-     - as T1
-     - delay of the transfer bench, 0.823 ns at ss_1v60_125c and 0.839 ns
-       at worst (ss_1v60_m40c)
+     - The sign-off's RC extraction of the top cell writes each net's
+       capacitance as four equal lumps on four of its nodes, picked in the
+       order of the node names and not where the capacitance lies. The
+       tub's 2.3 pF to the substrate went to four VDDH nodes, two of them
+       pfet body terminals 137 and 275 ohm (effective) from the VDDH port
+       behind the tap contacts and the well, and an extraction of the same
+       layout in another run picked other body terminals. On that netlist
+       the hold bench at tt gave a static CMTI of 0 V/ns, 20 V/ns once
+       the rings had 2 um of met1 and met2 and 50 V/ns with the n-tap lines
+       below the rows, against 100 V/ns on the schematic and 200 V/ns on
+       the own extraction. Without the tub's lumps the first layout gave
+       30 V/ns.
+     - the full RC extraction cannot show whether the own extraction is
+       fair, and no netlist of the project shows the real lateral drop in
+       the tub
+     - Reported as a fault of the sign-off's extraction. A hand
+       calculation (0.12 fF/um2 of junction, 2.2 kohm/sq of deep n-well,
+       tap lines s apart: drop J R s2 / 8) gives 66 mV at 20 V/ns for taps
+       every 10 um and 0.26 V for every 20 um. Every point of the drawn
+       tub lies within 19.9 um of a contacted n-tap, so the interior
+       p-well regions may move by 0.5 to 1.1 V at 20 V/ns while the pfet
+       bodies beside the taps see little. n-tap lines below every row whose
+       nfets face a gap now keep the floor under the nfets within about
+       8 um of a tap; the empty parts of the tub still lie up to 20 um from
+       one.
+     - the comparison of doc/reports/extracted.md; open as
+       ``ortolan:review:L1`` (tool) and ``ortolan:review:T2``
    * - T3
      - Each ramp polarity leaves one detector: in a rising 5 V/ns ramp at
        ss_1v60_125c the rising edges are cancelled and the falling ones
@@ -701,5 +723,225 @@ point of the kit's models, and from the matching check of the drawn arrays.
        terminals in the well. The top cell's benches will need the
        reduced-rail extraction that the plan allows, shown fair against
        the full one, or fewer and wider fingers in the sizing.
-     - python3 -m ortolan.cost for every cell (doc/reports/layout.md); open
-       as ``ortolan:review:D5``
+     - python3 -m ortolan.cost for every cell (doc/reports/layout.md); the
+       receiver's own extraction (``make pex``), whose fairness is open as
+       ``ortolan:review:L1``
+
+Review of the layout plan
+-------------------------
+
+These are the findings of the review of the layout plan (L1 to L5), which
+ran its own decks on rx_path and cap_array before the top cell existed,
+with what the drawn top cell does about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - Magic's RC extraction of rx_path as first drawn held 3805
+       resistors against 27 transistors and simulated 66 times slower than
+       its schematic. On the drawn top cell the sign-off's RC extraction
+       holds 430 finger devices and 6106 resistors, 4291 of them on VDDH,
+       VSSH and GND, whose wells Magic meshes at 950 ohm/sq (n-well),
+       2.2 kohm/sq (deep n-well) and 4.4 kohm/sq (p-well). The hold bench
+       at tt took 386 s of CPU on it, 207 s with every VDDH, VSSH and GND
+       piece merged, 27 s on the capacitance-only extraction with merged
+       fingers and 17 s on the schematic.
+     - no run of the whole receiver's rows on the sign-off's RC
+       extraction fits CI's budget
+     - The receiver's benches run on the own extraction (``make pex``),
+       Magic's capacitance with every set of parallel fingers merged,
+       because the reduced-rail extraction that the plan allowed is still
+       twelve times the schematic. The full extraction cannot show whether
+       the own one is fair (finding T2), so the item stays open.
+     - the timing runs of doc/reports/timing.md and the comparison of
+       doc/reports/extracted.md; open as ``ortolan:review:L1``
+   * - L2
+     - A check for "every nfet in deep n-well, rings closed" passes after
+       either layout patch whenever a cell draws its own well or rings.
+     - both layout faults of the specification uncaught
+     - The transistor cells draw no deep n-well and no ring; the tub, the
+       n-well ring, the p+ ring on VSSH and the p+ ring on GND are drawn in
+       the top cell alone. cap_array keeps its own substrate ring, which
+       encloses the array alone.
+     - the own layout rule check and its two faults are not built yet;
+       open as ``ortolan:layout-rules``
+   * - L3
+     - Both specification faults were rebuilt with ``make netlists`` only,
+       and the hold bench probed nets that the top cell did not label.
+     - IUP half width and CCM open uncaught on the extracted receiver
+     - Both faults build ``make netlists layouts``, which remakes every
+       layout and the own extraction. The CCM patch also removes the via
+       of the XCM route on the XC track. The top cell labels XSET, XRST,
+       XCM, SET, RESET and the decision and detector nodes of both paths.
+     - the faults group of ``signoff run`` on the extracted receiver
+   * - L4
+     - No row saw the top-plate routes inside ccls_rx, and 26 um of
+       unshielded met4 would limit the static CMTI near 60 V/ns.
+     - erodes cmti_static and cmti_static_mc
+     - The routes belong to cap_array and run over a VSSH plate and
+       between VSSH guards (finding T1), so the balance rows judge every
+       low-side stray of the drawn routes.
+     - ccm_balance_set and ccm_balance_rst on the extracted cap_array
+   * - L5
+     - The tub's junction to the substrate carries C dVSW/dt through VDDH,
+       and each decision node's stray to the substrate carries its share
+       into IDWN or IUP.
+     - weakens cmti_static, cmti_static_mc and the stretch row
+     - The n-well ring is fed from the VDDH port by its own strap and its
+       metal is 2 um of met1 and met2. The strays are read from the
+       extraction by ``python3 -m ortolan.strays`` and given in
+       doc/reports/extracted.md. The full RC extraction fails the hold
+       bench (finding T2), so the item stays open.
+     - tests/test_strays.py; the strays of doc/reports/extracted.md; open
+       as ``ortolan:review:L5``
+
+Found while drawing the top cell
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - Magic gives a met4 wire over a met3 plate its whole fringe to the
+       substrate unless a met4 neighbour ends it. With the routes over a
+       VSSH plate alone, each route added 2.3 to 2.9 fF to GND whatever
+       the plate's width (0.7 or 2 um beyond the wire), and XCM, with the
+       same route length as XSET, got no more, so the balance moved from
+       +0.10 % to -0.96 % against CSET and -1.05 % against CRST.
+     - ccm_balance_set and ccm_balance_rst missed
+     - Every route runs between met4 guards on VSSH, 0.4 um away and tied
+       to the plate every 3 um. The routes then add 0.06 to 0.13 fF each
+       and the balance is +0.08 % and -0.02 % at tt.
+     - ccm_balance_set and ccm_balance_rst on the extracted cap_array
+   * - T2
+     - On the sign-off's full RC extraction of the top cell the hold
+       bench at tt gives a static CMTI of 0 V/ns (the high state flips
+       after the 10 V/ns rise ramp), against 100 V/ns on the schematic
+       and 200 V/ns on the own extraction. The extraction places the
+       tub's 2.3 pF to the substrate as four equal lumps on VDDH nodes,
+       two of them pfet body terminals 464 and 835 ohm of mostly well
+       resistance from the port. Without those capacitors the figure is
+       30 V/ns, with every VDDH, VSSH and GND resistor above 50 ohm scaled
+       down 100 times also 30 V/ns, and with the signal nets' resistance
+       dropped 10 V/ns.
+     - the own extraction is not shown fair, so every row of the whole
+       receiver is judged on a netlist that cannot show this failure
+     - None yet. A physical estimate of the lateral drop in the tub is
+       far below what the four lumps imply, but the drawing has not been
+       changed to bound it in Magic's model either.
+     - the comparison of doc/reports/extracted.md; open as
+       ``ortolan:review:T2``
+   * - T3
+     - The sign-off writes a probe of an inner net as the flat name of
+       the extracted netlist (v(xdut.xset_set1)), and the readers of the
+       hold and transfer waves refused every file whose column names were
+       not the schematic's.
+     - every hold and transfer row unmeasured on an extracted receiver
+     - The wave reader takes either name of a probe, and nothing else.
+     - tests/test_hold.py (flattened probe names)
+   * - T4
+     - The SPICE number reader of ortolan.cost ignored the atto prefix, so
+       100a read as 100.
+     - any capacitance written in aF read 1e18 times too large
+     - The prefix is read.
+     - tests/test_cost.py, tests/test_strays.py
+
+Review of the top-cell plan
+---------------------------
+
+A reviewer who had no part in the top cell got the specification and the
+changed plan (the top cell, the routes, the tub and the own extraction
+with the measurements above), and did hand calculations only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - Every row runs on a capacitance-only extraction that gives 200
+       V/ns at tt where the full RC extraction gives 0 V/ns and the
+       schematic 100 V/ns.
+     - cmti_static, cmti_static_mc and the stretch row could pass falsely
+     - The full extraction's figure comes from its placement of the
+       lumps (T2), so it cannot judge the own one. The own extraction
+       keeps Magic's capacitance, which the schematic lacks, and that
+       capacitance slows the glitches on the decision nodes.
+     - open as ``ortolan:review:L1`` (tool)
+   * - P2
+     - With the rails and wells resistive and the signal nets' resistance
+       dropped, the full extraction gave 10 V/ns, so wire resistance
+       seemed to cost a factor of seven.
+     - cmti_static_stretch could pass falsely
+     - Dropping the signal nets' resistance moved the figure by one
+       ladder step (0 to 10 V/ns) on that netlist. The rest follows the
+       lumps of T2. No own RC netlist with the capacitance where it lies
+       exists yet.
+     - open as ``ortolan:review:T2``
+   * - P3
+     - The tub carries 2.3 pF times the slew: 46 mA at 20 V/ns and
+       0.46 A at 200 V/ns.
+     - cmti_static, cmti_dynamic and pwm_missed through body and well
+       bounce
+     - The hand calculation of T2 bounds the lateral drop by the n-tap
+       spacing. Denser n-tap lines are not drawn.
+     - open as ``ortolan:review:T2``
+   * - P4
+     - The pfet n-wells merge with the deep n-well, so part of the tub's
+       current returns through the device VDDH rails, whatever strap feeds
+       the ring. The rings were 0.5 um of met1.
+     - supply and body bounce
+     - The ring's own strap keeps only the ring's share off the device
+       rails, which doc/ccls_rx.rst now states. The rings carry 2 um of
+       met1 and met2 (1 um on the p+ ring). No current-density check of
+       the rings at 0.46 A has been run.
+     - open as ``ortolan:review:T2``
+   * - P5
+     - If the wells lag the port by the lumps' time constants (267 to
+       480 ps), a top-plate net's capacitance to a well acts as a low-side
+       stray.
+     - cmti_static through the residual
+     - None. The time constants are those of the lumps of T2. The deep
+       n-well's own RC time between taps 20 um apart is about 10 ps.
+     - the hand calculation of T2
+   * - P6
+     - The balance is judged on the array cell alone, which leaves out
+       any stray that the top cell adds to the top-plate nets.
+     - cmti_static_stretch and the mismatch rows
+     - The routes and their guards are drawn in the array cell, so the
+       top cell adds only the input tracks inside the paths, which lie
+       over the p-well of the tub. The low-side strays of the three nets
+       in the whole receiver's extraction are given in
+       doc/reports/extracted.md.
+     - ``python3 -m ortolan.strays`` on the own extraction
+   * - P7
+     - Pieces of VDDH, VSSH and GND that carry the same label could be
+       joined by name, so a cut strap or a plate without vias would pass.
+     - a layout fault unseen
+     - Left to the project's own layout rule check, which judges the
+       rings by their contacts and connectivity.
+     - open as ``ortolan:layout-rules``
+   * - P8
+     - A probe label on the wrong shape moves a probe to another net
+       while LVS still passes.
+     - bench figures measured on the wrong node
+     - Each probe label is placed on the point of the cell's own label of
+       the same net, which the row generator puts on that net's track.
+     - none beyond the construction

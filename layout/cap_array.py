@@ -11,6 +11,9 @@ from ortolan import placement, sizing
 TOP_NET = {placement.CSET: "XSET", placement.CRST: "XRST", placement.CCM: "XCM"}
 BOTTOM_NET = {placement.CSET: "VPS", placement.CRST: "VPR", placement.CCM: "VCC"}
 GROUND = "GND"
+# the compensation net takes the middle of the port fan, so that its route leaves
+# between the other two without crossing them
+FAN_ORDER = (placement.CSET, placement.CCM, placement.CRST)
 
 TRACK_UM = 0.4
 # every gap keeps the spacing of metal wider than 3 um, which the plates are
@@ -155,7 +158,7 @@ def point_symmetric_pairs(grid):
                 raise RuntimeError(f"{name} at row {row}, column {column} has no point-symmetric partner")
             seen |= {(row, column), partner}
             pairs.append(Pair(name, ((row, column), partner)))
-    return sorted(pairs, key=lambda pair: placement.GROUPS.index(pair.group))
+    return sorted(pairs, key=lambda pair: FAN_ORDER.index(pair.group))
 
 
 def stack(edge_um, count, downward):
@@ -321,17 +324,9 @@ def draw_tap_ring(top, plan):
         geometry.ring(top, name, ring.left, ring.bottom, ring.right, ring.top, width)
 
     # contacts along each side, clear of the corners
-    sides = [((ring.left, y), (ring.right, y)) for y in (ring.bottom, ring.top)]
-    sides += [((x, ring.bottom), (x, ring.top)) for x in (ring.left, ring.right)]
-    for (x1, y1), (x2, y2) in sides:
-        length = (x2 - x1) + (y2 - y1)
-        count = int((length - 2 * TAP_UM) // CONTACT_PITCH_UM) + 1
-        start = (length - (count - 1) * CONTACT_PITCH_UM) / 2
-        for index in range(count):
-            step = start + index * CONTACT_PITCH_UM
-            x, y = (x1 + step, y1) if y1 == y2 else (x1, y1 + step)
-            geometry.square(top, "licon", x, y, LICON_UM)
-            geometry.square(top, "mcon", x, y, geometry.CUTS[("li1", "met1")][1])
+    for _, x, y in geometry.ring_points(ring.left, ring.bottom, ring.right, ring.top, TAP_UM, CONTACT_PITCH_UM):
+        geometry.square(top, "licon", x, y, LICON_UM)
+        geometry.square(top, "mcon", x, y, geometry.CUTS[("li1", "met1")][1])
 
     # up to the ground rails along both sides
     for rail, x in zip(plan.side_rails, (ring.left, ring.right)):
@@ -350,15 +345,13 @@ def label_ports(top, plan):
         geometry.label(top, "met3", bar.left + TRACK_UM / 2, centre(bar)[1], net, TRACK_UM)
 
 
-def main(sizing_path, devices, out):
+def build(layout, sizing_path, devices):
     sizes = sizing.load(sizing_path)
     grid = placement.common_centroid(sizes.capacitors)
     offsets = placement.centroid_offsets(grid)
     if offsets:
         raise SystemExit("cap_array: " + "; ".join(offsets))
 
-    layout = db.Layout()
-    layout.dbu = geometry.DBU_UM
     plan = floorplan(grid, read_unit(layout, devices))
     top = layout.create_cell("cap_array")
 
@@ -368,6 +361,13 @@ def main(sizing_path, devices, out):
     route_ports(top, plan)
     draw_tap_ring(top, plan)
     label_ports(top, plan)
+    return top, plan
+
+
+def main(sizing_path, devices, out):
+    layout = db.Layout()
+    layout.dbu = geometry.DBU_UM
+    top, _ = build(layout, sizing_path, devices)
 
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))

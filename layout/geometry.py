@@ -141,3 +141,16 @@ def ring(cell, name, x1, y1, x2, y2, width):
     rect(cell, name, x1 - half, y2 - half, x2 + half, y2 + half)
     rect(cell, name, x1 - half, y1 - half, x1 + half, y2 + half)
     rect(cell, name, x2 - half, y1 - half, x2 + half, y2 + half)
+
+
+def ring_points(x1, y1, x2, y2, margin, pitch):
+    """Points along each side of the outline (x1, y1) to (x2, y2), centred on the side and
+    clear of its corners by margin, as (index along the side, x, y)."""
+    sides = [((x1, y), (x2, y)) for y in (y1, y2)] + [((x, y1), (x, y2)) for x in (x1, x2)]
+    for (left, bottom), (right, top) in sides:
+        length = (right - left) + (top - bottom)
+        count = int((length - 2 * margin) // pitch) + 1
+        start = (length - (count - 1) * pitch) / 2
+        for index in range(count):
+            step = start + index * pitch
+            yield index, *((left + step, bottom) if bottom == top else (left, bottom + step))

@@ -8,13 +8,25 @@ class WaveError(Exception):
     pass
 
 
+def flattened(name):
+    """A probe of an inner net as the sign-off writes it for a flat extracted netlist:
+    v(xdut.xset.set1) becomes v(xdut.xset_set1)."""
+    if not (name.startswith("v(") and name.endswith(")")):
+        return name
+    parts = name[2:-1].split(".")
+    if len(parts) < 3:
+        return name
+    return f"v({parts[0]}.{'_'.join(parts[1:])})"
+
+
 def read(path, columns):
     """The columns of an ngspice wrdata file with vector names, time in ns; anything else is an error."""
     path = Path(path)
     if not path.is_file():
         raise WaveError(f"{path} is missing")
     lines = path.read_text(errors="replace").splitlines()
-    if not lines or tuple(lines[0].split()) != tuple(columns):
+    header = tuple(lines[0].split()) if lines else ()
+    if len(header) != len(columns) or any(read not in (name, flattened(name)) for read, name in zip(header, columns)):
         raise WaveError(f"{path} does not start with the columns {' '.join(columns)}")
     found = {name: [] for name in columns}
     for number, line in enumerate(lines[1:], 2):

@@ -58,3 +58,8 @@ def test_transient_time_against_wall_time(tmp_path):
 
     tran_s = cost.transient_s(run.log)
     assert 2 / 3 < (run.wall_s - base.wall_s) / tran_s < 3 / 2
+
+
+@pytest.mark.parametrize("text, value", [("100a", 1e-16), ("0.5f", 5e-16), ("2meg", 2e6), ("3", 3.0)])
+def test_spice_numbers_with_their_scale(text, value):
+    assert cost.spice_number(text) == pytest.approx(value)

@@ -202,3 +202,22 @@ def test_standin_end_to_end(tmp_path):
     assert figures["iq_low_ua"] == pytest.approx(80, rel=0.01)
     assert figures["x_excursion_v"] == pytest.approx(0.75, rel=0.03)
     assert len(notes) == 4
+
+
+@pytest.mark.parametrize("header, accepted", [
+    ("v(xdut.xset_set1)", True),
+    ("v(xdut.xset.set1)", True),
+    ("v(xdut.xrst_set1)", False),
+    ("v(xdut_xset_set1)", False),
+])
+def test_flattened_probe_names(tmp_path, header, accepted):
+    write_waves(tmp_path)
+    for state in hold.STATES:
+        path = tmp_path / hold.waves_file(state)
+        lines = path.read_text().splitlines()
+        names = lines[0].split()
+        names[names.index("v(xdut.xset.set1)")] = header
+        path.write_text("\n".join([" ".join(names), *lines[1:]]) + "\n")
+    code, figures, _ = measure(tmp_path)
+    assert (code == 0) == accepted
+    assert (figures.get("cmti_static_vns") == 200) == accepted

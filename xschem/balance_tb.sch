@@ -13,6 +13,7 @@ C {lab_pin.sym} -90 30 0 0 {name=l4 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 90 -30 0 1 {name=l5 sig_type=std_logic lab=XSET}
 C {lab_pin.sym} 90 -10 0 1 {name=l6 sig_type=std_logic lab=XRST}
 C {lab_pin.sym} 90 10 0 1 {name=l7 sig_type=std_logic lab=XCM}
+C {lab_pin.sym} 90 30 0 1 {name=l180 sig_type=std_logic lab=VSSH}
 C {vsource.sym} 300 -100 0 0 {name=vset value=0 savecurrent=false}
 C {lab_pin.sym} 300 -130 0 0 {name=l8 sig_type=std_logic lab=XSET}
 C {lab_pin.sym} 300 -70 0 0 {name=l9 sig_type=std_logic lab=VSSH}

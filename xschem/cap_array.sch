@@ -11,6 +11,7 @@ C {iopin.sym} -300 -40 0 0 {name=p4 lab=VPS}
 C {iopin.sym} -300 -20 0 0 {name=p5 lab=VPR}
 C {iopin.sym} -300 0 0 0 {name=p6 lab=VCC}
 C {iopin.sym} -300 20 0 0 {name=p7 lab=GND}
+C {iopin.sym} -300 40 0 0 {name=p8 lab=VSSH}
 T {top plate first; dummy units have both plates on GND} -60 -200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CSET model=cap_mim_m3_1 W="tcleval($cap_array(CSET.w))" L="tcleval($cap_array(CSET.l))" MF="tcleval($cap_array(CSET.mf))" spiceprefix=X}
 N 0 -30 0 -60 {lab=XSET}

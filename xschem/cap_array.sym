@@ -29,5 +29,8 @@ T {XRST} 65 -16 0 1 0.2 0.2 {}
 L 7 70 10 90 10 {}
 B 5 87.5 7.5 92.5 12.5 {name=XCM dir=inout}
 T {XCM} 65 4 0 1 0.2 0.2 {}
+L 7 70 30 90 30 {}
+B 5 87.5 27.5 92.5 32.5 {name=VSSH dir=inout}
+T {VSSH} 65 24 0 1 0.2 0.2 {}
 T {@symname} -60 -70 0 0 0.25 0.25 {}
 T {@name} -60 55 0 0 0.25 0.25 {}

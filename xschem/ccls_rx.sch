@@ -20,6 +20,7 @@ C {lab_pin.sym} -390 30 0 0 {name=l84 sig_type=std_logic lab=GND}
 C {lab_pin.sym} -210 -30 0 1 {name=l85 sig_type=std_logic lab=XSET}
 C {lab_pin.sym} -210 -10 0 1 {name=l86 sig_type=std_logic lab=XRST}
 C {lab_pin.sym} -210 10 0 1 {name=l87 sig_type=std_logic lab=XCM}
+C {lab_pin.sym} -210 30 0 1 {name=l180 sig_type=std_logic lab=VSSH}
 C {rx_path.sym} 200 -250 0 0 {name=xset}
 C {lab_pin.sym} 110 -290 0 0 {name=l88 sig_type=std_logic lab=XSET}
 C {lab_pin.sym} 110 -270 0 0 {name=l89 sig_type=std_logic lab=ASET1}

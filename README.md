@@ -41,8 +41,13 @@ another target (`--sizing` and `--report` name the files written), and
 runs the hold and trip-slew benches on it at three corners.
 `python3 -m ortolan reference` prints the reference's consistency checks
 beside the model's own arithmetic.
+`python3 -m ortolan.strays build/pex/ccls_rx.spice design/ccls_rx.sizing.yaml`
+prints the tub's and the decision nodes' capacitance to the substrate and
+the top plates' strays to the low side, read from an extracted receiver.
 
-`make netlists` and `make layouts` build one view alone, and `make matching`
+`make netlists` and `make layouts` build one view alone (the layouts include
+the top cell and its own extraction, `make pex`, on which the receiver's
+benches run), and `make matching`
 reads the interdigitated arrays back from the built layouts and prints the
 centroid offset of every matched pair. `make tables`
 writes the device tables of the kit under build/tables (about 15 minutes on
@@ -104,9 +109,9 @@ search that would use it is not written yet.
 | ortolan/ | the Python package and its command line |
 | specs/ | sizing targets, the specification's own first |
 | design/ | the hand-written base file and the generated sizing file |
-| doc/reports/ | the sizing report, and reports of the bias, compensation, hold, transfer and trip-slew runs, the margin model, the layouts, the characterization and the sign-off time |
+| doc/reports/ | the sizing report, and reports of the bias, compensation, hold, transfer and trip-slew runs, the margin model, the layouts, the extracted receiver, the characterization and the sign-off time |
 | xschem/ | schematics and symbols |
-| layout/ | the Magic device script, the row generator, one klayout.db script for each cell, the matching check and the stimulus decks of the simulation-cost runs |
+| layout/ | the Magic device script, the row generator, one klayout.db script for each cell and the top cell, the Magic extraction script of the receiver's own netlist, the matching check and the stimulus decks of the simulation-cost runs |
 | signoff/ | sign-off configuration, the locked limits copy and the pending list |
 | doc/ | the design description and the review table |
 | tests/ | tests, with cases/ written here and faults/ for planted bugs |

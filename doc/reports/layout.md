@@ -1,13 +1,16 @@
 # Layout of the cells
 
-Every cell of ccls_rx but the top cell is drawn. The capacitor array has
-its own script, and the five transistor cells are row tables built by the
-row generator (layout/rows.py), as doc/ccls_rx.rst describes. This report
-gives what the layouts measure, what they cost in simulation after Magic's
-RC extraction, how well the matched arrays are centred, and the bias and
-power-on reset cells after extraction. Unless a table says otherwise, the
-figures come from the working tree of commit c7353fd (the layouts of that
-commit, built by `make layouts`).
+Every cell of ccls_rx is drawn. The capacitor array is drawn by its own
+functions and the five transistor cells are row tables built by the row
+generator (layout/rows.py). The top cell (layout/ccls_rx.py) places them,
+writes the capacitor array with its top-plate routes, and draws the tub
+and its rings, as doc/ccls_rx.rst describes. This report gives what the
+layouts measure, what they cost in simulation after Magic's RC
+extraction, how well the matched arrays are centred, and the bias and
+power-on reset cells after extraction. The whole receiver after extraction
+is in doc/reports/extracted.md. Unless a table says otherwise, the figures
+of the transistor cells come from the working tree of commit c7353fd (the
+layouts of that commit, built by `make layouts`).
 
 ## Cells
 
@@ -27,6 +30,23 @@ Magic's full rules, and netgen matched every cell uniquely.
 
 The cells together take 10 697 um2 before the top cell adds the second
 rx_path, the tub, its rings and the routes between cells.
+
+## Top cell
+
+The top cell measures 163.69 um by 169.49 um (27 744 um2). The tub's deep
+n-well covers 18 995 um2, of which the six transistor cells (two rx_path among them) take 10 143 um2.
+The capacitor array's cell now reaches from its own substrate ring up to
+the input tracks, so its bounding box is 13 287 um2. The sign-off run of
+doc/reports/extracted.md gave drc, lvs and pex PASS for all seven cells.
+
+| Netlist of ccls_rx | Devices | Resistors | Capacitors | Wiring (fF) |
+|---|--:|--:|--:|--:|
+| schematic | 104 | | | |
+| sign-off's RC extraction | 430 | 6106 | 2312 | |
+| own extraction (`make pex`) | 161 transistor instances of 405 fingers, 1 resistor body and 24 capacitor units | 0 | 628 | 5180 |
+
+The sign-off's RC extraction was counted on the top cell before its
+n-tap lines and wider ring metal were drawn.
 
 ## Simulation cost after extraction
 

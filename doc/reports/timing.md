@@ -104,3 +104,28 @@ first table, ran on all eight cores of a clean clone with an empty HOME in
 1206 s (20 min 6 s): `make test` 525 s (494 tests), spec group 537 s,
 faults group 96 s.
 
+## The receiver on its extraction
+
+From the commit that adds doc/reports/extracted.md the rows of the whole
+receiver run on its own extraction. Each bench below was run alone at tt
+with `signoff sim`, while other runs shared the machine, and the table
+gives the processor time of the whole command (extraction, model loading
+and every run of the bench at that corner), read with `/usr/bin/time`.
+The hold bench stops a state once the latch leaves it, so a netlist on
+which the receiver fails early runs shorter.
+
+| Bench at tt | Schematic (s) | Own extraction (s) | RC, VDDH, VSSH and GND merged (s) | Sign-off RC extraction (s) |
+|---|--:|--:|--:|--:|
+| hold, both states | 17 | 27 | 207 (passed to 100 V/ns) | 1041 (stopped at 75 and 200 V/ns); 386 on a first drawing (stopped at 10 and 50 V/ns) |
+| transfer, vddl 1.6 and 1.98 V | 94 | 88 | | |
+
+The sign-off's RC extraction ran about 40 to 65 times slower than the
+schematic for each simulated nanosecond, which no CI budget holds for 99 hold runs,
+38 transfer runs and 38 fault runs. The own extraction runs the hold bench
+1.6 times as long as the schematic, and the transfer bench no longer,
+because its dynamic ladder stops at the first case that fails on the
+extracted receiver.
+
+The sign-off run of that commit's working tree on eight cores took
+13 min 26 s of wall time and 82 min 33 s of processor time, the spec
+group 645 s and the faults group 159 s.
