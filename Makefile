@@ -84,6 +84,11 @@ build/pex/ccls_rx.spice: build/gds/ccls_rx.gds layout/extract.tcl ortolan/parasi
 .PHONY: pex
 pex: build/pex/ccls_rx.spice
 
+# the tub of the floating domain and its rings, read back from the top cell
+.PHONY: layout-rules
+layout-rules: build/gds/ccls_rx.gds
+	PYTHONPATH=. $(KLAYOUT_PYTHON) -m layout.tub build/gds/ccls_rx.gds --cell ccls_rx
+
 # centroids of the interdigitated arrays, read back from the drawn layouts
 MATCHED := rx_path comp_input
 

@@ -238,6 +238,17 @@ XCM, SET, RESET and the decision and detector nodes of both paths
 (xset_set1, xset_set2, xset_d1, xset_d2 and the same for xrst) are labelled
 on metal in the top cell.
 
+``make layout-rules`` reads the tub and its rings back from the built top
+cell (layout/tub.py). The tub must be the one deep n-well and hold every
+nfet gate. An n-well ring must close over the tub's edge, a p+ ring must
+close inside the tub around every nfet, and a p+ ring must close around
+the tub and every capacitor plate together. Each ring is found by what its
+hole encloses, must reach its net (VDDH, VSSH and GND, read from the
+labels through the taps' contacts and the metal above them) from every
+contact, and may not run more than 2 um along a side without a contact.
+The kit's DRC deck asks for none of this, so the check is the project's
+own, and the sign-off runs it as the command of the two layout faults.
+
 The benches of the whole receiver run on the project's own extraction
 (``make pex``): Magic's capacitance of the flattened top cell, coupling and
 to the substrate, with no wire resistance, and every set of parallel

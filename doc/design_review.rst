@@ -770,8 +770,9 @@ with what the drawn top cell does about each.
        n-well ring, the p+ ring on VSSH and the p+ ring on GND are drawn in
        the top cell alone. cap_array keeps its own substrate ring, which
        encloses the array alone.
-     - the own layout rule check and its two faults are not built yet;
-       open as ``ortolan:layout-rules``
+     - tests/test_tub.py (a ring one grid step open, an nfet one grid
+       step out, a second deep n-well, a GND ring around the tub alone);
+       the faults no_guard_ring and no_deep_nwell of the sign-off
    * - L3
      - Both specification faults were rebuilt with ``make netlists`` only,
        and the hold bench probed nets that the top cell did not label.
@@ -935,9 +936,12 @@ with the measurements above), and did hand calculations only.
      - Pieces of VDDH, VSSH and GND that carry the same label could be
        joined by name, so a cut strap or a plate without vias would pass.
      - a layout fault unseen
-     - Left to the project's own layout rule check, which judges the
-       rings by their contacts and connectivity.
-     - open as ``ortolan:layout-rules``
+     - The project's own layout rule check reads each ring's net through
+       its contacts and the metal above them, from every contact, and
+       refuses a side that runs more than 2 um without one. A cut strap
+       that leaves each piece labelled is not judged.
+     - tests/test_tub.py (a ring on the wrong net, a side without
+       contacts)
    * - P8
      - A probe label on the wrong shape moves a probe to another net
        while LVS still passes.

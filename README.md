@@ -49,7 +49,8 @@ the top plates' strays to the low side, read from an extracted receiver.
 the top cell and its own extraction, `make pex`, on which the receiver's
 benches run), and `make matching`
 reads the interdigitated arrays back from the built layouts and prints the
-centroid offset of every matched pair. `make tables`
+centroid offset of every matched pair. `make layout-rules` checks the tub
+of the floating domain and its three rings in the built top cell. `make tables`
 writes the device tables of the kit under build/tables (about 15 minutes on
 six cores, with every geometry that the search can choose), `make margins` prints the margin table of the sizing file at
 every corner, and `make margins-check` runs the model and the benches at

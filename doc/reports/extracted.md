@@ -128,8 +128,9 @@ CRST).
 
 ## Faults
 
-Both faults of the specification are built into the netlists, the layouts
-and the own extraction. CCM open is caught: cmti_static falls to 0 V/ns.
+The two circuit faults of the specification are built into the netlists,
+the layouts and the own extraction. The two layout faults are judged by
+the own check of the tub and its rings (doc/reports/layout.md). CCM open is caught: cmti_static falls to 0 V/ns.
 IUP at half width is not: cmti_static stays at 200 V/ns at every corner on
 the extracted receiver, where the schematic failed it. The capacitance of the drawn
 receiver slows SET2 against a ramp, so half of IUP still holds it through

@@ -48,6 +48,29 @@ doc/reports/extracted.md gave drc, lvs and pex PASS for all seven cells.
 The sign-off's RC extraction was counted on the top cell before its
 n-tap lines and wider ring metal were drawn.
 
+## Tub and rings
+
+`make layout-rules` (layout/tub.py) reads the built top cell back and
+prints what it found: one deep n-well holding all 166 nfet gates, one
+n-well ring over the tub's edge, one p+ ring inside the tub around every
+nfet and one p+ ring around the tub and the 24 capacitor plates, each
+tied to its net from every contact. It ends `tub check: PASS (ccls_rx)`.
+
+Each layout fault of the specification is a patch to the top cell's
+script. The table gives what the own check, the sign-off's drc and its
+lvs report for each patched top cell, from one run of each (the patched
+script built into a scratch folder, and `signoff run --only drc,lvs` on a
+copy of the configuration that reads it).
+
+| Patch | Own check | drc | lvs |
+|---|---|---|---|
+| no p+ ring on GND (tests/faults/no_guard_ring.patch) | FAIL: no p+ ring on GND around the tub and the capacitor array closes | PASS | PASS, because the capacitor array's own ring still ties the substrate to GND |
+| no deep n-well (tests/faults/no_deep_nwell.patch) | FAIL: no deep n-well, the floating domain has no tub | PASS | FAIL: the ports GND and VSSH are shorted through the substrate |
+
+Neither the kit's DRC deck nor Magic's rules ask for the ground ring, and
+without the tub the n-well ring is an ordinary ring, so only the own check
+finds both patches.
+
 ## Simulation cost after extraction
 
 `python3 -m ortolan.cost CELL` runs one transient of a fixed stimulus
