@@ -164,6 +164,19 @@ def merge(netlist, path="netlist"):
     return body, fingers, len(groups)
 
 
+def canonical(body):
+    """The elements in a fixed order and numbered in it, because Magic writes them in
+    another order on every run and ngspice's result moves with the order."""
+    elements = [line.split(None, 1) for line in body if line.strip() and not line.lstrip().startswith("*")]
+    elements.sort(key=lambda words: (words[0][0].upper(), words[1] if len(words) > 1 else ""))
+    counts, lines = {}, []
+    for words in elements:
+        letter = words[0][0].upper()
+        counts[letter] = counts.get(letter, -1) + 1
+        lines.append(" ".join([f"{letter}{counts[letter]}", *words[1:]]))
+    return lines
+
+
 def write(netlist, body, path):
     lines = [*netlist.before, netlist.header, *body, netlist.footer, *netlist.after]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -182,7 +195,7 @@ def main(argv=None):
     except ParasiticsError as error:
         print(f"parasitics: {error}", file=sys.stderr)
         return 1
-    write(netlist, body, arguments.out)
+    write(netlist, canonical(body), arguments.out)
     print(f"parasitics: {fingers} fingers in {instances} instances")
     return 0
 

@@ -15,7 +15,7 @@ def merged(tmp_path, *elements):
 
 def test_two_fingers_merge(tmp_path):
     lines = merged(tmp_path, f"X0 D G S B {FINGER}", f"X1 D G S B {FINGER}", "C0 D B 1.5f")
-    assert lines == [f"X0 D G S B {FINGER} m=2 mult=2", "C0 D B 1.5f"]
+    assert lines == ["C0 D B 1.5f", f"X0 D G S B {FINGER} m=2 mult=2"]
 
 
 def test_swapped_drain_and_source_merge(tmp_path):
@@ -26,12 +26,12 @@ def test_swapped_drain_and_source_merge(tmp_path):
 @pytest.mark.parametrize("first, second", [(FINGER, OTHER), (OTHER, FINGER)])
 def test_unequal_widths_stay_apart(tmp_path, first, second):
     lines = merged(tmp_path, f"X0 D G S B {first}", f"X1 D G S B {second}")
-    assert lines == [f"X0 D G S B {first}", f"X1 D G S B {second}"]
+    assert lines == [f"X0 D G S B {OTHER}", f"X1 D G S B {FINGER}"]
 
 
 def test_resistor_between_drains_keeps_both(tmp_path):
     elements = [f"X0 D G S B {FINGER}", f"X1 D.t1 G S B {FINGER}", "R0 D D.t1 12.5"]
-    assert merged(tmp_path, *elements) == elements
+    assert merged(tmp_path, *elements) == [elements[2], *elements[:2]]
 
 
 def test_missing_and_garbled_input_fail(tmp_path, capsys):
@@ -53,3 +53,11 @@ def test_missing_and_garbled_input_fail(tmp_path, capsys):
         assert parasitics.main([str(garbled), out]) == 1
         assert "not exactly one" in capsys.readouterr().err
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_the_order_of_the_input_does_not_change_the_output(tmp_path):
+    elements = [f"X0 D G S B {FINGER}", "C0 D B 1.5f", f"X1 D G S B {FINGER}", "R0 G B 12.5", f"X2 D2 G S B {OTHER}"]
+    first = merged(tmp_path, *elements)
+    second = merged(tmp_path, *reversed(elements))
+    assert first == second
+    assert [line.split()[0] for line in first] == ["C0", "R0", "X0", "X1"]
