@@ -385,33 +385,12 @@ skewed by weak long devices, and each case was rerun with the old sizes.
      - cmti_dynamic of the transfer bench at every corner and vddl, 5 V/ns
        (doc/reports/transfer.md)
    * - T2
-     - The sign-off's RC extraction of the top cell writes each net's
-       capacitance as four equal lumps on four of its nodes, picked in the
-       order of the node names and not where the capacitance lies. The
-       tub's 2.3 pF to the substrate went to four VDDH nodes, two of them
-       pfet body terminals 137 and 275 ohm (effective) from the VDDH port
-       behind the tap contacts and the well, and an extraction of the same
-       layout in another run picked other body terminals. On that netlist
-       the hold bench at tt gave a static CMTI of 0 V/ns, 20 V/ns once
-       the rings had 2 um of met1 and met2 and 50 V/ns with the n-tap lines
-       below the rows, against 100 V/ns on the schematic and 200 V/ns on
-       the own extraction. Without the tub's lumps the first layout gave
-       30 V/ns.
-     - the full RC extraction cannot show whether the own extraction is
-       fair, and no netlist of the project shows the real lateral drop in
-       the tub
-     - Reported as a fault of the sign-off's extraction. A hand
-       calculation (0.12 fF/um2 of junction, 2.2 kohm/sq of deep n-well,
-       tap lines s apart: drop J R s2 / 8) gives 66 mV at 20 V/ns for taps
-       every 10 um and 0.26 V for every 20 um. Every point of the drawn
-       tub lies within 19.9 um of a contacted n-tap, so the interior
-       p-well regions may move by 0.5 to 1.1 V at 20 V/ns while the pfet
-       bodies beside the taps see little. n-tap lines below every row whose
-       nfets face a gap now keep the floor under the nfets within about
-       8 um of a tap; the empty parts of the tub still lie up to 20 um from
-       one.
-     - the comparison of doc/reports/extracted.md; open as
-       ``ortolan:review:L1`` (tool) and ``ortolan:review:T2``
+     - At ss_1v60_125c with VSW at rest a 79 % SET1 edge made only a
+       0.16 ns SET pulse, and delay rose to 2.96 ns.
+     - blocks delay
+     - as T1
+     - delay of the transfer bench, 0.823 ns at ss_1v60_125c and 0.839 ns
+       at worst (ss_1v60_m40c)
    * - T3
      - Each ramp polarity leaves one detector: in a rising 5 V/ns ramp at
        ss_1v60_125c the rising edges are cancelled and the falling ones
@@ -759,7 +738,7 @@ with what the drawn top cell does about each.
        Magic's capacitance with every set of parallel fingers merged,
        because the reduced-rail extraction that the plan allowed is still
        twelve times the schematic. The full extraction cannot show whether
-       the own one is fair (finding T2), so the item stays open.
+       the own one is fair (finding K2), so the item stays open.
      - the timing runs of doc/reports/timing.md and the comparison of
        doc/reports/extracted.md; open as ``ortolan:review:L1``
    * - L2
@@ -787,7 +766,7 @@ with what the drawn top cell does about each.
        unshielded met4 would limit the static CMTI near 60 V/ns.
      - erodes cmti_static and cmti_static_mc
      - The routes belong to cap_array and run over a VSSH plate and
-       between VSSH guards (finding T1), so the balance rows judge every
+       between VSSH guards (finding K1), so the balance rows judge every
        low-side stray of the drawn routes.
      - ccm_balance_set and ccm_balance_rst on the extracted cap_array
    * - L5
@@ -799,7 +778,7 @@ with what the drawn top cell does about each.
        metal is 2 um of met1 and met2. The strays are read from the
        extraction by ``python3 -m ortolan.strays`` and given in
        doc/reports/extracted.md. The full RC extraction fails the hold
-       bench (finding T2), so the item stays open.
+       bench (finding K2), so the item stays open.
      - tests/test_strays.py; the strays of doc/reports/extracted.md; open
        as ``ortolan:review:L5``
 
@@ -815,7 +794,7 @@ Found while drawing the top cell
      - Severity
      - Fix or reason for none
      - Covered by
-   * - T1
+   * - K1
      - Magic gives a met4 wire over a met3 plate its whole fringe to the
        substrate unless a met4 neighbour ends it. With the routes over a
        VSSH plate alone, each route added 2.3 to 2.9 fF to GND whatever
@@ -827,25 +806,35 @@ Found while drawing the top cell
        to the plate every 3 um. The routes then add 0.06 to 0.13 fF each
        and the balance is +0.08 % and -0.02 % at tt.
      - ccm_balance_set and ccm_balance_rst on the extracted cap_array
-   * - T2
-     - On the sign-off's full RC extraction of the top cell the hold
-       bench at tt gives a static CMTI of 0 V/ns (the high state flips
-       after the 10 V/ns rise ramp), against 100 V/ns on the schematic
-       and 200 V/ns on the own extraction. The extraction places the
-       tub's 2.3 pF to the substrate as four equal lumps on VDDH nodes,
-       two of them pfet body terminals 464 and 835 ohm of mostly well
-       resistance from the port. Without those capacitors the figure is
-       30 V/ns, with every VDDH, VSSH and GND resistor above 50 ohm scaled
-       down 100 times also 30 V/ns, and with the signal nets' resistance
-       dropped 10 V/ns.
-     - the own extraction is not shown fair, so every row of the whole
-       receiver is judged on a netlist that cannot show this failure
-     - None yet. A physical estimate of the lateral drop in the tub is
-       far below what the four lumps imply, but the drawing has not been
-       changed to bound it in Magic's model either.
+   * - K2
+     - The sign-off's RC extraction of the top cell writes each net's
+       capacitance as four equal lumps on four of its nodes, picked in the
+       order of the node names and not where the capacitance lies. The
+       tub's 2.3 pF to the substrate went to four VDDH nodes, two of them
+       pfet body terminals 137 and 275 ohm (effective) from the VDDH port
+       behind the tap contacts and the well, and an extraction of the same
+       layout in another run picked other body terminals. On that netlist
+       the hold bench at tt gave a static CMTI of 0 V/ns, 20 V/ns once
+       the rings had 2 um of met1 and met2 and 50 V/ns with the n-tap lines
+       below the rows, against 100 V/ns on the schematic and 200 V/ns on
+       the own extraction. Without the tub's lumps the first layout gave
+       30 V/ns.
+     - the full RC extraction cannot show whether the own extraction is
+       fair, and no netlist of the project shows the real lateral drop in
+       the tub
+     - Reported as a fault of the sign-off's extraction. A hand
+       calculation (0.12 fF/um2 of junction, 2.2 kohm/sq of deep n-well,
+       tap lines s apart: drop J R s2 / 8) gives 66 mV at 20 V/ns for taps
+       every 10 um and 0.26 V for every 20 um. Every point of the drawn
+       tub lies within 19.9 um of a contacted n-tap, so the interior
+       p-well regions may move by 0.5 to 1.1 V at 20 V/ns while the pfet
+       bodies beside the taps see little. n-tap lines below every row whose
+       nfets face a gap now keep the floor under the nfets within about
+       8 um of a tap; the empty parts of the tub still lie up to 20 um from
+       one.
      - the comparison of doc/reports/extracted.md; open as
-       ``ortolan:review:T2``
-   * - T3
+       ``ortolan:review:L1`` (tool) and ``ortolan:review:K2``
+   * - K3
      - The sign-off writes a probe of an inner net as the flat name of
        the extracted netlist (v(xdut.xset_set1)), and the readers of the
        hold and transfer waves refused every file whose column names were
@@ -853,7 +842,7 @@ Found while drawing the top cell
      - every hold and transfer row unmeasured on an extracted receiver
      - The wave reader takes either name of a probe, and nothing else.
      - tests/test_hold.py (flattened probe names)
-   * - T4
+   * - K4
      - The SPICE number reader of ortolan.cost ignored the atto prefix, so
        100a read as 100.
      - any capacitance written in aF read 1e18 times too large
@@ -882,7 +871,7 @@ with the measurements above), and did hand calculations only.
        schematic 100 V/ns.
      - cmti_static, cmti_static_mc and the stretch row could pass falsely
      - The full extraction's figure comes from its placement of the
-       lumps (T2), so it cannot judge the own one. The own extraction
+       lumps (K2), so it cannot judge the own one. The own extraction
        keeps Magic's capacitance, which the schematic lacks, and that
        capacitance slows the glitches on the decision nodes.
      - open as ``ortolan:review:L1`` (tool)
@@ -893,17 +882,17 @@ with the measurements above), and did hand calculations only.
      - cmti_static_stretch could pass falsely
      - Dropping the signal nets' resistance moved the figure by one
        ladder step (0 to 10 V/ns) on that netlist. The rest follows the
-       lumps of T2. No own RC netlist with the capacitance where it lies
+       lumps of K2. No own RC netlist with the capacitance where it lies
        exists yet.
-     - open as ``ortolan:review:T2``
+     - open as ``ortolan:review:K2``
    * - P3
      - The tub carries 2.3 pF times the slew: 46 mA at 20 V/ns and
        0.46 A at 200 V/ns.
      - cmti_static, cmti_dynamic and pwm_missed through body and well
        bounce
-     - The hand calculation of T2 bounds the lateral drop by the n-tap
+     - The hand calculation of K2 bounds the lateral drop by the n-tap
        spacing. Denser n-tap lines are not drawn.
-     - open as ``ortolan:review:T2``
+     - open as ``ortolan:review:K2``
    * - P4
      - The pfet n-wells merge with the deep n-well, so part of the tub's
        current returns through the device VDDH rails, whatever strap feeds
@@ -913,15 +902,15 @@ with the measurements above), and did hand calculations only.
        rails, which doc/ccls_rx.rst now states. The rings carry 2 um of
        met1 and met2 (1 um on the p+ ring). No current-density check of
        the rings at 0.46 A has been run.
-     - open as ``ortolan:review:T2``
+     - open as ``ortolan:review:K2``
    * - P5
      - If the wells lag the port by the lumps' time constants (267 to
        480 ps), a top-plate net's capacitance to a well acts as a low-side
        stray.
      - cmti_static through the residual
-     - None. The time constants are those of the lumps of T2. The deep
+     - None. The time constants are those of the lumps of K2. The deep
        n-well's own RC time between taps 20 um apart is about 10 ps.
-     - the hand calculation of T2
+     - the hand calculation of K2
    * - P6
      - The balance is judged on the array cell alone, which leaves out
        any stray that the top cell adds to the top-plate nets.

@@ -9,9 +9,8 @@ parallel fingers as one instance with m and mult equal to the finger count
 (405 fingers in 161 instances, 628 capacitors). The sign-off checks that
 this netlist matches the schematic and holds Magic's capacitance (pex:
 5180 fF of wiring). Unless a table says otherwise, the figures come from
-the sign-off run of the working tree of the commit that added this report
-(`signoff run signoff/ccls_rx.toml`, 13 min 26 s of wall time on eight
-cores).
+the sign-off run of `.ci/run` at commit 57b0aa8 on a clean clone (25 min
+31 s for the whole of CI on eight cores).
 
 ## Rows on the extracted receiver
 
@@ -31,8 +30,8 @@ signoff/ccls_rx.toml BENCH --schematic` for every bench of the same tree.
 | cmti_static_stretch | at least 50 V/ns (stretch) | 200 V/ns at every corner | 75 V/ns (ff_1v60_125c) | met |
 | delay_stretch | at most 1.5 ns (stretch) | 3.48 ns (ss_1v60_125c, vddl 1.6 V) | 0.871 ns (ss_1v60_125c, vddl 1.6 V) | missed at 34 of 38 |
 | area_stretch | at most 20 000 um2 (stretch) | 27 744 um2 | | missed |
-| rest_edges_set1 | at least 1 | 0 (ss_1v60_m40c, vddl 1.6 V) | 1 (ff_1v60_m40c, vddl 1.6 V) | missed at 13 of 38 |
-| rest_edges_set2 | at least 1 | 0 (ss_1v60_125c, vddl 1.98 V) | 1 (ff_1v60_m40c, vddl 1.6 V) | missed at 7 of 38 |
+| rest_edges_set1 | at least 1 | 0 (ss_1v60_m40c, vddl 1.6 V) | 1 (ff_1v60_m40c, vddl 1.6 V) | missed at 12 of 38 |
+| rest_edges_set2 | at least 1 | 0 (ss_1v60_125c, vddl 1.98 V) | 1 (ff_1v60_m40c, vddl 1.6 V) | missed at 6 of 38 |
 | cmti_static_mc_hot | at least 20 V/ns, 40 samples at sf_1v98_125c | 200 V/ns in every sample | 75 V/ns (sample 2) | met |
 | ccm_balance_set | -1 to 1 % (cap_array) | +0.083 % (tt_rclow_1v98_m40c) | 0.00005 % (no strays) | met |
 | ccm_balance_rst | -1 to 1 % (cap_array) | -0.032 % (tt_rclow_1v98_m40c) | 0.00005 % (no strays) | met |
@@ -70,7 +69,8 @@ extraction through a copy of the configuration without `extracted`).
 | sign-off RC extraction, rings of 2 um met1 and met2 | 20, 20 | 30, 30 | 116.7 | 1.51 | 102.1 | 51.1 |
 | sign-off RC extraction of the drawn top cell, with its n-tap lines | 50, 50 | 200, 150 | 116.7 | 3.55 | 156.0 | 16.0 |
 
-The own extraction's row comes from the sign-off run above. The RC rows
+The own extraction's row comes from the sign-off run of the working tree
+of commit 886bfb1. The RC rows
 but the last were made on the top cell before its n-tap lines were drawn,
 the first four of them also before its rings were widened.
 
@@ -92,15 +92,17 @@ supply against 50 %). The full extraction judges where its lumps land as
 much as the drawing, so it cannot show whether the own extraction is fair
 above the binding rows. The item stays open in signoff/pending
 (`ortolan:review:L1`, a fault of the sign-off's extraction, and
-`ortolan:review:T2`).
+`ortolan:review:K2`).
 
 The own extraction leaves out the lateral resistance of the wells. A hand
 calculation bounds it: the tub's junction is 0.12 fF/um2 and its sheet
 2.2 kohm/sq, so between n-tap lines s apart the floor of the tub moves by
 J R s2 / 8 in a ramp, 66 mV at 20 V/ns for s = 10 um and 0.26 V for
-s = 20 um. n-tap lines below every row whose nfets face a gap keep the
-floor under the nfet rows within about 8 um of a tap; the empty parts of
-the tub, which hold no device, lie up to about 20 um from one.
+s = 20 um. Before the n-tap lines were drawn, every point of the tub lay
+within 19.9 um of a contacted n-tap (a scan of the drawn top cell). The
+lines below every row whose nfets face a gap bring the floor under those
+nfets within about 8 um of a tap, measured on the drawn rows; the empty
+parts of the tub, which hold no device, were not scanned again.
 
 ## Strays to the substrate
 

@@ -106,8 +106,8 @@ faults group 96 s.
 
 ## The receiver on its extraction
 
-From the commit that adds doc/reports/extracted.md the rows of the whole
-receiver run on its own extraction. Each bench below was run alone at tt
+From commit 886bfb1 the rows of the whole receiver run on its own
+extraction. Each bench below was run alone at tt
 with `signoff sim`, while other runs shared the machine, and the table
 gives the processor time of the whole command (extraction, model loading
 and every run of the bench at that corner), read with `/usr/bin/time`.
@@ -129,3 +129,18 @@ extracted receiver.
 The sign-off run of that commit's working tree on eight cores took
 13 min 26 s of wall time and 82 min 33 s of processor time, the spec
 group 645 s and the faults group 159 s.
+
+## CI with the whole receiver drawn
+
+Each run below used a clean clone with an empty HOME. The sign-off runs
+its groups side by side, so their times overlap.
+
+| Step | Commit ce685c5, eight cores (s) | Commit 57b0aa8, eight cores (s) |
+|---|--:|--:|
+| `make test` | 513 (531 tests) | 542 (532 tests) |
+| drc, lvs and pex of seven cells | 20, 6, 8 | 24, 8, 10 |
+| spec group | 622 | 630 |
+| faults group (four faults) | 304 | 304 |
+| whole run | 1490 (24 min 50 s) | 1531 (25 min 31 s) |
+
+CI ends in about 25 minutes on eight cores, against the 60 allowed.
