@@ -222,8 +222,9 @@ off the device supplies. The pfet rows' n-wells merge with the tub, so
 the rest returns through the rails' taps. Below every row whose nfets face
 a gap, an n-tap line on the VDDH straps keeps the tub's floor under those
 nfets within about 8 um of a tap. A p+ ring on GND surrounds the tub and
-the array together and is the only tap of the substrate. The rings carry
-2 um of met1 and met2 (1 um on the p+ ring).
+the array together, and with the array's own ring it is the only tap of
+the substrate. The rings carry 2 um of met1 and met2 (1 um on the p+ ring
+on VSSH).
 
 The three top-plate routes belong to the capacitor array, whose cell
 therefore reaches up to the input tracks and has a VSSH port. XSET and XRST
@@ -253,7 +254,9 @@ The benches of the whole receiver run on the project's own extraction
 (``make pex``): Magic's capacitance of the flattened top cell, coupling and
 to the substrate, with no wire resistance, and every set of parallel
 fingers written as one instance with m and mult equal to the finger count,
-which keeps the kit's mismatch of the separate fingers. The sign-off checks
-that it matches the schematic and holds Magic's capacitance. The
-sign-off's own RC extraction, whose wells are resistor meshes, is kept for
-the comparison in doc/reports/extracted.md.
+which keeps the kit's mismatch of the separate fingers. The elements are
+written in a fixed order, because Magic writes them in another order on
+every run. The sign-off checks that the netlist matches the schematic and
+holds Magic's capacitance. The sign-off's own RC extraction, whose wells
+are resistor meshes, is compared with it at tt in
+doc/reports/extracted.md.

@@ -135,12 +135,14 @@ group 645 s and the faults group 159 s.
 Each run below used a clean clone with an empty HOME. The sign-off runs
 its groups side by side, so their times overlap.
 
-| Step | Commit ce685c5, eight cores (s) | Commit 57b0aa8, eight cores (s) |
-|---|--:|--:|
-| `make test` | 513 (531 tests) | 542 (532 tests) |
-| drc, lvs and pex of seven cells | 20, 6, 8 | 24, 8, 10 |
-| spec group | 622 | 630 |
-| faults group (four faults) | 304 | 304 |
-| whole run | 1490 (24 min 50 s) | 1531 (25 min 31 s) |
+| Step | Commit ce685c5, eight cores (s) | Commit 57b0aa8, eight cores (s) | Commit 57b0aa8, cores 0 and 1 (s) |
+|---|--:|--:|--:|
+| `make test` | 513 (531 tests) | 542 (532 tests) | 503 (532 tests) |
+| drc, lvs and pex of seven cells | 20, 6, 8 | 24, 8, 10 | 17, 22, 64 |
+| spec group | 622 | 630 | 2174 |
+| faults group (four faults) | 304 | 304 | 561 |
+| whole run | 1490 (24 min 50 s) | 1531 (25 min 31 s) | 3289 (54 min 49 s) |
 
-CI ends in about 25 minutes on eight cores, against the 60 allowed.
+CI ends in about 25 minutes on eight cores, against the 60 allowed, and
+in 55 minutes on two. The two-core run of 57b0aa8 was made after its
+eight-core run, with nothing else running on the machine.
