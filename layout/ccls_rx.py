@@ -111,24 +111,20 @@ def read_cells(layout, folder):
     return cells
 
 
-def own_region(cell, name):
-    return db.Region(cell.begin_shapes_rec(geometry.layer(cell.layout(), name))).merged()
-
-
-def find_pins(instance):
-    """Every labelled met3 track of the cell, by net, in the top cell's frame."""
-    layout = instance.cell.layout()
-    tracks = own_region(instance.cell, "met3")
-    labels = instance.cell.shapes(geometry.layer(layout, "met3", geometry.LABELS))
-    dbu = layout.dbu
-    for shape in labels.each():
+def cell_pins(cell):
+    """Every labelled met3 track of a cell, by net, in the cell's own frame."""
+    layout = cell.layout()
+    tracks = rows.region(cell, "met3")
+    pins = {}
+    for shape in cell.shapes(geometry.layer(layout, "met3", geometry.LABELS)).each():
         if not shape.is_text():
             continue
         point = db.Point(shape.text.x, shape.text.y)
         hits = [polygon.bbox() for polygon in tracks.each() if polygon.bbox().contains(point)]
         if len(hits) != 1:
-            raise SystemExit(f"ccls_rx: label {shape.text.string} of {instance.cell.name} lies on no single met3 track")
-        instance.pins[shape.text.string] = instance.trans * hits[0].to_dtype(dbu)
+            raise SystemExit(f"ccls_rx: label {shape.text.string} of {cell.name} lies on no single met3 track")
+        pins[shape.text.string] = hits[0].to_dtype(layout.dbu)
+    return pins
 
 
 def find_rails(instance):
@@ -175,9 +171,7 @@ def place(cells):
     lower_top = rx.height()
     gaps = {"lower": (lower_top, lower_top + gap_height(len(GAP_NETS["lower"])))}
     comp = cells["comp_input"]
-    probe = Instance("xcomp", comp, db.DTrans())
-    find_pins(probe)
-    xc = probe.pins["XC"]
+    xc = cell_pins(comp)["XC"]
     origin = geometry.snap(lane_x + xc.right - LANDING_MARGIN_UM)
     row_y = gaps["lower"][1]
     instances["xcomp"] = Instance("xcomp", comp, db.DTrans(2, True, origin, row_y))
@@ -191,12 +185,13 @@ def place(cells):
     instances["xbias"] = Instance("xbias", cells["bias"], db.DTrans(-bias.left, row_y))
     instances["xlatch"] = Instance("xlatch", cells["latch"], db.DTrans(right - latch.right, row_y))
 
+    pins = {cell.name: cell_pins(cell) for cell in cells.values()}
     for instance in instances.values():
-        find_pins(instance)
+        instance.pins = {net: instance.trans * box for net, box in pins[instance.cell.name].items()}
         find_rails(instance)
         trans = db.DCplxTrans(instance.trans).to_itrans(instance.cell.layout().dbu)
-        instance.metal3 = own_region(instance.cell, "met3").transformed(trans)
-        instance.metal4 = own_region(instance.cell, "met4").transformed(trans)
+        instance.metal3 = rows.region(instance.cell, "met3").transformed(trans)
+        instance.metal4 = rows.region(instance.cell, "met4").transformed(trans)
     return Plan(instances, lane_x, gaps)
 
 

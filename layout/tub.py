@@ -7,14 +7,6 @@ import klayout.db as db
 
 from layout import geometry
 
-DRAWN = {
-    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
-    "licon": (66, 44), "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-    "via4": (71, 44), "met5": (72, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
-}
-LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
-
 # taps reach the metal through their contacts only; diffusion and poly are left out, so
 # that no device joins its source to its drain through the channel
 STACK = ("tap", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "via4", "met5")
@@ -49,7 +41,7 @@ class Layout:
             self.layout.read(str(path))
         except RuntimeError as error:
             raise TubError(f"{path} is not a readable layout ({str(error).splitlines()[0]})") from None
-        tops = [cell_ for cell_ in self.layout.top_cells()]
+        tops = list(self.layout.top_cells())
         if cell:
             found = self.layout.cell(cell)
             if found is None:
@@ -62,11 +54,11 @@ class Layout:
         if self.top.bbox().empty():
             raise TubError(f"the cell {self.top.name} of {path} is empty")
         self.dbu = self.layout.dbu
-        self.regions = {name: self.region(name) for name in DRAWN}
+        self.regions = {name: self.region(name) for name in geometry.LAYERS}
         self.nets = self.extract()
 
     def region(self, name):
-        index = self.layout.find_layer(*DRAWN[name])
+        index = self.layout.find_layer(*geometry.LAYERS[name])
         if index is None:
             return db.Region()
         return db.Region(self.top.begin_shapes_rec(index)).merged()
@@ -75,12 +67,12 @@ class Layout:
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
         layers = {}
         for name in STACK:
-            layers[name] = l2n.make_layer(self.layout.layer(*DRAWN[name]), name)
+            layers[name] = l2n.make_layer(self.layout.layer(*geometry.LAYERS[name]), name)
         for name in STACK:
             l2n.connect(layers[name])
         for lower, upper in zip(STACK, STACK[1:]):
             l2n.connect(layers[lower], layers[upper])
-        for name, pair in LABELS.items():
+        for name, pair in geometry.LABELS.items():
             texts = l2n.make_text_layer(self.layout.layer(*pair), f"{name}_label")
             l2n.connect(layers[name], texts)
         l2n.extract_netlist()
