@@ -127,34 +127,59 @@ build/tables/mismatch/%.json: $(BASE) $(TABLE_ALSO) ortolan/tables.py
 build/tables/mismatch.json: $(TABLE_FLAVOURS:%=build/tables/mismatch/%.json) ortolan/tables.py
 	$(PYTHON) -m ortolan.tables join $@ $(filter %.json,$^)
 
-# sizing from a target: the default one into design/, the second into build/second
+# sizing from a target: the default one into design/, the others into build/trial
 TARGET := specs/ccls_rx.yaml
-SECOND_TARGET := specs/second_200ff.yaml
-SECOND := build/second
-SECOND_CORNERS := tt sf_1v98_125c ss_1v60_m40c
+TRIAL_SECTIONS := $(wildcard doc/reports/second_target.md doc/reports/second_tight.md doc/reports/wide_target.md)
 
-.PHONY: size second-target
+.PHONY: size trial second-target second-target-tight wide-target
 size:
 	$(MAKE) tables
-	$(PYTHON) -m ortolan size $(TARGET) $(if $(wildcard doc/reports/second_target.md),--second-table doc/reports/second_target.md)
+	$(PYTHON) -m ortolan size $(TARGET) $(TRIAL_SECTIONS:%=--second-table %)
 
-# the second target sized, then held against the hold and trip-slew benches at three corners
-second-target:
+# a target sized into build/trial/NAME, its sizing netlisted from the schematics and run
+# in the sign-off's hold and transfer benches at three of its corners; a corner that the
+# limits file lacks runs beside one of its process with its own supply and temperature
+TRIAL_TARGET := specs/second_200ff.yaml
+TRIAL_CORNERS := tt sf_1v98_125c ss_1v60_m40c
+TRIAL_REPORT := doc/reports/second_target.md
+TRIAL_TITLE := Second target
+TRIAL := build/trial/$(basename $(notdir $(TRIAL_TARGET)))
+
+trial:
 	$(MAKE) tables
-	mkdir -p $(SECOND)
-	$(PYTHON) -m ortolan size $(SECOND_TARGET) --sizing $(SECOND)/ccls_rx.sizing.yaml --report $(SECOND)/sizing.md \
-	  --json $(SECOND)/size.json --best $(SECOND)/ccls_rx.sizing.yaml || test -f $(SECOND)/ccls_rx.sizing.yaml
-	rm -rf $(SECOND)/tree && mkdir -p $(SECOND)/tree
-	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(SECOND)/tree
-	cp $(SECOND)/ccls_rx.sizing.yaml $(SECOND)/tree/design/ccls_rx.sizing.yaml
-	$(MAKE) -C $(SECOND)/tree netlists
-	for corner in $(SECOND_CORNERS); do \
-	  mkdir -p $(SECOND)/sim/$$corner && \
-	  (cd $(SECOND)/tree && signoff sim signoff/ccls_rx.toml hold --schematic --corner $$corner --samples 0) > $(SECOND)/sim/$$corner/hold.txt && \
-	  $(MAKE) -C $(SECOND)/tree tripslew CORNER=$$corner && \
-	  (cd $(SECOND)/tree && $(PYTHON) -m ortolan.tripslew measure build/tripslew/$$corner) > $(SECOND)/sim/$$corner/tripslew.txt || exit 1; \
+	rm -rf $(TRIAL) && mkdir -p $(TRIAL)
+	$(PYTHON) -m ortolan size $(TRIAL_TARGET) --sizing $(TRIAL)/ccls_rx.sizing.yaml --report $(TRIAL)/sizing.md \
+	  --json $(TRIAL)/size.json --best $(TRIAL)/ccls_rx.sizing.yaml || test -f $(TRIAL)/ccls_rx.sizing.yaml
+	mkdir -p $(TRIAL)/tree
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(TRIAL)/tree
+	cp $(TRIAL)/ccls_rx.sizing.yaml $(TRIAL)/tree/design/ccls_rx.sizing.yaml
+	$(MAKE) -C $(TRIAL)/tree netlists
+	# a run that fails or times out leaves its printout without figures, which the
+	# table reports as a corner not measured
+	for corner in $(TRIAL_CORNERS); do \
+	  hold=$$($(PYTHON) -m ortolan.trial at $(TRIAL_TARGET) $$corner) && \
+	  transfer=$$($(PYTHON) -m ortolan.trial at $(TRIAL_TARGET) $$corner --vcc) && \
+	  mkdir -p $(TRIAL)/sim/$$corner || exit 1; \
+	  (cd $(TRIAL)/tree && signoff sim signoff/ccls_rx.toml hold --schematic $$hold --samples 0) > $(TRIAL)/sim/$$corner/hold.txt \
+	    || echo "trial: the hold run at $$corner failed"; \
+	  (cd $(TRIAL)/tree && signoff sim signoff/ccls_rx.toml transfer --schematic $$transfer --samples 0) > $(TRIAL)/sim/$$corner/transfer.txt \
+	    || echo "trial: the transfer run at $$corner failed"; \
 	done
-	$(PYTHON) -m ortolan.trial $(SECOND)/size.json $(SECOND)/sim $(SECOND_CORNERS) > doc/reports/second_target.md
+	$(PYTHON) -m ortolan.trial table $(TRIAL)/size.json $(TRIAL)/sim $(TRIAL_CORNERS) --title '$(TRIAL_TITLE)' > $(TRIAL_REPORT)
+
+second-target:
+	$(MAKE) trial
+
+# the second target at the margins of 1.3 that were the default before, which the
+# search holds only with a wider compensation input stage
+second-target-tight:
+	$(MAKE) trial TRIAL_TARGET=tests/cases/targets/second_200ff_margin13.yaml \
+	  TRIAL_REPORT=doc/reports/second_tight.md TRIAL_TITLE="Second target at margins of 1.3"
+
+# a target whose spans end between the corners of the limits file
+wide-target:
+	$(MAKE) trial TRIAL_TARGET=specs/wide_150ff.yaml TRIAL_CORNERS="tt sf_1v95_100c ss_1v65_m20c" \
+	  TRIAL_REPORT=doc/reports/wide_target.md TRIAL_TITLE="Wide target"
 
 # sign-off
 signoff: $(NETLISTS) $(LAYOUTS)

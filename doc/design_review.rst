@@ -614,13 +614,12 @@ of the margin model with it.
        bench holds 50 V/ns at sf_1v98_125c.
      - the tool cannot size a larger capacitor on its own, and its screen
        is pessimistic on the headroom of the compensation stage
-     - None yet; the search would have to size the compensation input
-       stage with the capacitor, and the screen's headroom bound
-       (the compensation gate no lower than 0.3 V below VSSH) is not
-       fitted to the bench.
-     - make second-target, the second target's table in
-       doc/reports/sizing.md; the trip-slew run at sf_1v98_125c stalled
-       in ngspice and was stopped after 36 minutes of CPU
+     - The width of the compensation input stage is an axis of the grid
+       (G3). The screen's headroom bound (the compensation gate no lower
+       than 0.3 V below VSSH) is still not fitted to the bench (G2).
+     - make second-target and make second-target-tight, their tables in
+       doc/reports/sizing.md; the earlier trip-slew run at sf_1v98_125c
+       stalled in ngspice and was stopped after 36 minutes of CPU
 
 Found while drawing the transistor cells
 ----------------------------------------
@@ -938,3 +937,200 @@ with the measurements above), and did hand calculations only.
      - Each probe label is placed on the point of the cell's own label of
        the same net, which the row generator puts on that net's track.
      - none beyond the construction
+
+Found while sizing other targets
+--------------------------------
+
+These came from runs of ``python3 -m ortolan size`` on the targets of
+specs/ and tests/cases/targets/ with the input-stage axis of the grid, at
+the commit that added it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - G1
+     - Walked all at once, the grid with the width of the compensation
+       input stage chooses mirrors at half scale and the stage at twice
+       its width for specs/ccls_rx.yaml (k 0.25, l 0.5/0.5 um, mirror
+       x0.5, IDWN 4 and IUP 3 fingers, m 2, copy x1, MB1P 4 um, MIN 1 um,
+       predicted iq 229 uA against 234 uA), which doubles the stage and
+       its decoupling and changes the signed-off design.
+     - the specification's sizing would move for about 2 % of iq
+     - The search walks the grid with the base stage first and widens the
+       stage only where no candidate holds; make size gives the committed
+       sizing byte for byte.
+     - tests/test_size.py (the staged walk with stub screens, and the
+       tables test that compares the default target's sizing with
+       design/ccls_rx.sizing.yaml)
+   * - G2
+     - A headroom bound from the follower at XC itself (XC held 0.5 V past
+       the rail, the follower's current read from the tables) gives the
+       chosen sizing falling quasi-static slews of 47 to 114 V/ns at the
+       19 corners where the fixed bound gives 114 to 275 V/ns and the
+       trip-slew bench holds falling ramps to 400 V/ns at tt
+       (doc/reports/margins.md, generated sizing).
+     - the screen does not see the stage's width, so it can reject a
+       candidate that a wider stage would hold
+     - None yet. The bound was not kept, because the junction at XC
+       clamps further past the rail at milliamps than 0.5 V and no bench
+       fit of it exists; the screen keeps the fixed bound of the
+       compensation gate 0.3 V below VSSH, and the stage's width acts
+       through the transient check, which runs its devices.
+     - open as ``ortolan:review:G2``
+   * - G3
+     - The second target (200 fF, 30 V/ns) at the margins that were the
+       default before (1.3 on every row but iq) has no sizing with the
+       stage of the base file.
+     - the tool could not size a larger capacitor on its own (N12)
+     - With the stage in the grid the search sizes it with the stage at
+       twice its width (k 0.25, l 0.5/0.5 um, mirror x0.5, IDWN 4 and
+       IUP 3 fingers, m 2, copy x1, MB1P 4 um, MIN 1 um). At the margins
+       from the model's error it is sized with the base stage.
+     - tests/test_size.py (tables test on
+       tests/cases/targets/second_200ff_margin13.yaml); make second-target
+
+Review of the sizer's changed plan
+----------------------------------
+
+A reviewer who had no part in the change got the locked limits, the
+tables of the architecture and the changed plan of the sizer (corners from
+the target's spans, default margins from the model's error, the input
+stage in the grid, and the trial targets), and ran nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - specs/ccls_rx.yaml keeps delay_margin at 1.3, below the model's
+       measured delay error.
+     - delay could pass the screen falsely
+     - None. The target keeps its own margins so that its sizing stays
+       as signed off; its chosen sizing holds the delay to DET by 9.84.
+     - doc/reports/sizing.md, the row table of the search
+   * - V2
+     - The default cmti_margin of 1.06 rests on the rising trip slews at
+       three corners. For the hand sizing the model's falling trip slews
+       were 1.85 to 2.39 times the bench at tt and sf_1v98_125c.
+     - cmti_static could be missed by a sizing that the screen passes
+     - None yet. The trial targets run the hold bench at three corners of
+       each target; a comparison of both polarities at every corner has
+       not been run.
+     - open as ``ortolan:review:V2``
+   * - V3
+     - cmti_residual_3sigma takes the same 1.06, which was not measured
+       against mismatch samples.
+     - cmti_static_mc could be missed
+     - None yet; no comparison of the 3-sigma figure with the 40 samples
+       of the hold bench has been made for a generated sizing.
+     - open as ``ortolan:review:V3``
+   * - V4
+     - The transient check's ramps default to 1.06 times the target, but
+       the check leaves out mismatch beyond its eight samples and the
+       layout's parasitics.
+     - cmti_static on the extracted receiver
+     - None yet. The extracted receiver's rows are open in signoff/pending
+       already; no margin of the check has been set against extraction.
+     - open as ``ortolan:review:V4``
+   * - V5
+     - A target may set any margin down to 1, below the model's error.
+     - a target's own choice passes rows falsely
+     - None. A target that sets its own margin is marked so in the
+       margin table of its sizing report.
+     - tests/test_size.py, the margin table of the report
+   * - V6
+     - iq_margin 1.05 leaves no slack over the 5 % error.
+     - iq
+     - None. At every compared point the screen's iq lies above the hold
+       bench (1.04 to 1.10 times), so its error is on the safe side.
+     - the trial tables (iq predicted against the hold bench)
+   * - V7
+     - If iq_margin 1.05 was new to specs/ccls_rx.yaml, its sizing could
+       move.
+     - the specification's sizing
+     - The target has stated 1.05 since the search replaced the hand
+       sizing (N9); make size reproduces design/ccls_rx.sizing.yaml byte
+       for byte.
+     - tests/test_size.py (tables test against the committed sizing)
+   * - V8
+     - The delay ratio of 0.69 has no stated corner; the ratio differs by
+       corner and VCC.
+     - delay
+     - The default is set by the least ratio of the comparison, 0.67 at
+       ss_1v60_m40c with VCC 1.98 V, so 1.49.
+     - tests/test_target.py (the defaults)
+   * - V9
+     - Supply spans are accepted down to 1.28 V, where the model's
+       headroom bound was never compared with a bench.
+     - a low-supply target sized on an untested model
+     - None yet; spans below 1.6 V are not refused or marked.
+     - open as ``ortolan:review:V9``
+   * - V10
+     - VCC and VDDH vary independently; the corners carry one supply.
+     - edges at the least VCC with VDDH high could be left out
+     - The check runs every edge at the least VCC of the span at every
+       corner it picks, whatever that corner's VDDH.
+     - the transient check's description in doc/reports/sizing.md
+   * - V11
+     - The trial rows could run VCC outside the target's span.
+     - delay, cmti_dynamic and pwm_missed of a trial
+     - The trial passes VCC at both ends of the target's span to the
+       transfer bench (--at vddl=...).
+     - tests/test_trial.py
+   * - V12
+     - The trials no longer run the trip-slew bench, the reference of the
+       cmti margin.
+     - the model's error goes unchecked on new targets
+     - None. The trip-slew run of the second target at sf_1v98_125c
+       stalled in ngspice for 36 minutes; the trials run the sign-off's
+       own hold ladder beside the screen's quasi-static slews.
+     - the trial tables
+   * - V13
+     - A wider stage doubles the capacitance at XC, which slows the
+       compensation at the start of a ramp and its recovery, and the
+       screen cannot tell the stage's widths apart.
+     - lag and pwm_missed with VSW following OUT
+     - The transient check runs the stage's devices with their
+       capacitance, and the area estimate counts the stage. A sizing with
+       the wider stage is run in the sign-off's benches by make
+       second-target-tight.
+     - make second-target-tight (doc/reports/second_tight.md)
+   * - V14
+     - "Widened only where no candidate holds" could be read per mirror
+       point or over the whole grid.
+     - clarity
+     - Over the whole grid: every candidate with the base stage is walked
+       first. The sizing report says so.
+     - tests/test_size.py (the staged walk)
+   * - V15
+     - A supply end such as 1.975 V could take the name of another; a tt
+       moved off nominal keeps the name tt; equal span ends repeat corners.
+     - clarity
+     - Names carry up to four decimals (1v625), a moved tt is named with
+       its supply and temperature, equal ends give one corner, and a
+       reversed span is refused.
+     - tests/test_target.py
+   * - V16
+     - The table cache is judged by age alone, so tables made with another
+       install of the kit would be reused.
+     - stale device tables
+     - None yet; the cache does not record the model files it was made
+       from. Each table is written to a temporary file and renamed.
+     - open as ``ortolan:review:V16``
+   * - V17
+     - A later change of the limits file would not reach the tool.
+     - the corners of the specification
+     - The corners that the specification's spans give are compared with
+       the limits file field by field.
+     - tests/test_target.py

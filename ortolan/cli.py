@@ -1,7 +1,18 @@
 import argparse
+import os
 import sys
 
 from ortolan import export, sizing
+
+
+def positive(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"expected a whole number, got {text!r}") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"must be at least 1, got {value}")
+    return value
 
 
 def main(argv=None):
@@ -22,10 +33,10 @@ def main(argv=None):
     size_parser.add_argument("target")
     size_parser.add_argument("--base", default="design/ccls_rx.base.yaml")
     size_parser.add_argument("--tables", default="build/tables")
-    size_parser.add_argument("--limits", default="signoff/ccls_rx.limits.toml")
+    size_parser.add_argument("--jobs", type=positive, default=os.cpu_count(), help="device tables built at once")
     size_parser.add_argument("--sizing", dest="sizing_out", default="design/ccls_rx.sizing.yaml", help="sizing file written")
     size_parser.add_argument("--report", default="doc/reports/sizing.md", help="margin report written")
-    size_parser.add_argument("--second-table", help="Markdown section appended to the report")
+    size_parser.add_argument("--second-table", action="append", help="Markdown section appended to the report, once for each given")
     size_parser.add_argument("--json", help="the chosen sizing's figures, written as JSON")
     size_parser.add_argument("--best", help="where no sizing holds the target, write the best one found here")
     arguments = parser.parse_args(argv)

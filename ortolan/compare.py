@@ -6,7 +6,7 @@ from pathlib import Path
 
 TOLERANCE = 0.30
 FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$")
-SIGNOFF_LINE = re.compile(r"^\w+ \S+(?: (\S+))?: (\w+=.*)$")
+SIGNOFF_LINE = re.compile(r"^\w+ \S+((?: \S+=\S+)*): (\w+=.*)$")
 SOURCES = ("tripslew", "hold", "transfer")
 
 # model figure, simulated figure and its bench; an excursion below the supply is read
@@ -38,8 +38,9 @@ class CompareError(Exception):
 
 def read_figures(path):
     """Every figure of a bench's printout, as name -> [(condition, value)]: 'name = number'
-    lines of a bench, and the 'bench corner [condition]: name=number, ...' lines of
-    signoff sim. A garbled number is an error."""
+    lines of a bench, and the 'bench corner [conditions]: name=number, ...' lines of
+    signoff sim, whose conditions (temp=-20.0 vdd=1.65) are kept joined by commas. A
+    garbled number is an error."""
     path = Path(path)
     if not path.is_file():
         raise CompareError(f"{path} is missing")
@@ -52,7 +53,7 @@ def read_figures(path):
             match = SIGNOFF_LINE.match(line)
             if not match:
                 continue
-            condition = match.group(1) or ""
+            condition = ",".join(match.group(1).split())
             pairs = [pair.strip().split("=", 1) for pair in match.group(2).split(",")]
         for pair in pairs:
             if len(pair) != 2:

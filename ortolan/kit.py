@@ -23,6 +23,17 @@ FLAVORS = {
 
 KITS = ("sky130A",)
 
+# 1.28 V is the least supply at which the kit characterizes its 1.8 V standard cells
+# (sky130_fd_sc_hd ss_n40C_1v28 under $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib);
+# 1.98 V and the temperatures -40 to 125 C are the ends of the locked specification's
+# corners, past which no bench of the project has run the 1.8 V devices
+SUPPLY_V = (1.28, 1.98)
+TEMPERATURE_C = (-40.0, 125.0)
+
+NOMINAL_SUPPLY_V = 1.8
+NOMINAL_TEMP_C = 27.0
+PROCESS_CORNERS = ("ss", "ff", "sf", "fs")
+
 # cap_mim_m3_1 as libs.tech/combined models it: sw_cap_mim_ca in fF per um2 times
 # (w + sw_cap_mim_dw) (l + sw_cap_mim_dw) in um, with no perimeter term, the two taken
 # from continuous/parameters_cap_{nom,high,low}.spice at corner_factor = 1

@@ -1,17 +1,26 @@
 import json
+import os
+import subprocess
+import sys
 import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import yaml
 
 from ortolan import devices, margins, search, space, target as targets
+from ortolan.tables import corner_passives, stale, temp_label
 
 ROOT = Path(__file__).resolve().parent.parent
 BASE = ROOT / "design" / "ccls_rx.base.yaml"
 SIZING = ROOT / "design" / "ccls_rx.sizing.yaml"
 REPORT = ROOT / "doc" / "reports" / "sizing.md"
-LIMITS = ROOT / "signoff" / "ccls_rx.limits.toml"
 TABLES = ROOT / "build" / "tables"
+
+# the device tables hold the first sizing's devices too, as make tables writes them
+TABLE_ALSO = ROOT / "tests" / "cases" / "ccls_rx_466f310.sizing.yaml"
+TABLES_CODE = ROOT / "ortolan" / "tables.py"
+SPACE_CODE = ROOT / "ortolan" / "space.py"
 
 # CPU time of one run of the hold bench at tt on one core, for the cost of a sweep of the
 # same grid in ngspice: signoff sim signoff/ccls_rx.toml hold --schematic --corner tt
@@ -52,23 +61,83 @@ class Inputs:
         self.passives = passives
         self.mismatch = mismatch
         self.corners = corners
+
+        # the capacitor array is counted in units of the typical corner
+        self.typical = next((corner["name"] for corner in corners if corner["process"] == "tt" and "res" not in corner), "tt")
         try:
-            unit_ff = float(passives["tt"]["mim_unit_ff"])
+            unit_ff = float(passives[self.typical]["mim_unit_ff"])
         except (KeyError, TypeError, ValueError):
-            raise SizeError("passives hold no MIM unit at tt: run make tables") from None
+            raise SizeError(f"passives hold no MIM unit at {self.typical}: run make tables") from None
         self.cset_units = space.capacitor_units(target.capacitor_ff, unit_ff)
         self.unit_ff = unit_ff
 
 
-def read_inputs(target_path, base_path=BASE, tables_folder=TABLES, limits=LIMITS):
+def _argument(path):
+    """A path as a command line gives it: relative to the working folder where it lies below it."""
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(Path.cwd().resolve()))
+    except ValueError:
+        return str(path)
+
+
+def table_command(base_path, flavour, point, out):
+    """The command of the device tables' rule in the Makefile."""
+    return [sys.executable, "-m", "ortolan.tables", "device", str(base_path), flavour, point, str(out),
+            "--also", _argument(TABLE_ALSO), "--space", str(base_path)]
+
+
+def run_table(command):
+    environment = dict(os.environ)
+    environment["PYTHONPATH"] = os.pathsep.join(filter(None, (str(ROOT), environment.get("PYTHONPATH"))))
+    return subprocess.run(command, capture_output=True, text=True, env=environment)
+
+
+def build_tables(points, base_path, tables_folder, jobs):
+    """Build each device table of the points that is missing or older than what it is
+    built from, up to jobs at once; the tables built, in the order they finished."""
+    sources = (Path(base_path), TABLE_ALSO, TABLES_CODE, SPACE_CODE)
+    wanted = []
+    for process, temp_c in points:
+        point = f"{process}_{temp_label(temp_c)}"
+        for flavour in devices.FLAVOURS:
+            out = Path(tables_folder) / flavour / f"{point}.npz"
+            if stale(out, sources):
+                wanted.append((flavour, point, out))
+    if not wanted:
+        return []
+
+    built = []
+    failed = []
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        running = {pool.submit(run_table, table_command(base_path, flavour, point, out)): (flavour, point, out)
+                   for flavour, point, out in wanted}
+        for future in as_completed(running):
+            if future.cancelled():
+                continue
+            flavour, point, out = running[future]
+            result = future.result()
+            if result.returncode != 0:
+                failed.append(f"{flavour} {point} ({out}): {(result.stderr or result.stdout).strip()[-1000:]}")
+                for other in running:
+                    other.cancel()
+                continue
+            built.append(out)
+            print(f"built {out}", flush=True)
+    if failed:
+        raise SizeError("device table not built: " + "; ".join(failed))
+    return built
+
+
+def read_inputs(target_path, base_path=BASE, tables_folder=TABLES, jobs=None, generator="python3 -m ortolan size"):
     target = targets.load(target_path)
     base = load_base(base_path)
-    corners = targets.corners(target, limits)
-    for corner in corners:
-        corner["temp"] = float(corner["temp"])
+    corners = targets.corners(target)
     folder = Path(tables_folder)
-    tables = devices.load(folder, margins.points(corners))
-    passives = devices.read_json(folder / "passives.json", "passives")
+    points = margins.points(corners)
+    build_tables(points, base_path, folder, jobs or os.cpu_count() or 1)
+    tables = devices.load(folder, points)
+    passives = corner_passives(base_path, corners, folder, generator, (Path(base_path), TABLES_CODE))
     mismatch = devices.read_json(folder / "mismatch.json", "mismatch")
     return Inputs(target, base, tables, passives, mismatch, corners, base_path)
 
@@ -84,10 +153,29 @@ def screen_margins(row, target):
         "cmti_quasi_static": quasi / target.cmti_vns,
         "cmti_residual_3sigma": residual / target.cmti_vns,
     }
-    row.required = {"iq": target.iq_margin}
+    row.required = {name: target.asked(name) for name in row.margins}
+
+
+def stages(grid):
+    """The grid once for each width of the compensation input stage, narrowest first."""
+    return [{**grid, "input_scale": (scale,)} for scale in sorted(grid["input_scale"])]
 
 
 def run_search(inputs, grid=space.GRID, checked=search.CHECKED_CANDIDATES):
+    """Walk the grid with the narrowest compensation input stage first, and with a wider
+    one only where no candidate holds; a wider stage buys a few microamps of iq with
+    twice the stage and its decoupling. Returns every row walked, the chosen one and the
+    checker of the last walk."""
+    walked = []
+    for stage in stages(grid):
+        rows, chosen, checker = walk(inputs, stage, checked)
+        walked += rows
+        if chosen is not None:
+            break
+    return walked, chosen, checker
+
+
+def walk(inputs, grid, checked=search.CHECKED_CANDIDATES):
     """Screen every candidate, then check the cheapest that the screen passes, in order of
     cost, until one holds or the count runs out. Returns every row and the chosen one."""
     target = inputs.target
@@ -123,6 +211,7 @@ def run_search(inputs, grid=space.GRID, checked=search.CHECKED_CANDIDATES):
         delays = [check["delay_ns"] for check in row.checks if check["delay_ns"] is not None]
         if delays:
             row.margins["delay_to_det"] = target.delay_ns / max(delays)
+            row.required["delay_to_det"] = target.asked("delay_to_det")
         if row.holds(target.margin):
             chosen = row
             break
@@ -163,7 +252,7 @@ def _figure(value, digits=0):
     return "-" if value is None else f"{value:.{digits}f}"
 
 
-def report(inputs, rows, chosen, checker, seconds, generator, second_table=None):
+def report(inputs, rows, chosen, checker, seconds, generator, second_tables=()):
     target = inputs.target
     shown = chosen if chosen is not None else search.best_missing(rows, target.margin)
     lines = [
@@ -178,16 +267,39 @@ def report(inputs, rows, chosen, checker, seconds, generator, second_table=None)
         f"| cmti_vns | {target.cmti_vns:g} |",
         f"| supply_v | {target.supply_v[0]:g} to {target.supply_v[1]:g} |",
         f"| temperature_c | {target.temperature_c[0]:g} to {target.temperature_c[1]:g} |",
-        f"| capacitor_ff | {target.capacitor_ff:g} ({inputs.cset_units} units of {inputs.unit_ff:.2f} fF at tt) |",
+        f"| capacitor_ff | {target.capacitor_ff:g} ({inputs.cset_units} units of {inputs.unit_ff:.2f} fF at {inputs.typical}) |",
         f"| cmti_dynamic_vns | {target.cmti_dynamic_vns:g} |",
         f"| delay_ns | {target.delay_ns:g} |",
         f"| iq_ua | {target.iq_ua:g} |",
-        f"| margin | {target.margin:g} |",
+        "",
+        "## Corners",
+        "",
+        "The corners are made from the target's spans.",
+        "",
+        "| Corner | Process | Supply V | Temperature C | Resistor and capacitor |",
+        "|---|---|--:|--:|---|",
+    ]
+    lines += [f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} | {corner.get('res', 'typical')} |"
+              for corner in inputs.corners]
+    lines += [
+        "",
+        "## Margins asked",
+        "",
+        "A row for which the target gives no margin asks the default, the model's measured error for its kind of figure.",
+        "",
+        "| Row | Kind of figure | Measured error | Default | Asked | From | Measured by |",
+        "|---|---|---|--:|--:|---|---|",
+    ]
+    lines += [f"| {row} | {allowance.figure} | {allowance.error} | {allowance.default:g} | {getattr(target, allowance.key):g} "
+              f"| {'target' if allowance.key in target.given_margins else 'default'} | {allowance.run} |"
+              for allowance in targets.ALLOWANCES for row in allowance.rows]
+    lines += [
         "",
         "## Search",
         "",
         f"The search screened {len(rows)} candidates of the grid at {len(inputs.corners)} corners and checked "
-        f"{sum(row.checked for row in rows)} of them in transient, in {seconds:.1f} s of CPU.",
+        f"{sum(row.checked for row in rows)} of them in transient, in {seconds:.1f} s of CPU. It walks the grid with the "
+        "compensation input stage of the base file first, and with a wider stage only where no candidate holds.",
     ]
     if chosen is None:
         lines += ["", f"No candidate holds every row by {target.margin:g}. The best found is {shown.candidate.label()}, "
@@ -236,8 +348,8 @@ def report(inputs, rows, chosen, checker, seconds, generator, second_table=None)
               f"{runs} runs, without mismatch samples. At {HOLD_RUN_S:.1f} s of CPU for one hold run at tt on one "
               f"core (a sizing of the default target with k 0.25 and IDWN 20 uA), that is "
               f"{runs * HOLD_RUN_S / 3600:.0f} hours of CPU, against {seconds:.1f} s for the search."]
-    if second_table is not None:
-        lines += ["", second_table.rstrip()]
+    for text in second_tables:
+        lines += ["", text.rstrip()]
     return "\n".join(lines) + "\n"
 
 
@@ -265,13 +377,13 @@ def main(arguments):
     generator = f"python3 -m ortolan size {arguments.target}"
     if Path(arguments.base).resolve() != BASE:
         generator += f" --base {arguments.base}"
-    inputs = read_inputs(arguments.target, arguments.base, arguments.tables, arguments.limits)
-    second = None
-    if arguments.second_table:
-        path = Path(arguments.second_table)
+    inputs = read_inputs(arguments.target, arguments.base, arguments.tables, arguments.jobs, generator)
+    second = []
+    for name in arguments.second_table or ():
+        path = Path(name)
         if not path.is_file():
             raise SizeError(f"{path}: table of the second target not found")
-        second = path.read_text()
+        second.append(path.read_text())
     rows, chosen, checker = run_search(inputs)
     seconds = time.process_time() - started
     target = inputs.target

@@ -15,6 +15,7 @@ GRID = {
     "copy_scale": (0.5, 1.0),
     "set1_pull_up_um": (2.0, 4.0, 6.0),
     "set2_pull_down_um": (1.0, 1.5, 2.0),
+    "input_scale": (1, 2),
 }
 
 # fingers of the mirror diodes and of the compensation copies at scale 1
@@ -26,9 +27,14 @@ COPY_FINGER_UM = 5.0
 # the PMOS cascode of the compensation diode keeps six fingers for every seven of the diode
 CASCODE_PER_DIODE = 6 / 7
 
+# the input stage at XC: its followers, the replica that sets their bias, and the
+# decoupling of that bias scale together, so that the standing current stays and
+# the decoupling keeps its ratio to the followers' gates
+INPUT_STAGE = ("MNI", "MPI", "MRN", "MRP", "MRX", "MCN", "MCP")
+
 SEARCHED = {
     "rx_path": ("M1", "M2", "M5", "M6", "MDN", "MUP", "MB1P", "MIN"),
-    "comp_input": ("MPD", "MPK", "MPS", "MPR", "MND", "MNK", "MNS", "MNR"),
+    "comp_input": ("MPD", "MPK", "MPS", "MPR", "MND", "MNK", "MNS", "MNR") + INPUT_STAGE,
 }
 
 
@@ -47,11 +53,14 @@ class Candidate:
     copy_scale: float
     set1_pull_up_um: float
     set2_pull_down_um: float
+    input_scale: int = 1
 
     def label(self):
+        # the input stage is named only where the search widened it
+        stage = "" if self.input_scale == 1 else f", input stage x{self.input_scale}"
         return (f"k {self.mirror_k:g}, l {self.mirror_l_um[0]:g}/{self.mirror_l_um[1]:g} um, mirror x{self.mirror_scale:g}, "
                 f"IDWN {self.idwn_fingers} and IUP {self.iup_fingers} fingers, m {self.ccm_m}, copy x{self.copy_scale:g}, "
-                f"MB1P {self.set1_pull_up_um:g} um, MIN {self.set2_pull_down_um:g} um")
+                f"MB1P {self.set1_pull_up_um:g} um, MIN {self.set2_pull_down_um:g} um{stage}")
 
     def as_dict(self):
         found = asdict(self)
@@ -111,6 +120,12 @@ def searched_devices(base, candidate):
                               (copy_name, copy_fingers), (reset_name, copy_fingers)):
             entry = comp[name]
             found["comp_input"][name] = _device(entry["model"], COPY_FINGER_UM * fingers, entry["l_um"], fingers)
+
+    # input stage at XC, in whole multiples of the base
+    for name in INPUT_STAGE:
+        entry = comp[name]
+        scale = candidate.input_scale
+        found["comp_input"][name] = _device(entry["model"], entry["w_um"] * scale, entry["l_um"], entry["nf"] * scale)
     return found
 
 

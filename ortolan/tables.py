@@ -55,6 +55,7 @@ MISMATCH_DENSITIES_UA_PER_UM = (1.0, 20.0)
 RESISTOR_TEST_V = 0.1
 CAPACITOR_TEST_HZ = 1e6
 RESCAP = {"high": "h", "low": "l"}
+PASSIVE_KEYS = ("section", "temp_c", "bias_resistor_ohm", "mim_unit_ff")
 
 # every device is simulated at its own width and fingers, because the kit's
 # corner and mismatch shifts follow the whole width, with the diffusion areas
@@ -516,9 +517,8 @@ def passive_values(log, names):
     return values
 
 
-def passives(sizing_path, limits_path, out, generator, work=None):
-    loaded = load_sizing(sizing_path)
-    corners = limits_corners(limits_path)
+def passive_run(loaded, corners, work=None):
+    """Bias resistor and MIM unit of each corner by name, and the two devices."""
     decks, resistor, unit = passive_decks(loaded, corners)
 
     # one ngspice process for each section, because a process that sources
@@ -527,20 +527,115 @@ def passives(sizing_path, limits_path, out, generator, work=None):
     for name, (deck, names) in decks.items():
         log, _, _ = simulate(deck, None if work is None else Path(work) / name)
         values |= passive_values(log, names)
+    return values, resistor, unit
 
-    document = {
-        "generator": generator,
-        "devices": {
-            "bias_resistor": {"name": "RB", "model": resistor.model, "w_um": resistor.w_um, "l_um": resistor.l_um,
-                              "test_v": RESISTOR_TEST_V},
-            "mim_unit": {"model": unit.model, "w_um": unit.w_um, "l_um": unit.l_um, "test_hz": CAPACITOR_TEST_HZ},
-        },
+
+def passive_devices(resistor, unit):
+    return {
+        "bias_resistor": {"name": "RB", "model": resistor.model, "w_um": resistor.w_um, "l_um": resistor.l_um,
+                          "test_v": RESISTOR_TEST_V},
+        "mim_unit": {"model": unit.model, "w_um": unit.w_um, "l_um": unit.l_um, "test_hz": CAPACITOR_TEST_HZ},
     }
+
+
+def passive_entry(corner, values):
+    bias_resistor_ohm, mim_unit_ff = values
+    return {"section": section(corner), "temp_c": float(corner["temp"]),
+            "bias_resistor_ohm": bias_resistor_ohm, "mim_unit_ff": mim_unit_ff}
+
+
+def passives(sizing_path, limits_path, out, generator, work=None):
+    loaded = load_sizing(sizing_path)
+    corners = limits_corners(limits_path)
+    values, resistor, unit = passive_run(loaded, corners, work)
+    document = {"generator": generator, "devices": passive_devices(resistor, unit)}
     for corner in corners:
-        bias_resistor_ohm, mim_unit_ff = values[corner["name"]]
-        document[corner["name"]] = {"section": section(corner), "temp_c": float(corner["temp"]),
-                                    "bias_resistor_ohm": bias_resistor_ohm, "mim_unit_ff": mim_unit_ff}
+        document[corner["name"]] = passive_entry(corner, values[corner["name"]])
     return write_json(out, document)
+
+
+def passive_point(corner):
+    return f"{section(corner)}_{temp_label(float(corner['temp']))}"
+
+
+def _read_passives(path):
+    if not path.is_file():
+        raise TableError(f"{path} is missing: run make tables")
+    try:
+        document = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise TableError(f"{path} is not readable passives: {error}") from None
+    if not isinstance(document, dict):
+        raise TableError(f"{path}: not a mapping of passives")
+    return document
+
+
+def _checked_entry(entry, where):
+    try:
+        found = {key: entry[key] for key in PASSIVE_KEYS}
+        float(found["temp_c"]), float(found["bias_resistor_ohm"]), float(found["mim_unit_ff"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise TableError(f"{where}: not a passives entry ({error!r})") from None
+    return found
+
+
+def corner_passives(sizing_path, corners, folder, generator, sources=()):
+    """Bias resistor and MIM unit at each corner, keyed by corner name: from passives.json
+    where it holds the corner's section and temperature, else from a file of that section
+    and temperature under passives/, simulated where it is missing or older than one of
+    the sources."""
+    folder = Path(folder)
+    path = folder / "passives.json"
+    document = _read_passives(path)
+    listed = {}
+    for name, entry in document.items():
+        if name not in ("generator", "devices"):
+            entry = _checked_entry(entry, f"{path}: {name}")
+            listed.setdefault((entry["section"], float(entry["temp_c"])), entry)
+
+    found = {}
+    cached = {}
+    missing = {}
+    for corner in corners:
+        key = (section(corner), float(corner["temp"]))
+        own = document.get(corner["name"])
+        if own is not None and (own["section"], float(own["temp_c"])) == key:
+            found[corner["name"]] = own
+        elif key in listed:
+            found[corner["name"]] = listed[key]
+        else:
+            point = folder / "passives" / f"{passive_point(corner)}.json"
+            cached[corner["name"]] = (point, key)
+            if stale(point, sources):
+                missing.setdefault(point, corner)
+
+    if missing:
+        values, resistor, unit = passive_run(load_sizing(sizing_path), list(missing.values()))
+        for point, corner in missing.items():
+            write_json(point, {"generator": generator, "devices": passive_devices(resistor, unit),
+                               **passive_entry(corner, values[corner["name"]])})
+
+    for name, (point, key) in cached.items():
+        entry = _checked_entry(_read_passives(point), point)
+        if (entry["section"], float(entry["temp_c"])) != key:
+            raise TableError(f"{point}: holds {entry['section']} at {entry['temp_c']} C, not {key[0]} at {key[1]:g} C")
+        found[name] = entry
+    return found
+
+
+def stale(path, sources):
+    """Whether a built file is missing or older than one of the files it is built from."""
+    path = Path(path)
+    if not path.is_file():
+        return True
+    built = path.stat().st_mtime_ns
+    for source in sources:
+        source = Path(source)
+        if not source.is_file():
+            raise TableError(f"{source}: needed to build {path}, not found")
+        if source.stat().st_mtime_ns > built:
+            return True
+    return False
 
 
 # mismatch

@@ -25,6 +25,17 @@ def test_a_figure_is_picked_by_its_supply():
     assert compare.simulated(CASES / "tt", "delay_ns@vddl=1.6", "transfer") == 0.58674
 
 
+def test_conditions_set_beside_a_corner_are_kept_together(tmp_path):
+    path = tmp_path / "transfer.txt"
+    path.write_text(
+        "transfer ss_1v60_m40c temp=-20.0 vdd=1.65 vddl=1.65: delay_ns=0.91, cmti_dynamic_vns=5\n"
+        "transfer ss_1v60_m40c temp=-20.0 vdd=1.65 vddl=1.95: delay_ns=0.87, cmti_dynamic_vns=10\n"
+        "row delay, met on the schematic: 0.91 ns (at most 2.5) at ss_1v60_m40c temp=-20.0 vdd=1.65 vddl=1.65\n")
+    found = compare.read_figures(path)
+    assert found["delay_ns"] == [("temp=-20.0,vdd=1.65,vddl=1.65", 0.91), ("temp=-20.0,vdd=1.65,vddl=1.95", 0.87)]
+    assert compare.simulated(tmp_path, "cmti_dynamic_vns@temp=-20.0,vdd=1.65,vddl=1.95", "transfer") == 10
+
+
 def test_a_figure_printed_twice_without_a_condition_fails(tmp_path):
     folder = copy_cases(tmp_path) / "tt"
     (folder / "hold.txt").write_text("iq_ua = 120\niq_ua = 130\n")

@@ -2,6 +2,7 @@ import argparse
 import json
 import os
 import shutil
+import subprocess
 from dataclasses import replace
 from pathlib import Path
 
@@ -9,7 +10,8 @@ import numpy as np
 import pytest
 import yaml
 
-from ortolan import search, size, sizing, space, target
+from ortolan import devices, search, size, sizing, space, tables, target
+from tests.test_tables import PassiveRuns
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET = ROOT / "specs" / "ccls_rx.yaml"
@@ -56,8 +58,8 @@ def run(monkeypatch, tmp_path, passed=True, **extra):
     rows, chosen = stub_rows(passed)
     monkeypatch.setattr(size, "read_inputs", lambda target_path, base_path, *rest: inputs(base_path))
     monkeypatch.setattr(size, "run_search", lambda given: (rows, chosen, None))
-    arguments = argparse.Namespace(target="specs/ccls_rx.yaml", base=str(BASE), tables="build/tables",
-                                   limits="signoff/ccls_rx.limits.toml", sizing_out=str(tmp_path / "ccls_rx.sizing.yaml"),
+    arguments = argparse.Namespace(target="specs/ccls_rx.yaml", base=str(BASE), tables="build/tables", jobs=1,
+                                   sizing_out=str(tmp_path / "ccls_rx.sizing.yaml"),
                                    report=str(tmp_path / "reports" / "sizing.md"), second_table=None, json=None, best=None)
     vars(arguments).update(extra)
     return size.main(arguments)
@@ -71,6 +73,18 @@ def test_screen_margins_by_hand():
     assert row.margins["iq"] == pytest.approx(1.3043, abs=1e-4)
     assert row.margins["cmti_quasi_static"] == pytest.approx(66 / 50)
     assert row.margins["cmti_residual_3sigma"] == pytest.approx(70 / 50)
+    assert row.required == {"iq": 1.05, "cmti_quasi_static": 1.3, "cmti_residual_3sigma": 1.3}
+
+
+def test_screen_margins_ask_the_defaults_of_a_target_without_margins(tmp_path):
+    path = tmp_path / "plain.yaml"
+    path.write_text("cmti_vns: 50\nsupply_v: [1.6, 1.98]\ntemperature_c: [-40, 125]\ncapacitor_ff: 100\ncmti_margin: 1.02\n")
+    row = search.Rows(space.candidates()[0], 0, iq_ua=290.0, figures=figures(rise=(52.0, 80.0), fall=(66.0, 95.0),
+                                                                             residual_rise=(75.0, 70.0)))
+    size.screen_margins(row, target.load(path))
+    assert row.required == {"iq": 1.05, "cmti_quasi_static": 1.02, "cmti_residual_3sigma": 1.02}
+    # 300 / 290 is below the default of iq, 52 / 50 above the target's own cmti_margin
+    assert [miss[0] for miss in row.screen_misses(1.06)] == ["iq"]
 
 
 @pytest.mark.parametrize("rise, fall", [((90.0, 61.0), (70.0, 95.0)), ((70.0, 95.0), (90.0, 61.0))])
@@ -86,12 +100,14 @@ def test_least_quasi_slew_over_polarities_and_corners(rise, fall):
 # search walk
 class StubScreen:
     rows = []
+    grids = []
 
     def __init__(self, *arguments):
         self.bias = {}
 
     def evaluate(self, grid):
-        return StubScreen.rows
+        StubScreen.grids.append(grid["input_scale"])
+        return [row for row in StubScreen.rows if row.candidate.input_scale in grid["input_scale"]]
 
 
 class StubCheck:
@@ -122,7 +138,7 @@ def walk(monkeypatch, checked=search.CHECKED_CANDIDATES):
     rows = [search.Rows(candidate, index, iq_ua=iq_ua, figures=figures(rise=(rise, 80.0)))
             for index, (candidate, iq_ua, rise) in enumerate([(stronger, 220.0, 90.0), (weaker, 210.0, 90.0),
                                                               (failed, 200.0, 90.0), (cheapest, 100.0, 64.0)])]
-    StubScreen.rows, StubCheck.failing, StubCheck.runs = rows, {failed: ["ramp_rise"]}, []
+    StubScreen.rows, StubScreen.grids, StubCheck.failing, StubCheck.runs = rows, [], {failed: ["ramp_rise"]}, []
     monkeypatch.setattr(search, "Screen", StubScreen)
     monkeypatch.setattr(search, "Check", StubCheck)
     _, chosen, _ = size.run_search(inputs(), checked=checked)
@@ -139,6 +155,8 @@ def test_search_checks_in_order_of_cost_and_skips_the_dominated(monkeypatch):
     assert not cheapest.checked
     assert cheapest.margins["cmti_quasi_static"] == pytest.approx(64 / 50)
     assert stronger.margins["delay_to_det"] == pytest.approx(2.5 / 0.812)
+    assert stronger.required["delay_to_det"] == 1.3
+    assert "delay_to_det" not in cheapest.required
 
 
 def test_search_stops_at_the_count(monkeypatch):
@@ -146,6 +164,41 @@ def test_search_stops_at_the_count(monkeypatch):
     assert chosen is None
     assert StubCheck.runs == [(rows[2].candidate, "all")]
     assert search.best_missing(rows, 1.3) is rows[2]
+    # the grid's wider stage is walked too, and holds no candidate of the stub
+    assert StubScreen.grids == [(1,), (2,)]
+
+
+def test_a_wider_stage_is_walked_only_where_the_narrower_holds_nothing(monkeypatch):
+    reference = search.reference_candidate(size.load_base(BASE))
+    narrow = replace(reference, idwn_fingers=6)
+    wide = replace(reference, idwn_fingers=6, input_scale=2)
+    cheaper_wide = replace(reference, ccm_m=4, input_scale=2)
+    rows = [search.Rows(candidate, index, iq_ua=iq_ua, figures=figures(rise=(90.0, 80.0)))
+            for index, (candidate, iq_ua) in enumerate([(narrow, 220.0), (wide, 220.0), (cheaper_wide, 100.0)])]
+    monkeypatch.setattr(search, "Screen", StubScreen)
+    monkeypatch.setattr(search, "Check", StubCheck)
+
+    # the narrow stage holds: the cheaper candidate of the wide stage is never screened
+    StubScreen.rows, StubScreen.grids, StubCheck.failing, StubCheck.runs = rows, [], {}, []
+    walked, chosen, _ = size.run_search(inputs())
+    assert chosen is rows[0]
+    assert StubScreen.grids == [(1,)]
+    assert walked == [rows[0]]
+
+    # the narrow stage fails: the wide stage is walked in order of cost
+    StubScreen.rows, StubScreen.grids, StubCheck.failing, StubCheck.runs = rows, [], {narrow: ["ramp_rise"]}, []
+    for row in rows:
+        row.checked, row.checks = False, []
+    walked, chosen, _ = size.run_search(inputs())
+    assert chosen is rows[2]
+    assert StubScreen.grids == [(1,), (2,)]
+    assert walked == rows
+    assert [run[0] for run in StubCheck.runs] == [narrow, cheaper_wide]
+
+
+def test_stages_run_narrowest_first():
+    assert [grid["input_scale"] for grid in size.stages({**space.GRID, "input_scale": (2, 1)})] == [(1,), (2,)]
+    assert all(grid["mirror_k"] == space.GRID["mirror_k"] for grid in size.stages(space.GRID))
 
 
 # generated sizing
@@ -183,6 +236,12 @@ def test_main_writes_the_same_files_twice(monkeypatch, tmp_path, capsys):
     sizing.parse(yaml.safe_load(sizing_text), "written")
     assert "| cmti_quasi_static | 1.60 | 1.3 |" in report
     assert "| iq | 1.30 | 1.05 |" in report
+    assert "| tt | tt | 1.8 | 27 | typical |" in report
+    assert "| ss_1v60_m40c | ss | 1.6 | -40 | typical |" in report
+    assert "| delay_to_det | delay against the transfer bench | 0.67 to 0.71 of the bench | 1.49 | 1.3 | target |" in " ".join(report)
+    assert "| transient ramps | rising trip slew against the trip-slew bench | within 6 % | 1.06 | 1.3 | target |" in " ".join(report)
+    assert "| 1.05 | 1.05 | target | hold bench at fs_1v98_125c, the corner of greatest iq" in " ".join(report)
+    assert "| 1.06 | 1.3 | target | make margins-check at commit 57165f2" in " ".join(report)
     assert "| ss_1v60_m40c | edge_fall | - | held | 1.25 | 0.812 |" in report
     assert json.loads(summary)["held"] is True
     assert "chosen: k 0.375" in capsys.readouterr().out
@@ -191,13 +250,16 @@ def test_main_writes_the_same_files_twice(monkeypatch, tmp_path, capsys):
 def test_main_appends_the_second_table(monkeypatch, tmp_path):
     table = tmp_path / "second_target.md"
     table.write_text("## Second target\n\nA table.\n")
-    assert run(monkeypatch, tmp_path, second_table=str(table)) == 0
-    assert (tmp_path / "reports" / "sizing.md").read_text().endswith("\n## Second target\n\nA table.\n")
+    other = tmp_path / "wide_target.md"
+    other.write_text("## Wide target\n\nAnother table.\n")
+    assert run(monkeypatch, tmp_path, second_table=[str(table), str(other)]) == 0
+    assert (tmp_path / "reports" / "sizing.md").read_text().endswith(
+        "\n## Second target\n\nA table.\n\n## Wide target\n\nAnother table.\n")
 
 
 def test_main_refuses_a_missing_second_table(monkeypatch, tmp_path):
     with pytest.raises(size.SizeError, match="absent.md: table of the second target not found"):
-        run(monkeypatch, tmp_path, second_table=str(tmp_path / "absent.md"))
+        run(monkeypatch, tmp_path, second_table=[str(tmp_path / "absent.md")])
     assert not (tmp_path / "ccls_rx.sizing.yaml").exists()
 
 
@@ -268,13 +330,167 @@ def test_best_found_is_written_only_where_asked(monkeypatch, tmp_path):
     sizing.parse(yaml.safe_load(best.read_text()), "best")
 
 
+# device tables and passives on demand
+NARROW = ROOT / "tests" / "cases" / "targets" / "narrow.yaml"
+COLD = ROOT / "tests" / "cases" / "targets" / "cold.yaml"
+LIMITS = ROOT / "signoff" / "ccls_rx.limits.toml"
+OLD_NS = 1_000_000_000_000_000_000
+
+
+class Builder:
+    """Stands in for the table generator: writes the table that a command names, or fails
+    at the points given, and counts the commands."""
+
+    def __init__(self, failing=()):
+        self.failing = failing
+        self.built = []
+
+    def __call__(self, command):
+        flavour, point, out = command[5], command[6], Path(command[7])
+        if point in self.failing:
+            return subprocess.CompletedProcess(command, 1, "", f"ortolan.tables: ngspice failed at {point}\n")
+        self.built.append((flavour, point))
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_bytes(b"table\n")
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+
+@pytest.fixture()
+def tabulated(tmp_path):
+    """A tables folder that holds every table of the limits' corners, and a copy of the base."""
+    base = tmp_path / "ccls_rx.base.yaml"
+    shutil.copy(BASE, base)
+    folder = tmp_path / "tables"
+    for point in tables.process_points(tables.limits_corners(LIMITS)):
+        for flavour in devices.FLAVOURS:
+            (folder / flavour).mkdir(parents=True, exist_ok=True)
+            (folder / flavour / f"{point}.npz").write_bytes(b"table\n")
+    for name in ("passives.json", "mismatch.json"):
+        shutil.copy(ROOT / "tests" / "cases" / "tables" / name, folder / name)
+    return folder, base
+
+
+def cold_points():
+    return search_points(COLD)
+
+
+def search_points(path):
+    from ortolan import margins
+    return margins.points(target.corners(target.load(path)))
+
+
+def test_table_command_is_the_makefile_rule(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    command = size.table_command("design/ccls_rx.base.yaml", "nfet_01v8", "ss_m20", Path("build/tables/nfet_01v8/ss_m20.npz"))
+    assert command[1:] == ["-m", "ortolan.tables", "device", "design/ccls_rx.base.yaml", "nfet_01v8", "ss_m20",
+                           "build/tables/nfet_01v8/ss_m20.npz", "--also", "tests/cases/ccls_rx_466f310.sizing.yaml",
+                           "--space", "design/ccls_rx.base.yaml"]
+
+
+def test_a_temperature_not_tabulated_is_built_once(tabulated, monkeypatch, capsys):
+    folder, base = tabulated
+    builder = Builder()
+    monkeypatch.setattr(size, "run_table", builder)
+    built = size.build_tables(cold_points(), base, folder, 3)
+    expected = sorted((flavour, f"{process}_m20") for process in ("ff", "fs", "sf", "ss", "tt") for flavour in devices.FLAVOURS)
+    assert sorted(builder.built) == expected
+    assert sorted(built) == sorted(folder / flavour / f"{point}.npz" for flavour, point in expected)
+    assert len(capsys.readouterr().out.splitlines()) == 20
+
+    assert size.build_tables(cold_points(), base, folder, 3) == []
+    assert len(builder.built) == 20
+    assert capsys.readouterr().out == ""
+
+
+def test_a_stale_table_is_built_again(tabulated, monkeypatch):
+    folder, base = tabulated
+    builder = Builder()
+    monkeypatch.setattr(size, "run_table", builder)
+    old = folder / "pfet_01v8" / "sf_125.npz"
+    os.utime(old, ns=(OLD_NS, OLD_NS))
+    size.build_tables(search_points(TARGET), base, folder, 2)
+    assert builder.built == [("pfet_01v8", "sf_125")]
+    assert old.stat().st_mtime_ns > base.stat().st_mtime_ns
+
+    later = max(path.stat().st_mtime_ns for path in folder.rglob("*.npz")) + 1_000_000_000
+    os.utime(base, ns=(later, later))
+    size.build_tables(search_points(TARGET), base, folder, 4)
+    assert len(builder.built) == 1 + 44
+
+
+def test_a_failed_table_fails_with_its_point(tabulated, monkeypatch):
+    folder, base = tabulated
+    monkeypatch.setattr(size, "run_table", Builder(failing={"ss_m20"}))
+    with pytest.raises(size.SizeError, match=r"device table not built: \w+ ss_m20 .*ss_m20.npz.*ngspice failed at ss_m20"):
+        size.build_tables(cold_points(), base, folder, 1)
+    assert not list(folder.rglob("ss_m20.npz"))
+
+
+def test_a_failed_table_writes_nothing_else(tabulated, monkeypatch, tmp_path):
+    folder, base = tabulated
+    monkeypatch.setattr(size, "run_table", Builder(failing={"tt_m20"}))
+    arguments = argparse.Namespace(target=str(COLD), base=str(base), tables=str(folder), jobs=2,
+                                   sizing_out=str(tmp_path / "out" / "ccls_rx.sizing.yaml"),
+                                   report=str(tmp_path / "out" / "sizing.md"), second_table=None,
+                                   json=str(tmp_path / "out" / "size.json"), best=str(tmp_path / "out" / "best.yaml"))
+    with pytest.raises(size.SizeError, match="tt_m20"):
+        size.main(arguments)
+    assert not (tmp_path / "out").exists()
+    assert not (folder / "passives").exists()
+
+
+def test_inputs_of_a_target_off_the_limits(tabulated, monkeypatch):
+    folder, base = tabulated
+    builder = Builder()
+    runs = PassiveRuns()
+    monkeypatch.setattr(size, "run_table", builder)
+    monkeypatch.setattr(tables, "simulate", runs)
+    monkeypatch.setattr(devices, "load", lambda tables_folder, points: ("tables of", tuple(points)))
+    given = size.read_inputs(NARROW, base, folder, 2, "python3 -m ortolan size narrow.yaml")
+    names = [corner["name"] for corner in given.corners]
+    assert list(given.passives) == names
+    assert given.passives["tt"]["mim_unit_ff"] == 49.005
+    assert given.passives["fs_1v95_100c"]["bias_resistor_ohm"] == 28000
+    assert given.tables == ("tables of", tuple(search_points(NARROW)))
+    assert len(builder.built) == 4 * 10
+    assert len(runs.decks) == 6
+
+    size.read_inputs(NARROW, base, folder, 2, "python3 -m ortolan size narrow.yaml")
+    assert (len(builder.built), len(runs.decks)) == (40, 6)
+
+
+def test_report_names_the_corners_and_where_each_margin_comes_from(tmp_path):
+    path = tmp_path / "plain.yaml"
+    path.write_text(NARROW.read_text() + "delay_margin: 2\n")
+    made = target.corners(target.load(path))
+    given = size.Inputs(target.load(path), size.load_base(BASE), None, {corner["name"]: {"mim_unit_ff": 49.0} for corner in made},
+                        None, made)
+    _, chosen = stub_rows()
+    chosen.figures = {name: np.full(len(made), values[0]) for name, values in chosen.figures.items()}
+    text = size.report(given, [chosen], chosen, None, 1.0, "python3 -m ortolan size plain.yaml")
+    assert "| tt_rclow_1v95_m20c | tt | 1.95 | -20 | low |" in text
+    assert "| ss_1v65_100c | ss | 1.65 | 100 | typical |" in text
+    assert "| iq | iq against the hold bench | within 5 % | 1.05 | 1.05 | default |" in text
+    assert "| cmti_quasi_static | rising trip slew against the trip-slew bench | within 6 % | 1.06 | 1.06 | default |" in text
+    assert "| delay_to_det | delay against the transfer bench | 0.67 to 0.71 of the bench | 1.49 | 2 | target |" in text
+
+
+def test_capacitor_units_of_a_typical_corner_off_the_nominal(tmp_path):
+    path = tmp_path / "warm.yaml"
+    path.write_text(NARROW.read_text().replace("[-20, 100]", "[50, 100]"))
+    made = target.corners(target.load(path))
+    given = size.Inputs(target.load(path), size.load_base(BASE), None, {"tt_1v80_50c": {"mim_unit_ff": 49.0}}, None, made)
+    assert (given.typical, given.unit_ff) == ("tt_1v80_50c", 49.0)
+    with pytest.raises(size.SizeError, match="no MIM unit at tt_1v80_50c"):
+        size.Inputs(target.load(path), size.load_base(BASE), None, {"tt": {"mim_unit_ff": 49.0}}, None, made)
+
+
 # the search itself, on the full tables of make tables, which CI does not build (make test-tables runs it)
 TABLES = ROOT / "build" / "tables"
 
 
 def search_once(tmp_path, target_path, name):
-    arguments = argparse.Namespace(target=str(target_path), base=str(BASE), tables=str(TABLES),
-                                   limits=str(ROOT / "signoff" / "ccls_rx.limits.toml"),
+    arguments = argparse.Namespace(target=str(target_path), base=str(BASE), tables=str(TABLES), jobs=None,
                                    sizing_out=str(tmp_path / name / "ccls_rx.sizing.yaml"),
                                    report=str(tmp_path / name / "sizing.md"), second_table=None,
                                    json=str(tmp_path / name / "size.json"), best=None)
@@ -282,12 +498,29 @@ def search_once(tmp_path, target_path, name):
 
 
 @pytest.mark.tables
-def test_two_searches_write_the_same_sizing(tmp_path):
-    first = search_once(tmp_path, TARGET, "first")
-    second = search_once(tmp_path, TARGET, "second")
+def test_two_searches_write_the_same_sizing(tmp_path, monkeypatch):
+    # the target is named as make size names it, so that the header matches the committed file
+    monkeypatch.chdir(ROOT)
+    first = search_once(tmp_path, Path("specs") / "ccls_rx.yaml", "first")
+    second = search_once(tmp_path, Path("specs") / "ccls_rx.yaml", "second")
     assert first[0] == second[0] == 0
     assert (first[1] / "ccls_rx.sizing.yaml").read_bytes() == (second[1] / "ccls_rx.sizing.yaml").read_bytes()
     assert (first[1] / "size.json").read_bytes() == (second[1] / "size.json").read_bytes()
+    assert (first[1] / "ccls_rx.sizing.yaml").read_bytes() == (ROOT / "design" / "ccls_rx.sizing.yaml").read_bytes()
+
+
+@pytest.mark.tables
+def test_a_target_without_margins_is_sized(tmp_path):
+    code, folder = search_once(tmp_path, ROOT / "specs" / "fast_100ff.yaml", "fast")
+    assert code == 0
+    assert json.loads((folder / "size.json").read_text())["held"] is True
+
+
+@pytest.mark.tables
+def test_the_second_target_at_the_old_margins_needs_the_wider_stage(tmp_path):
+    code, folder = search_once(tmp_path, ROOT / "tests" / "cases" / "targets" / "second_200ff_margin13.yaml", "tight")
+    assert code == 0
+    assert json.loads((folder / "size.json").read_text())["candidate"]["input_scale"] == 2
 
 
 @pytest.mark.tables
@@ -297,7 +530,7 @@ def test_a_target_just_past_what_the_grid_holds(tmp_path):
     rows, _, _ = size.run_search(size.read_inputs(TARGET, BASE, TABLES))
     reach = max(min(row.figures["quasi_rise_vns"].min(), row.figures["quasi_fall_vns"].min()) for row in rows)
     data = yaml.safe_load(TARGET.read_text())
-    data["cmti_vns"] = round(float(reach) / data["margin"] * 1.01, 3)
+    data["cmti_vns"] = round(float(reach) / data["cmti_margin"] * 1.01, 3)
     path = tmp_path / "past.yaml"
     path.write_text(yaml.safe_dump(data))
     code, folder = search_once(tmp_path, path, "past")

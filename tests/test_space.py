@@ -77,10 +77,35 @@ def test_fewer_than_one_finger_refused():
         space.searched_devices(base_data(), replace(reference(), mirror_k=0.0625))
 
 
+def test_a_wider_input_stage_scales_its_followers_replica_and_decoupling():
+    base = base_data()
+    narrow = space.searched_devices(base, reference())["comp_input"]
+    wide = space.searched_devices(base, replace(reference(), input_scale=2))["comp_input"]
+    for name in space.INPUT_STAGE:
+        assert (wide[name]["w_um"], wide[name]["nf"]) == (2 * narrow[name]["w_um"], 2 * narrow[name]["nf"])
+        assert (wide[name]["model"], wide[name]["l_um"]) == (narrow[name]["model"], narrow[name]["l_um"])
+    assert {name: wide[name] for name in wide if name not in space.INPUT_STAGE} == \
+        {name: narrow[name] for name in narrow if name not in space.INPUT_STAGE}
+    assert "MRA" not in space.INPUT_STAGE and "MRB" not in space.INPUT_STAGE
+
+
+def test_the_base_input_stage_keeps_the_base_numbers():
+    base = base_data()
+    found = space.searched_devices(base, reference())["comp_input"]
+    assert all(found[name] == base["cells"]["comp_input"][name] for name in space.INPUT_STAGE)
+    assert isinstance(found["MNI"]["w_um"], int)
+
+
+def test_the_label_names_a_widened_input_stage_only():
+    assert "input stage" not in reference().label()
+    assert reference().label().endswith("MIN 1.5 um")
+    assert replace(reference(), input_scale=2).label().endswith(", input stage x2")
+
+
 # whole sizing
 def test_sizing_of_a_spread_of_the_grid_parses():
-    # every 37th candidate and the last, some 280 in all: 37 is prime to every axis
-    # length, so each value of each axis turns up; the whole grid takes close to a minute
+    # every 37th candidate and the last, some 560 in all: 37 is prime to every axis
+    # length, so each value of each axis turns up; the whole grid takes about two minutes
     base = base_data()
     every = space.candidates()
     spread = every[::37] + every[-1:]

@@ -1,4 +1,5 @@
 import json
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -6,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ortolan import tables
+from ortolan import tables, target
 from tests import spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -307,3 +308,166 @@ def test_space_of_a_base_without_a_searched_device_fails(tmp_path):
     path.write_text("cells: {rx_path: {}, comp_input: {}}\ncurrents: {}\n")
     with pytest.raises(tables.TableError, match="no search space read"):
         tables.space_geometries(path, "nfet_01v8")
+
+
+# passives, at the corners of the limits and on demand
+BASE = ROOT / "design" / "ccls_rx.base.yaml"
+LIMITS = ROOT / "signoff" / "ccls_rx.limits.toml"
+
+
+class PassiveRuns:
+    """Stands in for ngspice on the passives decks, with a resistance that follows the
+    temperature, and counts the runs."""
+
+    def __init__(self):
+        self.decks = []
+
+    def __call__(self, deck, work=None):
+        self.decks.append(deck)
+        lines = []
+        for index, temp in enumerate(re.findall(r"^option temp=(\S+)$", deck, re.MULTILINE)):
+            lines += [f"rb_ohm_{index} = {27000 + 10 * float(temp):g}", f"unit_ff_{index} = 49.5"]
+        return "\n".join(lines) + "\n", "", ""
+
+
+NARROW = ROOT / "tests" / "cases" / "targets" / "narrow.yaml"
+
+
+def narrow_corners():
+    return target.corners(target.load(NARROW))
+
+
+@pytest.fixture()
+def folder(tmp_path):
+    found = tmp_path / "tables"
+    found.mkdir()
+    (found / "passives.json").write_text((CASES / "passives.json").read_text())
+    base = tmp_path / "ccls_rx.base.yaml"
+    base.write_text(BASE.read_text())
+    return found, base
+
+
+def test_passives_of_the_limits_keep_their_file(tmp_path, monkeypatch):
+    runs = PassiveRuns()
+    monkeypatch.setattr(tables, "simulate", runs)
+    out = tables.passives(BASE, LIMITS, tmp_path / "passives.json", "generator")
+    document = json.loads(out.read_text())
+    names = [corner["name"] for corner in tables.limits_corners(LIMITS)]
+    assert list(document) == ["generator", "devices", *names]
+    assert document["devices"]["bias_resistor"]["model"] == "res_high_po_0p35"
+    assert document["ss_1v60_m40c"] == {"section": "ss", "temp_c": -40.0, "bias_resistor_ohm": 26600, "mim_unit_ff": 49.5}
+    assert document["tt_rchigh_1v60_125c"]["section"] == "hh"
+    assert len(runs.decks) == 7
+
+
+def test_passives_on_demand_are_simulated_once_and_reused(folder, monkeypatch):
+    tables_folder, base = folder
+    runs = PassiveRuns()
+    monkeypatch.setattr(tables, "simulate", runs)
+    corners = narrow_corners()
+    found = tables.corner_passives(base, corners, tables_folder, "generator", (base,))
+    assert list(found) == [corner["name"] for corner in corners]
+    assert found["tt"]["mim_unit_ff"] == 49.005
+    assert found["ss_1v65_m20c"] == {"section": "ss", "temp_c": -20.0, "bias_resistor_ohm": 26800, "mim_unit_ff": 49.5}
+    assert found["ss_1v95_m20c"] == found["ss_1v65_m20c"]
+    assert found["tt_rchigh_1v65_100c"]["section"] == "hh"
+    assert found["tt_rclow_1v95_m20c"]["section"] == "ll"
+    assert len(runs.decks) == 6
+    assert sorted(path.name for path in (tables_folder / "passives").iterdir()) == sorted(
+        [f"{process}_{temp}.json" for process in ("ss", "ff", "sf", "fs") for temp in ("m20", "100")] + ["hh_100.json", "ll_m20.json"])
+    cached = json.loads((tables_folder / "passives" / "hh_100.json").read_text())
+    assert cached["generator"] == "generator" and cached["devices"]["mim_unit"]["w_um"] == 4.8
+
+    assert tables.corner_passives(base, corners, tables_folder, "generator", (base,)) == found
+    assert len(runs.decks) == 6
+
+
+def test_stale_passives_are_simulated_again(folder, monkeypatch):
+    tables_folder, base = folder
+    runs = PassiveRuns()
+    monkeypatch.setattr(tables, "simulate", runs)
+    corners = narrow_corners()
+    tables.corner_passives(base, corners, tables_folder, "generator", (base,))
+    stale = tables_folder / "passives" / "ss_m20.json"
+    os.utime(stale, ns=(1_000_000_000_000_000_000, 1_000_000_000_000_000_000))
+    tables.corner_passives(base, corners, tables_folder, "generator", (base,))
+    assert len(runs.decks) == 7
+    assert "option temp=-20" in runs.decks[-1] and runs.decks[-1].count("option temp") == 1
+    assert stale.stat().st_mtime_ns > base.stat().st_mtime_ns
+
+
+def test_passives_listed_under_another_name_are_taken(folder, monkeypatch):
+    tables_folder, base = folder
+    runs = PassiveRuns()
+    monkeypatch.setattr(tables, "simulate", runs)
+    document = json.loads((tables_folder / "passives.json").read_text())
+    document["ss_1v60_m40c"] = {"section": "ss", "temp_c": -40.0, "bias_resistor_ohm": 26000.0, "mim_unit_ff": 49.2}
+    (tables_folder / "passives.json").write_text(json.dumps(document))
+    corners = [corner for corner in tables.limits_corners(LIMITS) if corner["name"] in ("tt", "ss_1v98_m40c")]
+    found = tables.corner_passives(base, corners, tables_folder, "generator", (base,))
+    assert found["ss_1v98_m40c"]["bias_resistor_ohm"] == 26000.0
+    assert not runs.decks
+    assert not (tables_folder / "passives").exists()
+
+
+def test_passives_of_the_default_corners_need_no_run(folder, monkeypatch):
+    tables_folder, base = folder
+    runs = PassiveRuns()
+    monkeypatch.setattr(tables, "simulate", runs)
+    corners = tables.limits_corners(LIMITS)
+    document = {"generator": "g", "devices": {}}
+    for index, corner in enumerate(corners):
+        document[corner["name"]] = {"section": tables.section(corner), "temp_c": float(corner["temp"]),
+                                    "bias_resistor_ohm": 20000.0 + index, "mim_unit_ff": 49.0}
+    (tables_folder / "passives.json").write_text(json.dumps(document))
+    found = tables.corner_passives(base, corners, tables_folder, "generator", (base,))
+    assert {name: entry["bias_resistor_ohm"] for name, entry in found.items()} == {
+        corner["name"]: 20000.0 + index for index, corner in enumerate(corners)}
+    assert not runs.decks
+
+
+def test_garbled_passives_fail(folder, monkeypatch):
+    tables_folder, base = folder
+    monkeypatch.setattr(tables, "simulate", PassiveRuns())
+    corners = narrow_corners()
+    tables.corner_passives(base, corners, tables_folder, "generator", (base,))
+
+    cached = tables_folder / "passives" / "ff_100.json"
+    cached.write_text("{\"section\": \"ff\", \"temp_c\": 100.0")
+    with pytest.raises(tables.TableError, match="ff_100.json is not readable passives"):
+        tables.corner_passives(base, corners, tables_folder, "generator", (base,))
+    cached.write_text(json.dumps({"section": "ss", "temp_c": 100.0, "bias_resistor_ohm": 1.0, "mim_unit_ff": 1.0}))
+    with pytest.raises(tables.TableError, match="ff_100.json: holds ss at 100.0 C, not ff at 100 C"):
+        tables.corner_passives(base, corners, tables_folder, "generator", (base,))
+    cached.write_text(json.dumps({"section": "ff", "temp_c": 100.0, "bias_resistor_ohm": "high"}))
+    with pytest.raises(tables.TableError, match="ff_100.json: not a passives entry"):
+        tables.corner_passives(base, corners, tables_folder, "generator", (base,))
+
+    (tables_folder / "passives.json").write_text(json.dumps({"tt": {"section": "tt"}}))
+    with pytest.raises(tables.TableError, match="passives.json: tt: not a passives entry"):
+        tables.corner_passives(base, corners, tables_folder, "generator", (base,))
+    (tables_folder / "passives.json").unlink()
+    with pytest.raises(tables.TableError, match="passives.json is missing"):
+        tables.corner_passives(base, corners, tables_folder, "generator", (base,))
+
+
+def test_passives_of_a_failed_run_are_not_written(folder, monkeypatch):
+    tables_folder, base = folder
+    monkeypatch.setattr(tables, "simulate", lambda deck, work=None: ("", "", ""))
+    with pytest.raises(tables.TableError, match="ngspice printed no rb_ohm_0 for corner ss_1v65_m20c"):
+        tables.corner_passives(base, narrow_corners(), tables_folder, "generator", (base,))
+    assert not (tables_folder / "passives").exists()
+
+
+def test_stale_needs_every_source(tmp_path):
+    built = tmp_path / "built.json"
+    source = tmp_path / "source.yaml"
+    source.write_text("a: 1\n")
+    assert tables.stale(built, (source,))
+    built.write_text("{}\n")
+    os.utime(source, ns=(1_000_000_000, 1_000_000_000))
+    assert not tables.stale(built, (source,))
+    os.utime(source, ns=(built.stat().st_mtime_ns + 1, built.stat().st_mtime_ns + 1))
+    assert tables.stale(built, (source,))
+    with pytest.raises(tables.TableError, match="absent.yaml: needed to build"):
+        tables.stale(built, (tmp_path / "absent.yaml",))

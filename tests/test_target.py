@@ -44,7 +44,8 @@ def test_default_target_loads():
     assert loaded.temperature_c == (-40, 125)
     assert loaded.capacitor_ff == 100
     assert (loaded.cmti_dynamic_vns, loaded.delay_ns, loaded.iq_ua) == (5, 2.5, 300)
-    assert (loaded.margin, loaded.samples, loaded.seed) == (1.3, 40, 1)
+    assert (loaded.margin, loaded.cmti_margin, loaded.delay_margin, loaded.iq_margin) == (1.3, 1.3, 1.3, 1.05)
+    assert (loaded.samples, loaded.seed) == (40, 1)
     assert loaded.name == "ccls_rx"
     assert loaded.path == str(DEFAULT)
 
@@ -53,7 +54,8 @@ def test_defaults_fill_in():
     loaded = target.load(SECOND)
     assert (loaded.cmti_vns, loaded.capacitor_ff) == (30, 200)
     assert (loaded.cmti_dynamic_vns, loaded.delay_ns, loaded.iq_ua) == (5, 2.5, 300)
-    assert (loaded.margin, loaded.samples, loaded.seed) == (1.3, 40, 1)
+    assert (loaded.margin, loaded.cmti_margin, loaded.delay_margin, loaded.iq_margin) == (1.06, 1.06, 1.49, 1.05)
+    assert (loaded.samples, loaded.seed) == (40, 1)
     assert loaded.name == "second_200ff"
 
 
@@ -74,7 +76,8 @@ def test_missing_required_key(tmp_path, key):
     refused(write(tmp_path, data), f"required key {key}")
 
 
-@pytest.mark.parametrize("key", ["cmti_vns", "capacitor_ff", "cmti_dynamic_vns", "delay_ns", "iq_ua", "margin"])
+@pytest.mark.parametrize("key", ["cmti_vns", "capacitor_ff", "cmti_dynamic_vns", "delay_ns", "iq_ua", "margin", "iq_margin",
+                                 "cmti_margin", "delay_margin"])
 @pytest.mark.parametrize("value", ["50", True, [50], None, float("nan")])
 def test_number_of_wrong_type(tmp_path, key, value):
     refused(changed(tmp_path, **{key: value}), f"{key} must be a number")
@@ -121,11 +124,6 @@ def test_capacitor_just_inside(tmp_path):
     refused(changed(tmp_path, capacitor_ff=0), "capacitor_ff must be positive")
 
 
-def test_margin_limit(tmp_path):
-    refused(changed(tmp_path, margin=0.999), "margin must be at least 1")
-    assert target.load(changed(tmp_path, margin=1.0)).margin == 1.0
-
-
 def test_count_limits(tmp_path):
     refused(changed(tmp_path, samples=0), "samples")
     assert target.load(changed(tmp_path, samples=1)).samples == 1
@@ -160,81 +158,134 @@ def test_message_names_file(tmp_path):
         target.load(path)
 
 
+# envelope
+@pytest.mark.parametrize("key, span", [("supply_v", [1.279, 1.98]), ("supply_v", [1.6, 1.981]),
+                                       ("temperature_c", [-41, 125]), ("temperature_c", [-40, 126])])
+def test_span_just_past_the_envelope(tmp_path, key, span):
+    refused(changed(tmp_path, **{key: span}), f"{key}: .* outside the kit's envelope")
+
+
+def test_spans_at_the_envelope_and_inside(tmp_path):
+    loaded = target.load(changed(tmp_path, supply_v=[1.28, 1.98], temperature_c=[-40, 125]))
+    assert (loaded.supply_v, loaded.temperature_c) == ((1.28, 1.98), (-40, 125))
+    loaded = target.load(changed(tmp_path, supply_v=[1.65, 1.95], temperature_c=[-20, 100]))
+    assert (loaded.supply_v, loaded.temperature_c) == ((1.65, 1.95), (-20, 100))
+
+
+def test_envelope_tolerance(tmp_path):
+    assert target.load(changed(tmp_path, supply_v=[1.6, 1.98 + 5e-10])).supply_v[1] == pytest.approx(1.98)
+    refused(changed(tmp_path, supply_v=[1.6, 1.98 + 1e-6]), "supply_v")
+
+
+@pytest.mark.parametrize("span", [[-40, 26.5], [0.5, 125]])
+def test_temperature_of_part_degrees(tmp_path, span):
+    refused(changed(tmp_path, temperature_c=span), "temperature_c: .* not a whole number of degrees")
+
+
 # corners
-def test_default_target_takes_every_corner():
+def test_default_target_gives_the_corners_of_the_limits():
+    made = target.corners(target.load(DEFAULT))
     every = tables.limits_corners(LIMITS)
-    chosen = target.corners(target.load(DEFAULT), LIMITS)
-    assert len(chosen) == len(every) == 19
-    assert [corner["name"] for corner in chosen] == [corner["name"] for corner in every]
+    assert made == every
+    assert [corner["name"] for corner in made] == [corner["name"] for corner in every]
+    for ours, theirs in zip(made, every):
+        assert sorted(ours) == sorted(theirs)
+        assert all(ours[key] == theirs[key] for key in theirs)
 
 
-def test_narrow_temperature_keeps_27_and_125():
-    chosen = target.corners(target.load(CASES / "hot.yaml"), LIMITS)
-    assert {corner["temp"] for corner in chosen} == {27, 125}
-    assert "tt" in [corner["name"] for corner in chosen]
-    assert len(chosen) == 10
+def test_corners_of_a_narrow_span(tmp_path):
+    made = target.corners(target.load(changed(tmp_path, supply_v=[1.65, 1.95], temperature_c=[-20, 100])))
+    assert [corner["name"] for corner in made] == [
+        "tt",
+        "ss_1v65_m20c", "ss_1v65_100c", "ss_1v95_m20c", "ss_1v95_100c",
+        "ff_1v65_m20c", "ff_1v65_100c", "ff_1v95_m20c", "ff_1v95_100c",
+        "sf_1v65_m20c", "sf_1v65_100c", "sf_1v95_m20c", "sf_1v95_100c",
+        "fs_1v65_m20c", "fs_1v65_100c", "fs_1v95_m20c", "fs_1v95_100c",
+        "tt_rchigh_1v65_100c", "tt_rclow_1v95_m20c"]
+    assert made[0] == {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27}
+    assert made[-2] == {"name": "tt_rchigh_1v65_100c", "process": "tt", "vdd": 1.65, "temp": 100, "res": "high", "cap": "high"}
+    assert made[-1] == {"name": "tt_rclow_1v95_m20c", "process": "tt", "vdd": 1.95, "temp": -20, "res": "low", "cap": "low"}
 
 
-def test_supply_end_without_corner(tmp_path):
-    loaded = target.load(changed(tmp_path, supply_v=[1.7, 1.98]))
-    with pytest.raises(target.TargetError, match=r"supply_v: no corner .* at 1\.7 V \(corners lie at 1\.6, 1\.8, 1\.98 V\)"):
-        target.corners(loaded, LIMITS)
+def test_hot_target_keeps_tt_at_27():
+    made = target.corners(target.load(CASES / "hot.yaml"))
+    assert {corner["temp"] for corner in made} == {27, 125}
+    assert made[0]["name"] == "tt"
+    assert len(made) == 19
 
 
-def test_temperature_end_without_corner(tmp_path):
-    loaded = target.load(changed(tmp_path, temperature_c=[-40, 85]))
-    with pytest.raises(target.TargetError, match=r"temperature_c: no corner .* at 85 C \(corners lie at -40, 27, 125 C\)"):
-        target.corners(loaded, LIMITS)
+@pytest.mark.parametrize("supply, temperature, typical", [
+    ([1.85, 1.98], [-40, 125], ("tt_1v85_27c", 1.85, 27)),
+    ([1.28, 1.7], [-40, 125], ("tt_1v70_27c", 1.7, 27)),
+    ([1.6, 1.98], [50, 125], ("tt_1v80_50c", 1.8, 50)),
+    ([1.6, 1.98], [-40, 0], ("tt_1v80_0c", 1.8, 0)),
+])
+def test_tt_at_the_nearest_end_of_a_span_without_the_nominal(tmp_path, supply, temperature, typical):
+    made = target.corners(target.load(changed(tmp_path, supply_v=supply, temperature_c=temperature)))
+    assert (made[0]["name"], made[0]["vdd"], made[0]["temp"]) == typical
+    assert made[0]["process"] == "tt" and "res" not in made[0]
 
 
-def test_span_end_tolerance(tmp_path):
-    near = target.load(changed(tmp_path, supply_v=[1.6 + 5e-10, 1.98]))
-    assert len(target.corners(near, LIMITS)) == 19
-    past = target.load(changed(tmp_path, supply_v=[1.6 + 1e-6, 1.98]))
-    with pytest.raises(target.TargetError, match="supply_v"):
-        target.corners(past, LIMITS)
+def test_equal_ends_give_one_corner(tmp_path):
+    made = target.corners(target.load(changed(tmp_path, supply_v=[1.7, 1.7], temperature_c=[85, 85])))
+    assert [corner["name"] for corner in made] == ["tt_1v70_85c", "ss_1v70_85c", "ff_1v70_85c", "sf_1v70_85c", "fs_1v70_85c",
+                                                   "tt_rchigh_1v70_85c", "tt_rclow_1v70_85c"]
+    made = target.corners(target.load(changed(tmp_path, supply_v=[1.6, 1.98], temperature_c=[27, 27])))
+    assert [corner["name"] for corner in made][:3] == ["tt", "ss_1v60_27c", "ss_1v98_27c"]
+    assert len(made) == 11
 
 
-def test_no_corner_within_both_spans(tmp_path):
-    loaded = target.load(changed(tmp_path, supply_v=[1.6, 1.6], temperature_c=[27, 27]))
-    with pytest.raises(target.TargetError, match="within both spans"):
-        target.corners(loaded, LIMITS)
+def test_corner_names_never_repeat(tmp_path):
+    made = target.corners(target.load(changed(tmp_path, supply_v=[1.28, 1.98], temperature_c=[-40, 125])))
+    assert len({corner["name"] for corner in made}) == len(made) == 19
+    assert made[1]["name"] == "ss_1v28_m40c"
 
 
-def test_limits_file_missing(tmp_path):
-    with pytest.raises(tables.TableError, match="limits file not found"):
-        target.corners(target.load(DEFAULT), tmp_path / "absent.limits.toml")
+def test_supply_labels():
+    assert [target.supply_label(value) for value in (1.6, 1.65, 1.98, 1.28, 1.625)] == ["1v60", "1v65", "1v98", "1v28", "1v625"]
 
 
-def test_limits_corner_without_supply(tmp_path):
-    limits = tmp_path / "bare.limits.toml"
-    limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 27\n')
-    with pytest.raises(target.TargetError, match="corner tt has no supply"):
-        target.corners(target.load(DEFAULT), limits)
+# margins
+def plain_data():
+    data = default_data()
+    for allowance in target.ALLOWANCES:
+        data.pop(allowance.key, None)
+    return data
 
 
-# iq margin
-def test_iq_margin_defaults_to_the_margin(tmp_path):
-    data = yaml.safe_load(DEFAULT.read_text())
-    data.pop("iq_margin", None)
-    path = tmp_path / "plain.yaml"
-    path.write_text(yaml.safe_dump(data))
-    loaded = target.load(path)
-    assert loaded.iq_margin == loaded.margin
+def test_margins_default_to_the_measured_error(tmp_path):
+    loaded = target.load(write(tmp_path, plain_data()))
+    assert (loaded.iq_margin, loaded.cmti_margin, loaded.delay_margin, loaded.margin) == (1.05, 1.06, 1.49, 1.06)
+    assert {allowance.key: allowance.default for allowance in target.ALLOWANCES} == {
+        "iq_margin": 1.05, "cmti_margin": 1.06, "delay_margin": 1.49, "margin": 1.06}
+    assert loaded.given_margins == ()
 
 
-def test_iq_margin_of_the_default_target():
-    assert target.load(DEFAULT).iq_margin == 1.05
+def test_every_row_asks_its_own_margin(tmp_path):
+    loaded = target.load(write(tmp_path, {**plain_data(), "iq_margin": 1.1, "cmti_margin": 1.2, "delay_margin": 1.3,
+                                          "margin": 1.4}))
+    asked = {row: loaded.asked(row) for row in ("iq", "cmti_quasi_static", "cmti_residual_3sigma", "delay_to_det",
+                                                "transient ramps")}
+    assert asked == {"iq": 1.1, "cmti_quasi_static": 1.2, "cmti_residual_3sigma": 1.2, "delay_to_det": 1.3,
+                     "transient ramps": 1.4}
+    assert loaded.given_margins == ("iq_margin", "cmti_margin", "delay_margin", "margin")
 
 
+@pytest.mark.parametrize("key, value", [("iq_margin", 1.2), ("iq_margin", 1.0), ("cmti_margin", 1.5), ("cmti_margin", 1.01),
+                                        ("delay_margin", 2.0), ("delay_margin", 1.2), ("margin", 1.3), ("margin", 1.0)])
+def test_own_margin_overrides_the_default_both_ways(tmp_path, key, value):
+    loaded = target.load(write(tmp_path, {**plain_data(), key: value}))
+    assert getattr(loaded, key) == value
+    assert loaded.given_margins == (key,)
+    others = [allowance for allowance in target.ALLOWANCES if allowance.key != key]
+    assert all(getattr(loaded, allowance.key) == allowance.default for allowance in others)
+
+
+@pytest.mark.parametrize("key", ["iq_margin", "cmti_margin", "delay_margin", "margin"])
 @pytest.mark.parametrize("value, accepted", [(0.999, False), (1.0, True)])
-def test_iq_margin_just_past_one(tmp_path, value, accepted):
-    data = yaml.safe_load(DEFAULT.read_text())
-    data["iq_margin"] = value
-    path = tmp_path / "iq.yaml"
-    path.write_text(yaml.safe_dump(data))
+def test_margin_just_past_one(tmp_path, key, value, accepted):
+    path = write(tmp_path, {**plain_data(), key: value})
     if accepted:
-        assert target.load(path).iq_margin == value
+        assert getattr(target.load(path), key) == value
     else:
-        with pytest.raises(target.TargetError, match="iq_margin"):
-            target.load(path)
+        refused(path, f"{key} must be at least 1")

@@ -1,102 +1,185 @@
 import json
+from pathlib import Path
 
 import pytest
+import yaml
 
 from ortolan import trial
 from ortolan.compare import CompareError
 
+ROOT = Path(__file__).resolve().parent.parent
+SECOND = ROOT / "specs" / "second_200ff.yaml"
 CORNERS = ("tt", "ss_1v60_m40c")
 
-# the least trip of each polarity lies on the low state at one corner and on the high state at the other
-TRIPS = {
-    "tt": {"high_rise": 133.7, "low_rise": 129.2, "high_fall": 281.0, "low_fall": 304.2},
-    "ss_1v60_m40c": {"high_rise": 88.4, "low_rise": 97.6, "high_fall": 240.3, "low_fall": 212.9},
+# the worst of the two VCC ends lies at 1.6 V at one corner and at 1.98 V at the other
+HOLD = {"tt": (100, 142.3), "ss_1v60_m40c": (75, 61.8)}
+TRANSFER = {
+    "tt": {"1.6": (0.61, 10, 0), "1.98": (0.55, 20, 0)},
+    "ss_1v60_m40c": {"1.6": (0.81, 30, 0), "1.98": (0.86, 5, 0)},
 }
 
 
 def summary(**changes):
     found = {
         "generator": "python3 -m ortolan size specs/second_200ff.yaml",
-        "target": "specs/second_200ff.yaml",
+        "target": str(SECOND),
         "held": True,
         "misses": [],
         "candidate": {"mirror_k": 0.375, "ccm_m": 2},
         "corners": {
-            "tt": {"iq_ua": 231.4, "quasi_rise_vns": 151.2, "quasi_fall_vns": 322.0},
-            "ss_1v60_m40c": {"iq_ua": 198.6, "quasi_rise_vns": 101.0, "quasi_fall_vns": 250.0},
+            "tt": {"iq_ua": 131.4, "quasi_rise_vns": 63.2, "quasi_fall_vns": 75.0},
+            "ss_1v60_m40c": {"iq_ua": 61.2, "quasi_rise_vns": 48.0, "quasi_fall_vns": 74.0},
         },
     }
     found.update(changes)
     return found
 
 
+def printouts(folder, corner, hold=None, transfer=None):
+    cmti, iq = hold or HOLD[corner]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "hold.txt").write_text(
+        f"hold {corner}: cmti_high_rise_vns={cmti}, cmti_static_vns={cmti}, iq_ua={iq}\n"
+        f"row iq, met on the schematic: {iq} uA (at most 300) at {corner}\n")
+    lines = [f"transfer {corner} vddl={vcc}: delay_ns={delay}, cmti_dynamic_vns={dynamic}, pwm_missed_edges={missed}\n"
+             for vcc, (delay, dynamic, missed) in (transfer or TRANSFER[corner]).items()]
+    (folder / "transfer.txt").write_text("".join(lines))
+
+
 def write(tmp_path, document=None):
     path = tmp_path / "size.json"
     path.write_text(json.dumps(summary() if document is None else document))
-    for corner, trips in TRIPS.items():
-        folder = tmp_path / "sim" / corner
-        folder.mkdir(parents=True)
-        (folder / "hold.txt").write_text(
-            f"hold {corner}: cmti_high_rise_vns=100, cmti_low_fall_vns=100, cmti_static_vns=100, iq_ua={140 + len(corner)}.3\n")
-        (folder / "tripslew.txt").write_text(
-            "the high rise case held at 1 V/ns\n" + "".join(f"trip_{name}_vns = {value}\n" for name, value in trips.items()))
+    for corner in CORNERS:
+        printouts(tmp_path / "sim" / corner, corner)
     return path
 
 
 def rows(text):
-    return {line.split(" | ")[0].strip("| "): line.strip("|").split(" | ") for line in text.splitlines()
-            if line.startswith("| ") and not line.startswith("| Corner")}
+    return {line.split(" | ")[0].strip("| "): [cell.strip() for cell in line.strip("|").split(" | ")]
+            for line in text.splitlines() if line.startswith("| ") and not line.startswith("| Corner")}
 
 
-def test_least_trip_of_the_two_states(tmp_path):
-    text = trial.table(trial.read_summary(write(tmp_path)), tmp_path / "sim", CORNERS)
-    found = rows(text)
-    assert [cell.strip() for cell in found["tt"]] == ["tt", "231", "142", "151", "129", "322", "281", "100"]
-    assert [cell.strip() for cell in found["ss_1v60_m40c"]] == ["ss_1v60_m40c", "199", "152", "101", "88", "250", "213", "100"]
-    assert "The sizing holds every row by the target's margin." in text
+def table(tmp_path, path=None, corners=CORNERS):
+    return trial.table(trial.read_summary(path or write(tmp_path)), tmp_path / "sim", corners)
+
+
+# the table
+def test_worst_of_both_supply_ends(tmp_path):
+    found = rows(table(tmp_path))
+    assert found["tt"] == ["tt", "131", "142", "63", "75", "100", "0.610", "10", "0", "held"]
+    assert found["ss_1v60_m40c"] == ["ss_1v60_m40c", "61", "62", "48", "74", "75", "0.860", "5", "0", "held"]
 
 
 def test_corners_in_the_order_asked(tmp_path):
-    text = trial.table(trial.read_summary(write(tmp_path)), tmp_path / "sim", CORNERS[::-1])
-    assert list(rows(text)) == list(CORNERS[::-1])
+    assert list(rows(table(tmp_path, corners=CORNERS[::-1]))) == list(CORNERS[::-1])
+
+
+def test_every_row_held(tmp_path):
+    text = table(tmp_path)
+    assert "The sizing holds every row by the target's margins." in text
+    assert "2 corners of 2 hold every row." in text
+    assert "cmti_static at least 30 V/ns" in text
+
+
+@pytest.mark.parametrize("hold, transfer, row", [
+    ((29.9, 142.3), None, "cmti_static"),
+    ((100, 300.1), None, "iq"),
+    (None, {"1.6": (2.51, 10, 0), "1.98": (0.55, 20, 0)}, "delay"),
+    (None, {"1.6": (0.61, 10, 0), "1.98": (0.55, 4.9, 0)}, "cmti_dynamic"),
+    (None, {"1.6": (0.61, 10, 0), "1.98": (0.55, 20, 1)}, "pwm_missed"),
+])
+def test_a_row_just_past_its_limit(tmp_path, hold, transfer, row):
+    path = write(tmp_path)
+    printouts(tmp_path / "sim" / "tt", "tt", hold, transfer)
+    text = table(tmp_path, path)
+    assert rows(text)["tt"][-1] == f"missed: {row}"
+    assert f"Missed: {row} at tt." in text
+
+
+def test_a_row_at_its_limit_holds(tmp_path):
+    path = write(tmp_path)
+    printouts(tmp_path / "sim" / "tt", "tt", (30, 300), {"1.6": (2.5, 5, 0), "1.98": (0.55, 20, 0)})
+    assert rows(table(tmp_path, path))["tt"][-1] == "held"
 
 
 def test_summary_not_held(tmp_path):
     document = summary(held=False, misses=["fs_1v98_125c edge_fall_in_rise: no detection"])
-    text = trial.table(trial.read_summary(write(tmp_path, document)), tmp_path / "sim", CORNERS)
+    text = table(tmp_path, write(tmp_path, document))
     assert "best found was written instead; it misses fs_1v98_125c edge_fall_in_rise: no detection." in text
 
 
 def test_main_prints_the_table(tmp_path, capsys):
-    assert trial.main([str(write(tmp_path)), str(tmp_path / "sim"), *CORNERS]) == 0
-    assert capsys.readouterr().out.startswith("## Second target\n")
+    assert trial.main(["table", str(write(tmp_path)), str(tmp_path / "sim"), *CORNERS]) == 0
+    out = capsys.readouterr().out
+    assert out.startswith("## Second target\n")
+    assert "generated by `python3 -m ortolan.trial table " in out
 
 
+def test_main_takes_a_title(tmp_path, capsys):
+    assert trial.main(["table", str(write(tmp_path)), str(tmp_path / "sim"), *CORNERS, "--title", "Wide target"]) == 0
+    out = capsys.readouterr().out
+    assert out.startswith("## Wide target\n")
+    assert "--title 'Wide target'" in out
+
+
+# what fails
 def test_corner_missing_from_the_summary(tmp_path, capsys):
     document = summary()
     del document["corners"]["ss_1v60_m40c"]
     path = write(tmp_path, document)
     with pytest.raises(CompareError, match="no corner ss_1v60_m40c"):
-        trial.table(trial.read_summary(path), tmp_path / "sim", CORNERS)
-    assert trial.main([str(path), str(tmp_path / "sim"), *CORNERS]) == 1
+        table(tmp_path, path)
+    assert trial.main(["table", str(path), str(tmp_path / "sim"), *CORNERS]) == 1
     assert "no corner ss_1v60_m40c" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("bench", ["hold", "tripslew"])
-def test_bench_file_missing(tmp_path, capsys, bench):
+@pytest.mark.parametrize("bench", ["hold", "transfer"])
+def test_a_missing_printout_is_a_miss(tmp_path, bench):
     path = write(tmp_path)
     (tmp_path / "sim" / "tt" / f"{bench}.txt").unlink()
-    with pytest.raises(CompareError, match=f"{bench}.txt is missing"):
-        trial.table(trial.read_summary(path), tmp_path / "sim", CORNERS)
-    assert trial.main([str(path), str(tmp_path / "sim"), *CORNERS]) == 1
-    assert f"{bench}.txt is missing" in capsys.readouterr().err
+    text = table(tmp_path, path)
+    assert rows(text)["tt"][-1] == f"{bench} not measured"
+    assert rows(text)["ss_1v60_m40c"][-1] == "held"
+    assert f"Missed: no {bench} figures at tt ({tmp_path / 'sim' / 'tt' / bench}.txt is missing)." in text
 
 
-def test_trip_missing_from_its_bench(tmp_path):
+def test_a_run_that_printed_nothing_is_a_miss(tmp_path):
     path = write(tmp_path)
-    (tmp_path / "sim" / "tt" / "tripslew.txt").write_text("trip_high_rise_vns = 133.7\ntrip_high_fall_vns = 281.0\n")
-    with pytest.raises(CompareError, match="trip_low_rise_vns printed 0 times"):
-        trial.table(trial.read_summary(path), tmp_path / "sim", CORNERS)
+    (tmp_path / "sim" / "ss_1v60_m40c" / "transfer.txt").write_text("")
+    text = table(tmp_path, path)
+    # the hold figures that were printed still stand
+    assert rows(text)["ss_1v60_m40c"] == ["ss_1v60_m40c", "61", "62", "48", "74", "75", "-", "-", "-", "transfer not measured"]
+    assert "holds no figure" in text
+
+
+def test_a_row_missed_beside_a_run_not_measured(tmp_path):
+    path = write(tmp_path)
+    printouts(tmp_path / "sim" / "tt", "tt", hold=(20, 142.3))
+    (tmp_path / "sim" / "tt" / "transfer.txt").write_text("")
+    assert rows(table(tmp_path, path))["tt"][-1] == "missed: cmti_static; transfer not measured"
+
+
+def test_a_supply_end_not_run_is_a_miss(tmp_path):
+    path = write(tmp_path)
+    printouts(tmp_path / "sim" / "tt", "tt", transfer={"1.6": (0.61, 10, 0)})
+    text = table(tmp_path, path)
+    assert rows(text)["tt"][-1] == "transfer not measured"
+    assert "delay_ns at vddl=1.98 printed 0 times" in text
+
+
+def test_a_figure_printed_twice_is_a_miss(tmp_path):
+    path = write(tmp_path)
+    folder = tmp_path / "sim" / "tt"
+    (folder / "hold.txt").write_text("hold tt: cmti_static_vns=100, iq_ua=140\nhold tt: cmti_static_vns=75, iq_ua=140\n")
+    assert "printed 2 times" in table(tmp_path, path)
+
+
+def test_a_garbled_printout_is_a_miss(tmp_path):
+    path = write(tmp_path)
+    (tmp_path / "sim" / "tt" / "transfer.txt").write_text("transfer tt vddl=1.6: delay_ns=fast\n")
+    text = table(tmp_path, path)
+    assert rows(text)["tt"][-1] == "transfer not measured"
+    assert "unparsed figure line" in text
 
 
 @pytest.mark.parametrize("text", ['{"corners": {', "[1, 2]", '"size"', '{"target": "a.yaml", "candidate": {}}'])
@@ -105,19 +188,60 @@ def test_garbled_summary(tmp_path, capsys, text):
     path.write_text(text)
     with pytest.raises(CompareError, match="not a summary of ortolan size"):
         trial.read_summary(path)
-    assert trial.main([str(path), str(tmp_path / "sim"), *CORNERS]) == 1
+    assert trial.main(["table", str(path), str(tmp_path / "sim"), *CORNERS]) == 1
     assert "not a summary of ortolan size" in capsys.readouterr().err
 
 
 def test_summary_missing(tmp_path):
     with pytest.raises(CompareError, match="size.json is missing"):
         trial.read_summary(tmp_path / "size.json")
-    assert trial.main([str(tmp_path / "size.json"), str(tmp_path / "sim"), "tt"]) == 1
+    assert trial.main(["table", str(tmp_path / "size.json"), str(tmp_path / "sim"), "tt"]) == 1
 
 
 @pytest.mark.parametrize("key", ["generator", "held", "misses"])
 def test_summary_without_a_key_the_table_reads(tmp_path, key):
     document = summary()
     del document[key]
-    assert trial.main([str(write(tmp_path, document)), str(tmp_path / "sim"), *CORNERS]) == 1
+    assert trial.main(["table", str(write(tmp_path, document)), str(tmp_path / "sim"), *CORNERS]) == 1
 
+
+# where a corner of the target runs
+def wide(tmp_path):
+    data = yaml.safe_load(SECOND.read_text())
+    data.update({"supply_v": [1.65, 1.95], "temperature_c": [-20, 100]})
+    path = tmp_path / "wide.yaml"
+    path.write_text(yaml.safe_dump(data))
+    return trial.targets.load(path)
+
+
+def test_a_corner_of_the_limits_runs_as_itself():
+    target = trial.targets.load(SECOND)
+    assert trial.simulation_point(target, "sf_1v98_125c") == ["--corner", "sf_1v98_125c"]
+    assert trial.simulation_point(target, "sf_1v98_125c", vcc=True) == ["--corner", "sf_1v98_125c", "--at", "vddl=1.6,1.98"]
+
+
+def test_a_corner_between_runs_beside_one_of_its_process(tmp_path):
+    target = wide(tmp_path)
+    assert trial.simulation_point(target, "ss_1v65_m20c", vcc=True) == [
+        "--corner", "ss_1v60_m40c", "--at", "temp=-20", "--at", "vdd=1.65", "--at", "vddl=1.65,1.95"]
+    assert trial.simulation_point(target, "ss_1v65_m20c") == ["--corner", "ss_1v60_m40c", "--at", "temp=-20", "--at", "vdd=1.65"]
+    assert trial.simulation_point(target, "tt", vcc=True) == ["--corner", "tt", "--at", "vddl=1.65,1.95"]
+
+
+def test_a_passive_corner_runs_beside_its_own(tmp_path):
+    point = trial.simulation_point(wide(tmp_path), "tt_rchigh_1v65_100c")
+    assert point[:2] == ["--corner", "tt_rchigh_1v60_125c"]
+
+
+def test_a_corner_the_target_lacks_fails(tmp_path, capsys):
+    with pytest.raises(CompareError, match="no corner ss_1v60_m40c"):
+        trial.simulation_point(wide(tmp_path), "ss_1v60_m40c")
+    assert trial.main(["at", str(SECOND), "ss_1v65_m20c"]) == 1
+    assert "no corner ss_1v65_m20c" in capsys.readouterr().err
+
+
+def test_main_prints_the_arguments(capsys):
+    assert trial.main(["at", str(SECOND), "tt"]) == 0
+    assert capsys.readouterr().out == "--corner tt\n"
+    assert trial.main(["at", str(SECOND), "tt", "--vcc"]) == 0
+    assert capsys.readouterr().out == "--corner tt --at vddl=1.6,1.98\n"

@@ -17,8 +17,9 @@ The sizing tool reads a target (specs/ccls_rx.yaml holds the
 specification's own) and a hand-written base file
 (design/ccls_rx.base.yaml) that holds every device the search does not
 choose. It screens a fixed grid of mirror sizes and lengths, the mirror
-ratio k, the IUP and IDWN units, the CCM ratio m, the compensation copies and
-the decision thresholds at every corner that the target spans, checks the
+ratio k, the IUP and IDWN units, the CCM ratio m, the compensation copies,
+the decision thresholds and the width of the compensation input stage at
+the corners of the target's own supply and temperature spans, checks the
 cheapest candidates in a transient of one receiver path, and writes the
 sizing file design/ccls_rx.sizing.yaml and its margin report
 doc/reports/sizing.md. The sizing file is the one source of device sizes for
@@ -26,6 +27,18 @@ the netlists and the layouts. The margin model predicts, for any sizing
 file, the static CMTI of each latch state and ramp polarity, the
 decision-node excursions, the delay and iq at every corner
 (doc/reports/margins.md).
+
+The corners of a search are tt at 1.8 V and 27 C, the process corners ss,
+ff, sf and fs at every pair of span ends, and the MIM and resistor corners
+at the ends where each is worst; for the specification's spans they are the
+19 corners of the limits file. Device tables and passives at a temperature
+that build/tables lacks are built on demand and cached there. A span
+outside 1.28 to 1.98 V or -40 to 125 C is refused. Each row's default
+margin follows the model's measured error for that kind of figure, listed
+in the margin table of the sizing report, and a target may set its own
+(`margin` for the transient check's ramps, `cmti_margin`, `delay_margin`,
+`iq_margin`). The compensation input stage is widened only where no
+candidate holds the target with the stage of the base file.
 
 ## Commands
 
@@ -37,8 +50,14 @@ decision-node excursions, the delay and iq at every corner
 `make signoff` builds every netlist and layout from source and runs
 `signoff run signoff/ccls_rx.toml`. `python3 -m ortolan size TARGET` sizes
 another target (`--sizing` and `--report` name the files written), and
-`make second-target` sizes specs/second_200ff.yaml into build/second and
-runs the hold and trip-slew benches on it at three corners.
+`make second-target` sizes specs/second_200ff.yaml (200 fF) into
+build/trial and runs the sign-off's hold and transfer benches on its
+schematic at three corners (doc/reports/second_target.md), and
+`make wide-target` does the same for specs/wide_150ff.yaml, whose spans end
+between the corners of the limits file (doc/reports/wide_target.md), and
+`make second-target-tight` for the second target at margins of 1.3, which
+needs the wider compensation input stage (doc/reports/second_tight.md).
+A run that fails or does not finish leaves its corner marked not measured.
 `python3 -m ortolan reference` prints the reference's consistency checks
 beside the model's own arithmetic.
 `python3 -m ortolan.strays build/pex/ccls_rx.spice design/ccls_rx.sizing.yaml`
@@ -51,8 +70,8 @@ benches run), and `make matching`
 reads the interdigitated arrays back from the built layouts and prints the
 centroid offset of every matched pair. `make layout-rules` checks the tub
 of the floating domain and its three rings in the built top cell. `make tables`
-writes the device tables of the kit under build/tables (about 15 minutes on
-six cores, with every geometry that the search can choose), `make margins` prints the margin table of the sizing file at
+writes the device tables of the kit under build/tables (6 min 20 s on
+seven cores, with every geometry that the search can choose), `make margins` prints the margin table of the sizing file at
 every corner, and `make margins-check` runs the model and the benches at
 tt, sf_1v98_125c and ss_1v60_m40c and compares them. `make test-tables`
 runs the tests that need the full tables, which `make test` leaves out.

@@ -47,9 +47,17 @@ over 40 samples of the kit's local mismatch (tt_mm, seed 1) at 1 and
 20 uA/um, for the devices of the base file; a geometry of the search takes
 the spread of its flavour and length at the nearest width, scaled by the
 square root of the width. The tables of the first sizing (tests/cases/ccls_rx_466f310.sizing.yaml)
-are written alongside. With the geometries of the search the whole set
-took about 15 minutes on six cores and holds 464 MB (make tables at the
-commit that added the search).
+are written alongside. With the geometries of the search, the width of
+the compensation input stage among them, the 44 tables and the mismatch
+file took 6 min 20 s on seven cores, 37 minutes of CPU (make -j7 tables
+at the commit that added that axis).
+
+`python3 -m ortolan size` builds, with the same command, every table that
+its target's corners need and build/tables lacks or holds older than the
+base file, the first sizing, ortolan/tables.py or ortolan/space.py, several
+at once (`--jobs`, one ngspice process each). Passives at a library section
+and temperature that passives.json lacks are simulated by the same deck and
+kept as build/tables/passives/SECTION_TEMP.json.
 
 ## Circuit
 
