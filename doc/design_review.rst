@@ -1074,8 +1074,9 @@ stage in the grid, and the trial targets), and ran nothing.
      - Supply spans are accepted down to 1.28 V, where the model's
        headroom bound was never compared with a bench.
      - a low-supply target sized on an untested model
-     - None yet; spans below 1.6 V are not refused or marked.
-     - open as ``ortolan:review:V9``
+     - The sizing report marks a span below 1.6 V, the least supply of
+       every comparison; such a span is not refused.
+     - open as ``ortolan:review:V9``; tests/test_size.py (the mark)
    * - V10
      - VCC and VDDH vary independently; the corners carry one supply.
      - edges at the least VCC with VDDH high could be left out
@@ -1104,7 +1105,9 @@ stage in the grid, and the trial targets), and ran nothing.
      - The transient check runs the stage's devices with their
        capacitance, and the area estimate counts the stage. A sizing with
        the wider stage is run in the sign-off's benches by make
-       second-target-tight.
+       second-target-tight: it holds every row at tt and ss_1v60_m40c,
+       pwm_missed included, and its hold run at sf_1v98_125c did not
+       finish in 20 minutes.
      - make second-target-tight (doc/reports/second_tight.md)
    * - V14
      - "Widened only where no candidate holds" could be read per mirror

@@ -28,6 +28,9 @@ SPACE_CODE = ROOT / "ortolan" / "space.py"
 # mirrors at half width, MB1P 4 um)
 HOLD_RUN_S = 20.3
 
+# the least supply of every comparison of the model with the benches (doc/reports/margins.md)
+COMPARED_SUPPLY_V = 1.6
+
 
 class SizeError(Exception):
     pass
@@ -274,7 +277,9 @@ def report(inputs, rows, chosen, checker, seconds, generator, second_tables=()):
         "",
         "## Corners",
         "",
-        "The corners are made from the target's spans.",
+        "The corners are made from the target's spans." + (
+            f" The supply span reaches below {COMPARED_SUPPLY_V:g} V, the least supply at which the screen has been "
+            "compared with the benches." if min(target.supply_v) < COMPARED_SUPPLY_V else ""),
         "",
         "| Corner | Process | Supply V | Temperature C | Resistor and capacitor |",
         "|---|---|--:|--:|---|",

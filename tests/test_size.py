@@ -469,6 +469,7 @@ def test_report_names_the_corners_and_where_each_margin_comes_from(tmp_path):
     chosen.figures = {name: np.full(len(made), values[0]) for name, values in chosen.figures.items()}
     text = size.report(given, [chosen], chosen, None, 1.0, "python3 -m ortolan size plain.yaml")
     assert "| tt_rclow_1v95_m20c | tt | 1.95 | -20 | low |" in text
+    assert "reaches below" not in text
     assert "| ss_1v65_100c | ss | 1.65 | 100 | typical |" in text
     assert "| iq | iq against the hold bench | within 5 % | 1.05 | 1.05 | default |" in text
     assert "| cmti_quasi_static | rising trip slew against the trip-slew bench | within 6 % | 1.06 | 1.06 | default |" in text
@@ -536,3 +537,16 @@ def test_a_target_just_past_what_the_grid_holds(tmp_path):
     code, folder = search_once(tmp_path, path, "past")
     assert code == 2
     assert not (folder / "ccls_rx.sizing.yaml").exists()
+
+
+@pytest.mark.parametrize("supply, marked", [([1.59, 1.98], True), ([1.6, 1.98], False)])
+def test_a_supply_below_the_compared_range_is_marked(tmp_path, supply, marked):
+    path = tmp_path / "low.yaml"
+    path.write_text(f"cmti_vns: 20\nsupply_v: [{supply[0]}, {supply[1]}]\ntemperature_c: [-40, 125]\ncapacitor_ff: 100\n")
+    made = target.corners(target.load(path))
+    given = size.Inputs(target.load(path), size.load_base(BASE), None, {corner["name"]: {"mim_unit_ff": 49.0} for corner in made},
+                        None, made)
+    _, chosen = stub_rows()
+    chosen.figures = {name: np.full(len(made), values[0]) for name, values in chosen.figures.items()}
+    text = size.report(given, [chosen], chosen, None, 1.0, "python3 -m ortolan size low.yaml")
+    assert ("The supply span reaches below 1.6 V" in text) == marked
