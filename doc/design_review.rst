@@ -963,8 +963,8 @@ the commit that added it.
        its decoupling and changes the signed-off design.
      - the specification's sizing would move for about 2 % of iq
      - The search walks the grid with the base stage first and widens the
-       stage only where no candidate holds; make size gives the committed
-       sizing byte for byte.
+       stage only where none of the candidates that it checks holds; make
+       size gives the committed sizing byte for byte.
      - tests/test_size.py (the staged walk with stub screens, and the
        tables test that compares the default target's sizing with
        design/ccls_rx.sizing.yaml)
@@ -994,6 +994,18 @@ the commit that added it.
        from the model's error it is sized with the base stage.
      - tests/test_size.py (tables test on
        tests/cases/targets/second_200ff_margin13.yaml); make second-target
+   * - G4
+     - specs/fast_100ff.yaml (40 V/ns, 100 fF, every margin from the
+       model's error) is sized with the stage at twice its width (k 0.25,
+       l 0.5/0.5 um, mirror x0.5, IDWN 4 and IUP 3 fingers, m 2, copy x1,
+       MB1P 4 um, MIN 1 um), because the 16 checks of the base stage's
+       walk ran out on cheaper candidates that failed the transient
+       check; a costlier sizing with the base stage may hold.
+     - a wider stage than needed, in area only
+     - None. Each stage's walk is limited by the same count of checks, and
+       the report names the count.
+     - python3 -m ortolan size specs/fast_100ff.yaml (22 candidates
+       checked, 16 of them with the base stage)
 
 Review of the sizer's changed plan
 ----------------------------------
@@ -1113,8 +1125,8 @@ stage in the grid, and the trial targets), and ran nothing.
      - "Widened only where no candidate holds" could be read per mirror
        point or over the whole grid.
      - clarity
-     - Over the whole grid: every candidate with the base stage is walked
-       first. The sizing report says so.
+     - Over the whole grid: the candidates with the base stage are walked
+       first, up to the count of checks (G4). The sizing report says so.
      - tests/test_size.py (the staged walk)
    * - V15
      - A supply end such as 1.975 V could take the name of another; a tt

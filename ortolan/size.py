@@ -166,7 +166,7 @@ def stages(grid):
 
 def run_search(inputs, grid=space.GRID, checked=search.CHECKED_CANDIDATES):
     """Walk the grid with the narrowest compensation input stage first, and with a wider
-    one only where no candidate holds; a wider stage buys a few microamps of iq with
+    one only where no candidate that the walk checks holds; a wider stage buys a few microamps of iq with
     twice the stage and its decoupling. Returns every row walked, the chosen one and the
     checker of the last walk."""
     walked = []
@@ -304,7 +304,8 @@ def report(inputs, rows, chosen, checker, seconds, generator, second_tables=()):
         "",
         f"The search screened {len(rows)} candidates of the grid at {len(inputs.corners)} corners and checked "
         f"{sum(row.checked for row in rows)} of them in transient, in {seconds:.1f} s of CPU. It walks the grid with the "
-        "compensation input stage of the base file first, and with a wider stage only where no candidate holds.",
+        f"compensation input stage of the base file first, and with a wider stage only where none of the "
+        f"{search.CHECKED_CANDIDATES} cheapest candidates that it checks with the narrower holds.",
     ]
     if chosen is None:
         lines += ["", f"No candidate holds every row by {target.margin:g}. The best found is {shown.candidate.label()}, "

@@ -37,8 +37,9 @@ outside 1.28 to 1.98 V or -40 to 125 C is refused. Each row's default
 margin follows the model's measured error for that kind of figure, listed
 in the margin table of the sizing report, and a target may set its own
 (`margin` for the transient check's ramps, `cmti_margin`, `delay_margin`,
-`iq_margin`). The compensation input stage is widened only where no
-candidate holds the target with the stage of the base file.
+`iq_margin`). The compensation input stage is widened only where none of
+the candidates that the search checks with the stage of the base file
+holds the target.
 
 ## Commands
 

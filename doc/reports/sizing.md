@@ -54,7 +54,7 @@ A row for which the target gives no margin asks the default, the model's measure
 
 ## Search
 
-The search screened 10368 candidates of the grid at 19 corners and checked 11 of them in transient, in 55.3 s of CPU. It walks the grid with the compensation input stage of the base file first, and with a wider stage only where no candidate holds.
+The search screened 10368 candidates of the grid at 19 corners and checked 11 of them in transient, in 57.7 s of CPU. It walks the grid with the compensation input stage of the base file first, and with a wider stage only where none of the 16 cheapest candidates that it checks with the narrower holds.
 
 Chosen: k 0.25, l 0.5/0.5 um, mirror x1, IDWN 4 and IUP 3 fingers, m 2, copy x1, MB1P 6 um, MIN 1 um. Its predicted iq is 234 uA at the worst corner and its area estimate 2348 um2.
 
@@ -184,7 +184,7 @@ One receiver path with the front of the other and the compensation stage. Ramps 
 
 ## Cost against a sweep
 
-A sweep of the same grid in ngspice would run the hold bench once for each candidate at each corner, 196992 runs, without mismatch samples. At 20.3 s of CPU for one hold run at tt on one core (a sizing of the default target with k 0.25 and IDWN 20 uA), that is 1111 hours of CPU, against 55.3 s for the search.
+A sweep of the same grid in ngspice would run the hold bench once for each candidate at each corner, 196992 runs, without mismatch samples. At 20.3 s of CPU for one hold run at tt on one core (a sizing of the default target with k 0.25 and IDWN 20 uA), that is 1111 hours of CPU, against 57.7 s for the search.
 
 ## Second target
 
