@@ -146,3 +146,18 @@ its groups side by side, so their times overlap.
 CI ends in about 25 minutes on eight cores, against the 60 allowed, and
 in 55 minutes on two. The two-core run of 57b0aa8 was made after its
 eight-core run, with nothing else running on the machine.
+
+Commit 91d8d30 adds the sizer's corners from the target, its margins and
+the input-stage axis, and the tests that go with them; the sign-off runs
+the same items.
+
+| Step | Commit 91d8d30, eight cores (s) | Commit 91d8d30, cores 0 and 1 (s) |
+|---|--:|--:|
+| `make test` | 541 (612 tests) | 519 (612 tests) |
+| drc, lvs and pex of seven cells | 16, 6, 7 | 14, 18, 52 |
+| spec group | 656 | 1850 |
+| faults group (four faults) | 362 | 422 |
+| whole run | 1606 (26 min 46 s) | 2838 (47 min 18 s) |
+
+The two-core run was made after the eight-core run, with one
+single-threaded sizing run on another core for part of it.
