@@ -1006,6 +1006,24 @@ the commit that added it.
        the report names the count.
      - python3 -m ortolan size specs/fast_100ff.yaml (22 candidates
        checked, 16 of them with the base stage)
+   * - G5
+     - On the 200 fF sizings, ngspice's trapezoidal steps collapse in the
+       sign-off's own decks: the transfer bench at ss_1v60_m40c stops at
+       702.3 ns in the 50 V/ns falling ramp with VCC 1.6 V and does not
+       finish in 20 minutes with VCC 1.98 V, and the hold bench of the
+       tight sizing at sf_1v98_125c does not finish in 20 minutes. The
+       same decks with ``.option method=gear`` end (24.5 s for the transfer
+       run with VCC 1.98 V, 5.3 s for the hold run) and hold every row of
+       the target; trtol 1 or reltol 1e-4 also end the
+       1.6 V run (doc/reports/trial_numerics.md).
+     - a trial corner is reported not measured though the circuit holds
+       it; a sign-off of another sizing could stop the same way
+     - None in the benches. Moving the signed-off receiver's benches to
+       gear changes the method of every signed-off figure; where both
+       methods finish, gear gave the same ladder steps and iq within
+       0.1 % and delays 4 to 6 % shorter. The trial tables keep these
+       corners as not measured.
+     - open as ``ortolan:second-target``; doc/reports/trial_numerics.md
 
 Review of the sizer's changed plan
 ----------------------------------

@@ -58,7 +58,9 @@ schematic at three corners (doc/reports/second_target.md), and
 between the corners of the limits file (doc/reports/wide_target.md), and
 `make second-target-tight` for the second target at margins of 1.3, which
 needs the wider compensation input stage (doc/reports/second_tight.md).
-A run that fails or does not finish leaves its corner marked not measured.
+A run that fails or does not finish leaves its corner marked not measured;
+doc/reports/trial_numerics.md gives why three such runs of the 200 fF
+targets stopped, and their figures with another integration method.
 `python3 -m ortolan reference` prints the reference's consistency checks
 beside the model's own arithmetic.
 `python3 -m ortolan.strays build/pex/ccls_rx.spice design/ccls_rx.sizing.yaml`

@@ -161,3 +161,23 @@ the same items.
 
 The two-core run was made after the eight-core run, with one
 single-threaded sizing run on another core for part of it.
+
+Commit 7b840d4 differs from 91d8d30 only in documents. Its eight-core run
+was made on a freshly started machine with nothing else running; its
+two-core run came after it, while cores 2 to 7 built the device tables
+(six processes for its first minutes), made two sizings and their netlists,
+and ran single-threaded ngspice runs of the trials
+(doc/reports/trial_numerics.md), up to six at a time.
+
+| Step | Commit 7b840d4, eight cores (s) | Commit 7b840d4, cores 0 and 1 (s) |
+|---|--:|--:|
+| `make test` | 297 (612 tests) | 300 (612 tests) |
+| drc, lvs and pex of seven cells | 9, 3, 4 | 9, 13, 13 |
+| spec group | 302 | 1082 |
+| faults group (four faults) | 152 | 291 |
+| whole run | 784 (13 min 4 s) | 1702 (28 min 22 s) |
+
+The eight-core run took half the time of the one at 91d8d30 with the same
+items and the same results (spec 15 of 19, faults 3 of 4, SIGNOFF OPEN);
+what else ran on the machine during the earlier run is not recorded, and
+no cause of the difference was looked for.
