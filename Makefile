@@ -115,8 +115,16 @@ TABLE_ALSO := tests/cases/ccls_rx_466f310.sizing.yaml
 # follow the base file and not the sizing that the search writes
 BASE := design/ccls_rx.base.yaml
 
-build/tables/%.npz: $(BASE) $(TABLE_ALSO) ortolan/tables.py ortolan/space.py
+# the sizer builds the tables of a target's own temperatures by this rule too: it
+# names them in TABLES_AT, under TABLE_DIR, the folder that it reads its tables from
+TABLE_DIR := build/tables
+
+$(TABLE_DIR)/%.npz: $(BASE) $(TABLE_ALSO) ortolan/tables.py ortolan/space.py
 	$(PYTHON) -m ortolan.tables device $(BASE) $(*D) $(*F) $@ $(TABLE_ALSO:%=--also %) --space $(BASE)
+
+.PHONY: tables-at
+tables-at: $(TABLES_AT)
+	@:
 
 build/tables/passives.json: $(BASE) $(TABLE_LIMITS) ortolan/tables.py
 	$(PYTHON) -m ortolan.tables passives $(BASE) $(TABLE_LIMITS) $@

@@ -3,13 +3,12 @@ import os
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import yaml
 
 from ortolan import devices, margins, search, space, target as targets
-from ortolan.tables import corner_passives, stale, temp_label
+from ortolan.tables import corner_passives, temp_label
 
 ROOT = Path(__file__).resolve().parent.parent
 BASE = ROOT / "design" / "ccls_rx.base.yaml"
@@ -17,10 +16,11 @@ SIZING = ROOT / "design" / "ccls_rx.sizing.yaml"
 REPORT = ROOT / "doc" / "reports" / "sizing.md"
 TABLES = ROOT / "build" / "tables"
 
-# the device tables hold the first sizing's devices too, as make tables writes them
-TABLE_ALSO = ROOT / "tests" / "cases" / "ccls_rx_466f310.sizing.yaml"
+# the passives of a corner that the tables lack are simulated again when these change
 TABLES_CODE = ROOT / "ortolan" / "tables.py"
-SPACE_CODE = ROOT / "ortolan" / "space.py"
+
+# the interpreter that the Makefile's rule of the device tables runs
+PYTHON = sys.executable
 
 # CPU time of one run of the hold bench at tt on one core, for the cost of a sweep of the
 # same grid in ngspice: signoff sim signoff/ccls_rx.toml hold --schematic --corner tt
@@ -75,61 +75,23 @@ class Inputs:
         self.unit_ff = unit_ff
 
 
-def _argument(path):
-    """A path as a command line gives it: relative to the working folder where it lies below it."""
-    path = Path(path).resolve()
-    try:
-        return str(path.relative_to(Path.cwd().resolve()))
-    except ValueError:
-        return str(path)
-
-
-def table_command(base_path, flavour, point, out):
-    """The command of the device tables' rule in the Makefile."""
-    return [sys.executable, "-m", "ortolan.tables", "device", str(base_path), flavour, point, str(out),
-            "--also", _argument(TABLE_ALSO), "--space", str(base_path)]
-
-
-def run_table(command):
-    environment = dict(os.environ)
-    environment["PYTHONPATH"] = os.pathsep.join(filter(None, (str(ROOT), environment.get("PYTHONPATH"))))
-    return subprocess.run(command, capture_output=True, text=True, env=environment)
+def table_command(points, base_path, tables_folder, jobs):
+    """make with the Makefile's rule of the device tables, for every table of the points:
+    make builds those that are missing or older than what they are built from."""
+    folder = Path(tables_folder).resolve()
+    outs = [str(folder / flavour / f"{process}_{temp_label(temp_c)}.npz")
+            for process, temp_c in points for flavour in devices.FLAVOURS]
+    return ["make", "-C", str(ROOT), "--no-print-directory", f"-j{jobs}", "tables-at", f"PYTHON={PYTHON}",
+            f"BASE={Path(base_path).resolve()}", f"TABLE_DIR={folder}", "TABLES_AT=" + " ".join(outs)]
 
 
 def build_tables(points, base_path, tables_folder, jobs):
-    """Build each device table of the points that is missing or older than what it is
-    built from, up to jobs at once; the tables built, in the order they finished."""
-    sources = (Path(base_path), TABLE_ALSO, TABLES_CODE, SPACE_CODE)
-    wanted = []
-    for process, temp_c in points:
-        point = f"{process}_{temp_label(temp_c)}"
-        for flavour in devices.FLAVOURS:
-            out = Path(tables_folder) / flavour / f"{point}.npz"
-            if stale(out, sources):
-                wanted.append((flavour, point, out))
-    if not wanted:
-        return []
-
-    built = []
-    failed = []
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        running = {pool.submit(run_table, table_command(base_path, flavour, point, out)): (flavour, point, out)
-                   for flavour, point, out in wanted}
-        for future in as_completed(running):
-            if future.cancelled():
-                continue
-            flavour, point, out = running[future]
-            result = future.result()
-            if result.returncode != 0:
-                failed.append(f"{flavour} {point} ({out}): {(result.stderr or result.stdout).strip()[-1000:]}")
-                for other in running:
-                    other.cancel()
-                continue
-            built.append(out)
-            print(f"built {out}", flush=True)
-    if failed:
-        raise SizeError("device table not built: " + "; ".join(failed))
-    return built
+    """Build each device table of the points that is missing or out of date, up to jobs at
+    once; make prints each command as it starts and nothing where every table is current."""
+    sys.stdout.flush()
+    result = subprocess.run(table_command(points, base_path, tables_folder, jobs), stderr=subprocess.PIPE, text=True)
+    if result.returncode != 0:
+        raise SizeError(f"device tables not built (make exited with {result.returncode}): {result.stderr.strip()[-2000:]}")
 
 
 def read_inputs(target_path, base_path=BASE, tables_folder=TABLES, jobs=None, generator="python3 -m ortolan size"):

@@ -337,22 +337,34 @@ LIMITS = ROOT / "signoff" / "ccls_rx.limits.toml"
 OLD_NS = 1_000_000_000_000_000_000
 
 
+# stands in for the interpreter of the Makefile's rule of the device tables: given
+# -m ortolan.tables device BASE FLAVOUR POINT OUT ..., it logs the flavour and point and
+# writes OUT, or fails at the points listed in FAILING
+STAND_IN = """#!/bin/sh
+echo "$5 $6" >> "$(dirname "$0")/built.log"
+case " $(cat "$(dirname "$0")/failing") " in *" $6 "*) echo "ortolan.tables: ngspice failed at $6" >&2; exit 1;; esac
+mkdir -p "$(dirname "$7")" && printf 'table\\n' > "$7"
+"""
+
+
 class Builder:
-    """Stands in for the table generator: writes the table that a command names, or fails
-    at the points given, and counts the commands."""
+    """The stand-in interpreter, set as the one that the sizer gives make, and the tables
+    that it was asked for."""
 
-    def __init__(self, failing=()):
-        self.failing = failing
-        self.built = []
+    def __init__(self, folder, monkeypatch, failing=()):
+        folder.mkdir(parents=True, exist_ok=True)
+        self.script = folder / "python"
+        self.script.write_text(STAND_IN)
+        self.script.chmod(0o755)
+        (folder / "failing").write_text(" ".join(failing))
+        self.log = folder / "built.log"
+        monkeypatch.setattr(size, "PYTHON", str(self.script))
 
-    def __call__(self, command):
-        flavour, point, out = command[5], command[6], Path(command[7])
-        if point in self.failing:
-            return subprocess.CompletedProcess(command, 1, "", f"ortolan.tables: ngspice failed at {point}\n")
-        self.built.append((flavour, point))
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_bytes(b"table\n")
-        return subprocess.CompletedProcess(command, 0, "", "")
+    @property
+    def built(self):
+        if not self.log.is_file():
+            return []
+        return [tuple(line.split()) for line in self.log.read_text().splitlines()]
 
 
 @pytest.fixture()
@@ -379,33 +391,32 @@ def search_points(path):
     return margins.points(target.corners(target.load(path)))
 
 
-def test_table_command_is_the_makefile_rule(monkeypatch):
-    monkeypatch.chdir(ROOT)
-    command = size.table_command("design/ccls_rx.base.yaml", "nfet_01v8", "ss_m20", Path("build/tables/nfet_01v8/ss_m20.npz"))
-    assert command[1:] == ["-m", "ortolan.tables", "device", "design/ccls_rx.base.yaml", "nfet_01v8", "ss_m20",
-                           "build/tables/nfet_01v8/ss_m20.npz", "--also", "tests/cases/ccls_rx_466f310.sizing.yaml",
-                           "--space", "design/ccls_rx.base.yaml"]
-
-
-def test_a_temperature_not_tabulated_is_built_once(tabulated, monkeypatch, capsys):
+def test_table_command_runs_the_makefile_rule(tabulated, monkeypatch):
     folder, base = tabulated
-    builder = Builder()
-    monkeypatch.setattr(size, "run_table", builder)
-    built = size.build_tables(cold_points(), base, folder, 3)
+    command = size.table_command([("ss", -20.0)], base, folder, 3)
+    assert command[:6] == ["make", "-C", str(ROOT), "--no-print-directory", "-j3", "tables-at"]
+    dry = subprocess.run(command[:3] + ["-n"] + command[3:], capture_output=True, text=True, check=True).stdout.split("\n")
+    assert [line.split()[1:] for line in dry if line.strip() and line != ":"] == [
+        ["-m", "ortolan.tables", "device", str(base), flavour, "ss_m20", str(folder / flavour / "ss_m20.npz"),
+         "--also", "tests/cases/ccls_rx_466f310.sizing.yaml", "--space", str(base)]
+        for flavour in devices.FLAVOURS]
+
+
+def test_a_temperature_not_tabulated_is_built_once(tabulated, monkeypatch, tmp_path):
+    folder, base = tabulated
+    builder = Builder(tmp_path / "stand_in", monkeypatch)
+    size.build_tables(cold_points(), base, folder, 3)
     expected = sorted((flavour, f"{process}_m20") for process in ("ff", "fs", "sf", "ss", "tt") for flavour in devices.FLAVOURS)
     assert sorted(builder.built) == expected
-    assert sorted(built) == sorted(folder / flavour / f"{point}.npz" for flavour, point in expected)
-    assert len(capsys.readouterr().out.splitlines()) == 20
+    assert all((folder / flavour / f"{point}.npz").is_file() for flavour, point in expected)
 
-    assert size.build_tables(cold_points(), base, folder, 3) == []
+    size.build_tables(cold_points(), base, folder, 3)
     assert len(builder.built) == 20
-    assert capsys.readouterr().out == ""
 
 
-def test_a_stale_table_is_built_again(tabulated, monkeypatch):
+def test_a_stale_table_is_built_again(tabulated, monkeypatch, tmp_path):
     folder, base = tabulated
-    builder = Builder()
-    monkeypatch.setattr(size, "run_table", builder)
+    builder = Builder(tmp_path / "stand_in", monkeypatch)
     old = folder / "pfet_01v8" / "sf_125.npz"
     os.utime(old, ns=(OLD_NS, OLD_NS))
     size.build_tables(search_points(TARGET), base, folder, 2)
@@ -418,17 +429,25 @@ def test_a_stale_table_is_built_again(tabulated, monkeypatch):
     assert len(builder.built) == 1 + 44
 
 
-def test_a_failed_table_fails_with_its_point(tabulated, monkeypatch):
+def test_a_missing_base_fails(tabulated, monkeypatch, tmp_path):
     folder, base = tabulated
-    monkeypatch.setattr(size, "run_table", Builder(failing={"ss_m20"}))
-    with pytest.raises(size.SizeError, match=r"device table not built: \w+ ss_m20 .*ss_m20.npz.*ngspice failed at ss_m20"):
+    builder = Builder(tmp_path / "stand_in", monkeypatch)
+    with pytest.raises(size.SizeError, match=r"device tables not built .*absent\.yaml"):
+        size.build_tables(cold_points(), tmp_path / "absent.yaml", folder, 2)
+    assert builder.built == []
+
+
+def test_a_failed_table_fails_with_its_point(tabulated, monkeypatch, tmp_path):
+    folder, base = tabulated
+    Builder(tmp_path / "stand_in", monkeypatch, failing={"ss_m20"})
+    with pytest.raises(size.SizeError, match=r"(?s)device tables not built .*ngspice failed at ss_m20.*ss_m20\.npz"):
         size.build_tables(cold_points(), base, folder, 1)
     assert not list(folder.rglob("ss_m20.npz"))
 
 
 def test_a_failed_table_writes_nothing_else(tabulated, monkeypatch, tmp_path):
     folder, base = tabulated
-    monkeypatch.setattr(size, "run_table", Builder(failing={"tt_m20"}))
+    Builder(tmp_path / "stand_in", monkeypatch, failing={"tt_m20"})
     arguments = argparse.Namespace(target=str(COLD), base=str(base), tables=str(folder), jobs=2,
                                    sizing_out=str(tmp_path / "out" / "ccls_rx.sizing.yaml"),
                                    report=str(tmp_path / "out" / "sizing.md"), second_table=None,
@@ -439,11 +458,10 @@ def test_a_failed_table_writes_nothing_else(tabulated, monkeypatch, tmp_path):
     assert not (folder / "passives").exists()
 
 
-def test_inputs_of_a_target_off_the_limits(tabulated, monkeypatch):
+def test_inputs_of_a_target_off_the_limits(tabulated, monkeypatch, tmp_path):
     folder, base = tabulated
-    builder = Builder()
+    builder = Builder(tmp_path / "stand_in", monkeypatch)
     runs = PassiveRuns()
-    monkeypatch.setattr(size, "run_table", builder)
     monkeypatch.setattr(tables, "simulate", runs)
     monkeypatch.setattr(devices, "load", lambda tables_folder, points: ("tables of", tuple(points)))
     given = size.read_inputs(NARROW, base, folder, 2, "python3 -m ortolan size narrow.yaml")
@@ -459,15 +477,20 @@ def test_inputs_of_a_target_off_the_limits(tabulated, monkeypatch):
     assert (len(builder.built), len(runs.decks)) == (40, 6)
 
 
-def test_report_names_the_corners_and_where_each_margin_comes_from(tmp_path):
-    path = tmp_path / "plain.yaml"
-    path.write_text(NARROW.read_text() + "delay_margin: 2\n")
+def stub_report(path):
+    """The sizing report of a target with a stub candidate that holds at every one of its corners."""
     made = target.corners(target.load(path))
     given = size.Inputs(target.load(path), size.load_base(BASE), None, {corner["name"]: {"mim_unit_ff": 49.0} for corner in made},
                         None, made)
     _, chosen = stub_rows()
     chosen.figures = {name: np.full(len(made), values[0]) for name, values in chosen.figures.items()}
-    text = size.report(given, [chosen], chosen, None, 1.0, "python3 -m ortolan size plain.yaml")
+    return size.report(given, [chosen], chosen, None, 1.0, f"python3 -m ortolan size {path.name}")
+
+
+def test_report_names_the_corners_and_where_each_margin_comes_from(tmp_path):
+    path = tmp_path / "plain.yaml"
+    path.write_text(NARROW.read_text() + "delay_margin: 2\n")
+    text = stub_report(path)
     assert "| tt_rclow_1v95_m20c | tt | 1.95 | -20 | low |" in text
     assert "reaches below" not in text
     assert "| ss_1v65_100c | ss | 1.65 | 100 | typical |" in text
@@ -543,10 +566,5 @@ def test_a_target_just_past_what_the_grid_holds(tmp_path):
 def test_a_supply_below_the_compared_range_is_marked(tmp_path, supply, marked):
     path = tmp_path / "low.yaml"
     path.write_text(f"cmti_vns: 20\nsupply_v: [{supply[0]}, {supply[1]}]\ntemperature_c: [-40, 125]\ncapacitor_ff: 100\n")
-    made = target.corners(target.load(path))
-    given = size.Inputs(target.load(path), size.load_base(BASE), None, {corner["name"]: {"mim_unit_ff": 49.0} for corner in made},
-                        None, made)
-    _, chosen = stub_rows()
-    chosen.figures = {name: np.full(len(made), values[0]) for name, values in chosen.figures.items()}
-    text = size.report(given, [chosen], chosen, None, 1.0, "python3 -m ortolan size low.yaml")
+    text = stub_report(path)
     assert ("The supply span reaches below 1.6 V" in text) == marked

@@ -52,10 +52,11 @@ the compensation input stage among them, the 44 tables and the mismatch
 file took 6 min 20 s on seven cores, 37 minutes of CPU (make -j7 tables
 at the commit that added that axis).
 
-`python3 -m ortolan size` builds, with the same command, every table that
-its target's corners need and build/tables lacks or holds older than the
-base file, the first sizing, ortolan/tables.py or ortolan/space.py, several
-at once (`--jobs`, one ngspice process each). Passives at a library section
+`python3 -m ortolan size` builds every table that its target's corners
+need and build/tables lacks or holds older than the base file, the first
+sizing, ortolan/tables.py or ortolan/space.py, by the Makefile's rule of
+the device tables (`make tables-at`, several at once with `--jobs`, one
+ngspice process each). Passives at a library section
 and temperature that passives.json lacks are simulated by the same deck and
 kept as build/tables/passives/SECTION_TEMP.json.
 
