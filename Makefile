@@ -72,14 +72,25 @@ build/gds/cap_array.gds build/gds/ccls_rx.gds &: layout/ccls_rx.py layout/cap_ar
 build/gds/%.gds: layout/%.py layout/rows.py layout/geometry.py build/layout/%/devices.done $(SIZING) build/netlist/%.spice
 	PYTHONPATH=. $(KLAYOUT_PYTHON) layout/$*.py gds $(SIZING) build/netlist/$*.spice build/layout/$*/devices $@
 
-# the receiver's own extraction for the benches: Magic's capacitance with every
-# parallel finger in one instance
-build/pex/ccls_rx.spice: build/gds/ccls_rx.gds layout/extract.tcl ortolan/parasitics.py build/netlist/ccls_rx.spice
+# the receiver's own extraction for the benches: Magic's capacitance, and the resistor
+# networks of the rails VDDH and VSSH from a second run, over which the tub's capacitance
+# to the substrate is spread. Magic's extresist crashes on a top cell that Magic
+# flattened, so KLayout flattens it.
+build/pex/ccls_rx/flat.gds: build/gds/ccls_rx.gds layout/flat.py
 	@mkdir -p $(@D)
-	RESISTANCE=none GDS=$< CELL=ccls_rx OUT=build/pex/ccls_rx.magic.spice \
-	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/pex/ccls_rx.log 2>&1 || \
-	  { tail -5 build/pex/ccls_rx.log; exit 1; }
-	$(PYTHON) -m ortolan.parasitics build/pex/ccls_rx.magic.spice $@
+	PYTHONPATH=. $(KLAYOUT_PYTHON) -m layout.flat $< ccls_rx $@
+
+EXTRACT = GDS=$< CELL=ccls_rx OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl \
+  > $(@:.spice=.log) 2>&1 || { tail -5 $(@:.spice=.log); exit 1; }
+
+build/pex/ccls_rx.c.spice: build/pex/ccls_rx/flat.gds layout/extract.tcl build/netlist/ccls_rx.spice
+	RESISTANCE=none $(EXTRACT)
+
+build/pex/ccls_rx.rc.spice: build/pex/ccls_rx/flat.gds layout/extract.tcl build/netlist/ccls_rx.spice
+	RESISTANCE=magic $(EXTRACT)
+
+build/pex/ccls_rx.spice: build/pex/ccls_rx.c.spice build/pex/ccls_rx.rc.spice ortolan/parasitics.py ortolan/rails.py
+	$(PYTHON) -m ortolan.parasitics build/pex/ccls_rx.c.spice $@ --resistance build/pex/ccls_rx.rc.spice
 
 .PHONY: pex
 pex: build/pex/ccls_rx.spice

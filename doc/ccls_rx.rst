@@ -159,11 +159,16 @@ cell (rx_path, comp_input, bias, por, latch) is a row table in its own
 script, built by the row generator layout/rows.py.
 
 A row holds the devices of one polarity side by side, each drawn without a
-guard ring, and its rail runs along its outer edge as one met1 strap over
-tap islands placed every 5 um, well inside the 15 um that the kit's
-latch-up rules allow. Rows come in pairs that face one routing channel, the
+guard ring, and its rail runs along its outer edge as one met1 strap. Tap
+islands are placed every 5 um, well inside the 15 um that the kit's
+latch-up rules allow. An nfet row's p+ taps sit under its rail. A pfet
+row's n+ taps sit on a body line of their own, a met1 line 0.6 um wide
+0.3 um beyond the rail, so that no well current flows in the rail that
+feeds the sources. The body lines are labelled pieces of VDDH, which the
+top cell joins. Rows come in pairs that face one routing channel, the
 nfets below and the pfets above, and a cell may stack pairs on a shared
-rail (comp_input puts its pfet decoupling in a second pair). Every source
+rail, or for two pfet rows on a shared body line (comp_input puts its pfet
+decoupling in a second pair). Every source
 or drain column on the rail joins it directly, every other column and every
 gate bar leaves for the channel on a met2 strap, and each net takes one
 met3 track there. A net that enters two channels is joined by a met4 link,
@@ -212,16 +217,23 @@ over the lane and the POR beside it, and bias and latch form the top row.
 Between the rows, each net that joins two cells takes one met2 track, each
 pin drops to it on a met4 column, and the nets of the top row reach the
 lowest one on met4 risers between comp_input and the POR. Every cell's
-rails run out to met3 straps on its side of the tub (VSSH inside, VDDH
-outside), and met4 buses over the top row join the two sides.
+rails run out to met3 straps on its side of the tub (VSSH inside, the VDDH
+supply outside), and met4 buses over the top row join the two sides. The
+body lines run out to a third strap beyond those, the tub's strap.
 
 The tub is ringed by an n-well ring on VDDH over its edge and by a p+ ring
-on VSSH inside it. The n-well ring is fed from the VDDH port by a strap of
-its own, which keeps the ring's share of the tub's displacement current
-off the device supplies. The pfet rows' n-wells merge with the tub, so
-the rest returns through the rails' taps. Below every row whose nfets face
-a gap, an n-tap line on the VDDH straps keeps the tub's floor under those
-nfets within about 8 um of a tap. A p+ ring on GND surrounds the tub and
+on VSSH inside it. A VSW ramp charges the tub's junction to the substrate
+(2.5 pF, so 49.6 mA at 20 V/ns, doc/reports/extracted.md) through the VDDH pin. That current flows
+only in the tub's own metal: the body lines, the n-tap lines, the tub's
+straps, which join the n-well ring over the p+ ring every 8 um, and the
+ring, which a 4 um met4 strap joins to the VDDH port over an array of
+via2 and via3 cuts. The supply rails, straps and buses meet that metal
+only at the port, so the current does not drop the sources of the PMOS
+copies in comp_input against those of M1 in the paths, which would move
+the copies' current at the fast hot corners, where they run in triode. It
+drops the pfet bodies instead. Below every row whose nfets face a gap, an
+n-tap line on the tub's straps keeps the tub's floor under those nfets
+within about 8 um of a tap. A p+ ring on GND surrounds the tub and
 the array together, and with the array's own ring it is the only tap of
 the substrate. The rings carry 2 um of met1 and met2 (1 um on the p+ ring
 on VSSH).
@@ -251,12 +263,12 @@ The kit's DRC deck asks for none of this, so the check is the project's
 own, and the sign-off runs it as the command of the two layout faults.
 
 The benches of the whole receiver run on the project's own extraction
-(``make pex``): Magic's capacitance of the flattened top cell, coupling and
-to the substrate, with no wire resistance, and every set of parallel
-fingers written as one instance with m and mult equal to the finger count,
-which keeps the kit's mismatch of the separate fingers. The elements are
-written in a fixed order, because Magic writes them in another order on
-every run. The sign-off checks that the netlist matches the schematic and
-holds Magic's capacitance. The sign-off's own RC extraction, whose wells
-are resistor meshes, is compared with it at tt in
-doc/reports/extracted.md.
+(``make pex``). It keeps the resistance of VDDH and VSSH, rails and wells
+alike, from Magic's resistance extraction of the flattened top cell, with
+the tub's capacitance to the substrate spread over the VDDH network, and
+makes every other net one node with Magic's capacitance, coupling and to
+the substrate. The elements are written in a fixed order, because Magic
+writes them in another order on every run. The sign-off checks that the
+netlist matches the schematic and holds Magic's capacitance. The
+extraction, the drops of the rails and a comparison with the sign-off's
+own RC extraction are in doc/reports/extracted.md.

@@ -734,12 +734,16 @@ with what the drawn top cell does about each.
      - no run of the whole receiver's rows on the sign-off's RC
        extraction fits CI's budget
      - The receiver's benches run on the own extraction (``make pex``),
-       Magic's capacitance with every set of parallel fingers merged,
-       because the reduced-rail extraction that the plan allowed is still
-       twelve times the schematic. The full extraction cannot show whether
-       the own one is fair (finding K2), so the item stays open.
-     - the timing runs of doc/reports/timing.md and the comparison of
-       doc/reports/extracted.md; open as ``ortolan:review:L1``
+       which keeps the resistance of VDDH and VSSH, rails and wells, with
+       the tub's capacitance spread over VDDH, and makes every other net
+       one node. Its 8088 resistors, reduced exactly but for those under
+       0.05 ohm, hold the DC drops of the unreduced network within 0.2 mV.
+       A hold run takes about a minute with ngspice's KLU solver. At the
+       two hot corners of cmti_high_rise_hot the sign-off's RC extraction
+       gives 20 V/ns and the own one 30 to 50 V/ns, so the own extraction is
+       not shown fair above the binding rows and the item stays open.
+     - the drops and the comparison of doc/reports/extracted.md; open as
+       ``ortolan:review:L1``
    * - L2
      - A check for "every nfet in deep n-well, rings closed" passes after
        either layout patch whenever a cell draws its own well or rings.
@@ -773,13 +777,15 @@ with what the drawn top cell does about each.
        and each decision node's stray to the substrate carries its share
        into IDWN or IUP.
      - weakens cmti_static, cmti_static_mc and the stretch row
-     - The n-well ring is fed from the VDDH port by its own strap and its
-       metal is 2 um of met1 and met2. The strays are read from the
-       extraction by ``python3 -m ortolan.strays`` and given in
-       doc/reports/extracted.md. The full RC extraction fails the hold
-       bench (finding K2), so the item stays open.
-     - tests/test_strays.py; the strays of doc/reports/extracted.md; open
-       as ``ortolan:review:L5``
+     - The tub's current flows only in the tub's own metal (body lines,
+       n-tap lines, the tub's straps, the n-well ring and its strap to the
+       port), apart from the supply, and the own extraction carries it
+       through the resistance of the rails and wells. The strays are read
+       by ``python3 -m ortolan.strays``. No current-density check of the
+       ring, the tub's straps and the cut array at the port has been run,
+       so the item stays open.
+     - tests/test_strays.py; cmti_high_rise_hot; open as
+       ``ortolan:review:L5``
 
 Found while drawing the top cell
 --------------------------------
@@ -806,33 +812,19 @@ Found while drawing the top cell
        and the balance is +0.08 % and -0.02 % at tt.
      - ccm_balance_set and ccm_balance_rst on the extracted cap_array
    * - K2
-     - The sign-off's RC extraction of the top cell writes each net's
-       capacitance as four equal lumps on four of its nodes, picked in the
-       order of the node names and not where the capacitance lies. The
-       tub's 2.3 pF to the substrate went to four VDDH nodes, two of them
-       pfet body terminals 137 and 275 ohm (effective) from the VDDH port
-       behind the tap contacts and the well, and an extraction of the same
-       layout in another run picked other body terminals. On that netlist
-       the hold bench at tt gave a static CMTI of 0 V/ns, 20 V/ns once
-       the rings had 2 um of met1 and met2 and 50 V/ns with the n-tap lines
-       below the rows, against 100 V/ns on the schematic and 200 V/ns on
-       the own extraction. Without the tub's lumps the first layout gave
-       30 V/ns.
-     - the full RC extraction cannot show whether the own extraction is
-       fair, and no netlist of the project shows the real lateral drop in
-       the tub
-     - Reported as a fault of the sign-off's extraction. A hand
-       calculation (0.12 fF/um2 of junction, 2.2 kohm/sq of deep n-well,
-       tap lines s apart: drop J R s2 / 8) gives 66 mV at 20 V/ns for taps
-       every 10 um and 0.26 V for every 20 um. Every point of the drawn
-       tub lies within 19.9 um of a contacted n-tap, so the interior
-       p-well regions may move by 0.5 to 1.1 V at 20 V/ns while the pfet
-       bodies beside the taps see little. n-tap lines below every row whose
-       nfets face a gap now keep the floor under the nfets within about
-       8 um of a tap; the empty parts of the tub still lie up to 20 um from
-       one.
-     - the comparison of doc/reports/extracted.md; open as
-       ``ortolan:review:L1`` (tool) and ``ortolan:review:K2``
+     - The own extraction was Magic's capacitance alone, with VDDH one
+       node, so no netlist of the project carried the tub's charging
+       current through the rails and wells. The sign-off's RC extraction,
+       which does, flipped a high latch in a rising 20 V/ns ramp at
+       ff_1v60_125c and tt_rchigh_1v60_125c, and so did the same netlist
+       with the tub's capacitance spread evenly over the VDDH network.
+     - cmti_static passed falsely
+     - The own extraction keeps the resistance of the rails and wells
+       with the tub's capacitance spread over the VDDH network (the
+       circuit's mend is K5). Its DC solution at 20 V/ns puts the pfet
+       bodies 0.2 to 0.37 V below the port.
+     - the hold rows and cmti_high_rise_hot on the own extraction; the
+       drops of doc/reports/extracted.md
    * - K3
      - The sign-off writes a probe of an inner net as the flat name of
        the extracted netlist (v(xdut.xset_set1)), and the readers of the
@@ -847,6 +839,21 @@ Found while drawing the top cell
      - any capacitance written in aF read 1e18 times too large
      - The prefix is read.
      - tests/test_cost.py, tests/test_strays.py
+   * - K5
+     - The tub's current dropped comp_input's VDDH rail below the paths';
+       the copies fell short.
+     - cmti_static below 20 V/ns
+     - Body lines and tub straps apart from the supply.
+     - cmti_high_rise_hot
+   * - K6
+     - At 200 V/ns the tub's 0.5 A drops the pfet bodies by volts below
+       their sources, and ngspice's steps collapsed at the start of that
+       ramp in 5 of 118 hold runs on the own extraction.
+     - a forward-biased source junction injects into the substrate at the
+       highest slews
+     - None yet. The hold ladder ends at 150 V/ns, above the stretch row.
+       Wider body lines and more n-tap lines would lower the drop.
+     - open as ``ortolan:review:K6``
 
 Review of the top-cell plan
 ---------------------------
@@ -865,51 +872,50 @@ with the measurements above), and did hand calculations only.
      - Fix or reason for none
      - Covered by
    * - P1
-     - Every row runs on a capacitance-only extraction that gives 200
-       V/ns at tt where the full RC extraction gives 0 V/ns and the
-       schematic 100 V/ns.
+     - Every row ran on a capacitance-only extraction, on which VDDH is one
+       node and the tub's current crosses no metal.
      - cmti_static, cmti_static_mc and the stretch row could pass falsely
-     - The full extraction's figure comes from its placement of the
-       lumps (K2), so it cannot judge the own one. The own extraction
-       keeps Magic's capacitance, which the schematic lacks, and that
-       capacitance slows the glitches on the decision nodes.
-     - open as ``ortolan:review:L1`` (tool)
+     - The rows run on the extraction with the rails' and wells'
+       resistance. Its fairness above the binding rows is open (L1).
+     - every hold and transfer row of the sign-off run; open as
+       ``ortolan:review:L1``
    * - P2
      - With the rails and wells resistive and the signal nets' resistance
        dropped, the full extraction gave 10 V/ns, so wire resistance
        seemed to cost a factor of seven.
      - cmti_static_stretch could pass falsely
-     - Dropping the signal nets' resistance moved the figure by one
-       ladder step (0 to 10 V/ns) on that netlist. The rest follows the
-       lumps of K2. No own RC netlist with the capacitance where it lies
-       exists yet.
-     - open as ``ortolan:review:K2``
+     - The own extraction drops the signal nets' resistance and keeps that
+       of the rails and wells. At ff_1v60_125c and tt_rchigh_1v60_125c it
+       gives 50 and 30 V/ns where the sign-off's extraction, with every
+       net's resistance, gives 20 V/ns (L1).
+     - cmti_high_rise_hot; open as ``ortolan:review:L1``
    * - P3
      - The tub carries 2.3 pF times the slew: 46 mA at 20 V/ns and
        0.46 A at 200 V/ns.
      - cmti_static, cmti_dynamic and pwm_missed through body and well
        bounce
-     - The hand calculation of K2 bounds the lateral drop by the n-tap
-       spacing. Denser n-tap lines are not drawn.
-     - open as ``ortolan:review:K2``
+     - The tub's current flows in the tub's own metal, apart from the
+       supply, and the extraction carries it through the rails and wells.
+       It forward-biases the pfet bodies instead (finding K5).
+     - cmti_static and cmti_high_rise_hot on the own extraction
    * - P4
      - The pfet n-wells merge with the deep n-well, so part of the tub's
        current returns through the device VDDH rails, whatever strap feeds
        the ring. The rings were 0.5 um of met1.
      - supply and body bounce
-     - The ring's own strap keeps only the ring's share off the device
-       rails, which doc/ccls_rx.rst now states. The rings carry 2 um of
-       met1 and met2 (1 um on the p+ ring). No current-density check of
-       the rings at 0.46 A has been run.
-     - open as ``ortolan:review:K2``
+     - The pfet rows' taps sit on body lines of their own, which join the
+       tub's straps and the n-well ring, and the supply rails meet that
+       metal only at the port. The current-density check is open (L5).
+     - tests/test_rows.py and tests/test_top_cell.py (body lines apart from
+       the rails, on the tub's straps); cmti_high_rise_hot
    * - P5
      - If the wells lag the port by the lumps' time constants (267 to
        480 ps), a top-plate net's capacitance to a well acts as a low-side
        stray.
      - cmti_static through the residual
-     - None. The time constants are those of the lumps of K2. The deep
-       n-well's own RC time between taps 20 um apart is about 10 ps.
-     - the hand calculation of K2
+     - None. The deep n-well's own RC time between taps 20 um apart is
+       about 10 ps, and the own extraction carries the wells' resistance.
+     - the hold rows on the own extraction
    * - P6
      - The balance is judged on the array cell alone, which leaves out
        any stray that the top cell adds to the top-plate nets.

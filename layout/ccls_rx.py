@@ -46,6 +46,13 @@ BUS_GAP_UM = 1.00
 TAP_LINE_UM = 1.50
 TAP_LINE_CLEAR_UM = 0.50
 TAP_LINE_METAL_UM = 0.70
+FEED_UM = 4.00
+FEED_OVER_RING_UM = 0.80
+FEED_CUT_PITCH_UM = 0.50
+FEED_CUT_MARGIN_UM = 0.30
+BRIDGE_UM = 1.00
+BRIDGE_PITCH_UM = 8.0
+BRIDGE_END_UM = 3.0
 
 # tub and rings, measured out from the box of everything inside the tub
 TAP_UM = 0.50
@@ -73,6 +80,7 @@ class Instance:
     trans: db.DTrans
     pins: dict = field(default_factory=dict)
     rails: list = field(default_factory=list)
+    bodies: list = field(default_factory=list)
     metal3: db.Region = None
     metal4: db.Region = None
 
@@ -128,7 +136,7 @@ def cell_pins(cell):
 
 
 def find_rails(instance):
-    """The labelled supply rails of the cell, as (net, box) in the top cell's frame."""
+    """The labelled supply rails and the pfet rows' body lines of the cell, in the top cell's frame."""
     layout = instance.cell.layout()
     metal1 = instance.cell.shapes(geometry.layer(layout, "met1"))
     width = instance.cell.dbbox().width()
@@ -137,11 +145,15 @@ def find_rails(instance):
               if shape.is_text()]
     for shape in metal1.each():
         box = shape.dbbox()
-        if box.width() < width - 0.01 or abs(box.height() - rows.RAIL_UM) > 0.01:
+        if box.width() < width - 0.01:
             continue
         nets = {net for net, point in labels if box.contains(point)}
-        if len(nets) == 1:
+        if len(nets) != 1:
+            continue
+        if abs(box.height() - rows.RAIL_UM) < 0.01:
             instance.rails.append((nets.pop(), instance.trans * box))
+        elif abs(box.height() - rows.BODY_UM) < 0.01:
+            instance.bodies.append(instance.trans * box)
 
 
 # floorplan
@@ -434,14 +446,13 @@ LEFT = ("xset", "xcomp", "xbias")
 
 
 def strap_boxes(contents, low, high):
-    """The side straps, VSSH inside and VDDH outside, on both sides."""
+    """The side straps on both sides: VSSH inside, then the VDDH supply, then the tub's own."""
     straps = {}
     for side, edge, sign in (("left", contents.left, -1), ("right", contents.right, 1)):
-        inner = edge + sign * SIDE_GAP_UM
-        outer = inner + sign * (STRAP_UM + STRAP_GAP_UM)
-        for net, start in (("VSSH", inner), ("VDDH", outer)):
+        for index, name in enumerate(("VSSH", "VDDH", "tub")):
+            start = edge + sign * (SIDE_GAP_UM + index * (STRAP_UM + STRAP_GAP_UM))
             end = start + sign * STRAP_UM
-            straps[(side, net)] = db.DBox(min(start, end), low, max(start, end), high)
+            straps[(side, name)] = db.DBox(min(start, end), low, max(start, end), high)
     return straps
 
 
@@ -463,6 +474,19 @@ def route_supplies(top, plan, straps, buses):
             for offset in (-0.3, 0.3):
                 rows.via_stack(top, x + offset, y, "met3")
 
+        # the body lines reach the tub's straps, which carry the tub's charging current
+        # to the port apart from the supply
+        for body in instance.bodies:
+            strap = straps[(side, "tub")]
+            x = strap.center().x
+            y = body.center().y
+            if side == "left":
+                rows.draw(top, "met1", db.DBox(x, body.bottom, body.left + 1.0, body.top))
+            else:
+                rows.draw(top, "met1", db.DBox(body.right - 1.0, body.bottom, x, body.top))
+            for offset in (-0.3, 0.3):
+                rows.via_stack(top, x + offset, y, "met3")
+
     # the buses join both sides over the top row
     for net, box in buses.items():
         rows.draw(top, "met4", box)
@@ -476,9 +500,9 @@ def route_supplies(top, plan, straps, buses):
 # tub and rings
 
 def tap_lines(top, plan, straps):
-    """An n-tap line on VDDH below each row whose nfets face the gap under it."""
+    """An n-tap line on the tub's straps below each row whose nfets face the gap under it."""
     rows_y = [0.0, plan.gaps["lower"][1], plan.gaps["upper"][1]]
-    left, right = straps[("left", "VDDH")], straps[("right", "VDDH")]
+    left, right = straps[("left", "tub")], straps[("right", "tub")]
     for row_y in rows_y:
         top_y = row_y - TAP_LINE_CLEAR_UM
         line = db.DBox(left.left, top_y - TAP_LINE_UM, right.right, top_y)
@@ -499,14 +523,14 @@ def tap_lines(top, plan, straps):
             rows.via_stack(top, strap.center().x, y, "met3")
 
 
-def tap_ring(top, box, implant, metal_um, width=TAP_UM, clear_of=()):
+def tap_ring(top, box, implant, metal_um, width=TAP_UM):
     for name, size in (("tap", width), ("li1", width), (implant, width + 2 * IMPLANT_UM),
                        ("met1", metal_um), ("met2", metal_um)):
         geometry.ring(top, name, box.left, box.bottom, box.right, box.top, size)
     for index, x, y in geometry.ring_points(box.left, box.bottom, box.right, box.top, width, CONTACT_PITCH_UM):
         geometry.square(top, "licon", x, y, LICON_UM)
         geometry.square(top, "mcon", x, y, MCON_UM)
-        if index % 2 == 0 and all(abs(x - cx) + abs(y - cy) > 1.2 for cx, cy in clear_of):
+        if index % 2 == 0:
             geometry.square(top, "via", x, y, rows.VIA1_CUT_UM)
 
 
@@ -524,18 +548,34 @@ def draw_tub(top, contents, straps, buses, port_x):
     middle = NWELL_INNER_UM + NWELL_WIDTH_UM / 2
     ring = contents.enlarged(middle, middle)
     geometry.ring(top, "nwell", ring.left, ring.bottom, ring.right, ring.top, NWELL_WIDTH_UM)
-    offsets = (-0.5, 0.0, 0.5)
-    tap_ring(top, ring, "nsdm", NWELL_METAL_UM, clear_of=[(port_x + offset, ring.top) for offset in offsets])
+    tap_ring(top, ring, "nsdm", NWELL_METAL_UM)
     tub = contents.enlarged(DNWELL_EDGE_UM, DNWELL_EDGE_UM)
     rows.draw(top, "dnwell", tub)
 
-    # the ring's own strap from the VDDH port
+    # the tub's straps join the ring over the p+ ring
+    for side, x_ring in (("left", ring.left), ("right", ring.right)):
+        strap = straps[(side, "tub")]
+        count = int((strap.height() - 2 * BRIDGE_END_UM) // BRIDGE_PITCH_UM) + 1
+        for index in range(count):
+            y = strap.bottom + BRIDGE_END_UM + index * BRIDGE_PITCH_UM
+            x_strap = strap.center().x
+            rows.draw(top, "met3", db.DBox(min(x_strap, x_ring) - 0.4, y - BRIDGE_UM / 2, max(x_strap, x_ring) + 0.4, y + BRIDGE_UM / 2))
+            for offset in (-0.25, 0.25):
+                geometry.square(top, "via2", x_ring, y + offset, rows.VIA2_CUT_UM)
+
+    # the ring's own strap from the VDDH port lands on an array of cuts, because the
+    # whole of the tub's charging current passes there
     bus = buses["VDDH"]
-    rows.draw(top, "met4", db.DBox(port_x - STRAP_UM / 2, bus.center().y, port_x + STRAP_UM / 2, ring.top + 0.40))
-    for offset in offsets:
-        rows.via_stack(top, port_x + offset, ring.top, "met4")
-    for name in ("met2", "met3"):
-        rows.draw(top, name, db.DBox(port_x + offsets[0] - 0.25, ring.top - 0.25, port_x + offsets[-1] + 0.25, ring.top + 0.25))
+    half = FEED_UM / 2
+    rows.draw(top, "met4", db.DBox(port_x - half, bus.center().y, port_x + half, ring.top + FEED_OVER_RING_UM))
+    rows.draw(top, "met3", db.DBox(port_x - half, ring.top - FEED_OVER_RING_UM, port_x + half, ring.top + FEED_OVER_RING_UM))
+    columns = int((FEED_UM - 2 * FEED_CUT_MARGIN_UM) // FEED_CUT_PITCH_UM) + 1
+    for column in range(columns):
+        x = port_x - (columns - 1) * FEED_CUT_PITCH_UM / 2 + column * FEED_CUT_PITCH_UM
+        for row in (-1, 0, 1):
+            y = ring.top + row * FEED_CUT_PITCH_UM
+            geometry.square(top, "via2", x, y, rows.VIA2_CUT_UM)
+            geometry.square(top, "via3", x, y, rows.VIA3_CUT_UM)
     return ring.enlarged(NWELL_WIDTH_UM / 2, NWELL_WIDTH_UM / 2), tub
 
 

@@ -50,8 +50,9 @@ proc read_layout {gds cell} {
         error "$gds holds no cell $cell"
     }
     load $cell
-    flatten ${cell}_flat
-    load ${cell}_flat
+    if {[llength [cellname list children $cell]] > 0} {
+        error "$cell of $gds holds subcells; extract reads the flat cell that python3 -m layout.flat writes"
+    }
     select top cell
     expand
 }
@@ -84,14 +85,15 @@ proc extract_rc {resistance tolerance} {
     ext2spice -o magic.spice
 }
 
-# Magic names the subcircuit after the flattened cell and lists every label as a
-# port, so the header is written again with the schematic's ports in its order.
-# Its trailing $ comments are dropped because netgen reads them as elements.
+# Magic lists every label as a port, so the header is written again with the
+# schematic's ports in its order. Its trailing $ comments are dropped because
+# netgen reads them as elements, except the FLOATING tags of a resistance run,
+# which ortolan.parasitics reads as the weights of the rails' nodes.
 proc write_netlist {cell ports resistance tolerance path} {
     if {![file isfile magic.spice]} {
         error "Magic wrote no netlist of $cell"
     }
-    if {$resistance ne "none" && ![file isfile ${cell}_flat.res.ext]} {
+    if {$resistance ne "none" && ![file isfile $cell.res.ext]} {
         error "Magic wrote no resistance network of $cell"
     }
     set found [lrange [subcircuit_line magic.spice] 2 end]
@@ -118,7 +120,9 @@ proc write_netlist {cell ports resistance tolerance path} {
             set inside 0
         } elseif {$inside} {
             set header 0
-            regsub {\s+\$.*$} $line "" line
+            if {$resistance eq "none" || ![regexp {\$ \*\*FLOATING\s*$} $line]} {
+                regsub {\s+\$.*$} $line "" line
+            }
             lappend body $line
         }
     }
@@ -151,7 +155,7 @@ if {[catch {
         set ports [schematic_ports $cell [file normalize [setting SCHEMATIC $root/build/netlist/$cell.spice]]]
     }
 
-    set folder $root/build/pex/$cell
+    set folder $root/build/pex/$cell/$resistance
     file mkdir $folder
     cd $folder
     foreach old [glob -nocomplain *.ext magic.spice] {

@@ -20,6 +20,12 @@ TAP_LENGTH_UM = 0.60
 # diffusion; an island every 5 um keeps the rail's mesh small after extraction
 TAP_PITCH_UM = 5.0
 IMPLANT_OVER_TAP_UM = 0.125
+# a pfet row's n-well taps sit on a body line of their own beyond the rail, so that the
+# tub's charging current reaches the port without crossing the rail that feeds the sources
+BODY_GAP_UM = 0.30
+BODY_UM = 0.60
+BODY_CENTRE_UM = -(BODY_GAP_UM + BODY_UM / 2)
+NWELL_OVER_TAP_UM = 0.20
 DEVICE_START_UM = TAP_CENTRE_UM + TAP_UM / 2 + IMPLANT_OVER_TAP_UM + 0.10
 STACK_GAP_UM = 1.20
 CELL_MARGIN_UM = 0.80
@@ -688,18 +694,29 @@ def draw_rail(top, trans, row, left, right, taps):
     draw(top, "met1", trans * db.DBox(left, 0, right, RAIL_UM))
     if not taps:
         return
+    centre = TAP_CENTRE_UM
+    if row.polarity == "pfet":
+        centre = BODY_CENTRE_UM
+        draw(top, "met1", trans * db.DBox(left, centre - BODY_UM / 2, right, centre + BODY_UM / 2))
     implant = TAP_IMPLANT[row.polarity]
     count = max(1, int((right - left - 2 * CELL_MARGIN_UM) / TAP_PITCH_UM) + 1)
     span = (count - 1) * TAP_PITCH_UM
     start = geometry.snap((left + right - span) / 2)
     for index in range(count):
         x = start + index * TAP_PITCH_UM
-        tap = centred(x, TAP_CENTRE_UM, TAP_LENGTH_UM, TAP_UM)
+        tap = centred(x, centre, TAP_LENGTH_UM, TAP_UM)
         draw(top, "tap", trans * tap)
         draw(top, implant, trans * tap.enlarged(IMPLANT_OVER_TAP_UM, IMPLANT_OVER_TAP_UM))
-        draw(top, "li1", trans * centred(x, TAP_CENTRE_UM, LICON_UM + 0.16, LICON_UM))
-        draw(top, "licon", trans * centred(x, TAP_CENTRE_UM, LICON_UM, LICON_UM))
-        draw(top, "mcon", trans * centred(x, TAP_CENTRE_UM, MCON_UM, MCON_UM))
+        draw(top, "li1", trans * centred(x, centre, LICON_UM + 0.16, LICON_UM))
+        draw(top, "licon", trans * centred(x, centre, LICON_UM, LICON_UM))
+        draw(top, "mcon", trans * centred(x, centre, MCON_UM, MCON_UM))
+
+
+def body_box(row, left, right):
+    """The body line of a pfet row in its own frame, None for an nfet row."""
+    if row.polarity != "pfet":
+        return None
+    return db.DBox(left, BODY_CENTRE_UM - BODY_UM / 2, right, BODY_CENTRE_UM + BODY_UM / 2)
 
 
 def draw_nwell(top, placed, left, right):
@@ -711,7 +728,8 @@ def draw_nwell(top, placed, left, right):
             box = db.DTrans(element.offset) * element.orient * dbox(wells.bbox())
             reach = max(reach, box.top)
     if reach:
-        draw(top, "nwell", placed.frame * db.DBox(left, 0, right, reach))
+        bottom = BODY_CENTRE_UM - TAP_UM / 2 - NWELL_OVER_TAP_UM if placed.row.polarity == "pfet" else 0
+        draw(top, "nwell", placed.frame * db.DBox(left, bottom, right, reach))
 
 
 def via_stack(top, x, y, upper):
@@ -763,8 +781,12 @@ def build(cell, sizes, schematic, folder):
     placed, channels, base = [], [], 0.0
     for index, (lower_row, lower, upper_row, upper, pins, drops) in enumerate(pairs):
         if placed:
+            # two nfet rows share their rail, two pfet rows their body line
             shared = placed[-1].row.rail == lower_row.rail
-            base = placed[-1].frame.disp.y - (RAIL_UM if shared else -STACK_GAP_UM)
+            if shared and lower_row.polarity == "pfet":
+                base = placed[-1].frame.disp.y - 2 * BODY_CENTRE_UM
+            else:
+                base = placed[-1].frame.disp.y - (RAIL_UM if shared else -STACK_GAP_UM)
         joins = [(net, x, 0.0, "link") for net, x in links.items() if any(pin[0] == net for pin in pins)]
         tracks, count = assign_tracks(pins + joins + drops)
         below = Placed(lower_row, lower, db.DTrans(0, False, 0, base), row_extent(lower))
@@ -794,10 +816,13 @@ def build(cell, sizes, schematic, folder):
             for name, shape in element.shapes:
                 draw(top, name, shift * shape)
 
-    # rails, shared where two rows of one rail meet
+    # rails, and where two rows of one rail meet, one rail or body line between them
     for index, entry in enumerate(placed):
         shared_below = index % 2 == 0 and index > 0 and placed[index - 1].row.rail == entry.row.rail
-        draw_rail(top, entry.frame, entry.row, left, right, taps=not shared_below)
+        if shared_below and entry.row.polarity == "pfet":
+            draw(top, "met1", entry.frame * db.DBox(left, 0, right, RAIL_UM))
+        else:
+            draw_rail(top, entry.frame, entry.row, left, right, taps=not shared_below)
         draw_nwell(top, entry, left, right)
     for lower, upper in zip(placed[::2], placed[1::2]):
         if lower.row.polarity == upper.row.polarity == "pfet":
@@ -828,6 +853,14 @@ def build(cell, sizes, schematic, folder):
     for net, (name, box) in {**port_shapes, **probe_shapes}.items():
         centre = box.center()
         geometry.label(top, name, geometry.snap(centre.x), geometry.snap(centre.y), net, PIN_UM)
+
+    # each body line is a labelled piece of VDDH, joined to the others in the top cell
+    for index, entry in enumerate(placed):
+        box = body_box(entry.row, left, right)
+        if box is None or (index % 2 == 0 and index > 0 and placed[index - 1].row.rail == entry.row.rail):
+            continue
+        centre = (entry.frame * box).center()
+        geometry.label(top, "met1", geometry.snap(centre.x), geometry.snap(centre.y), entry.row.rail, PIN_UM)
     return Built(layout, top, port_shapes, probe_shapes)
 
 

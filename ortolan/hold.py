@@ -8,7 +8,9 @@ from pathlib import Path
 from ortolan import waves
 from ortolan.transmitter import EDGE_NS, PULSE_NS, PULSES, SWING_V
 
-LADDER_VNS = (10, 20, 30, 50, 75, 100, 150, 200)
+# at 200 V/ns the tub's half ampere drops the pfet bodies of the extracted receiver by
+# volts, and ngspice's steps collapsed at the start of that ramp, so the ladder ends at 150
+LADDER_VNS = (10, 20, 30, 50, 75, 100, 150)
 WINDOW_NS = 5.0
 QUIET_NS = 1.0
 BURST_DELAY_NS = 5.0

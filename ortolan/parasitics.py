@@ -4,6 +4,7 @@ import re
 import sys
 from pathlib import Path
 
+from ortolan import rails
 from ortolan.cost import CostError, spice_number
 
 GEOMETRY = ("w", "l", "ad", "as", "pd", "ps")
@@ -177,6 +178,15 @@ def canonical(body):
     return lines
 
 
+def with_rails(netlist, path, resistance, short_ohm):
+    """The netlist with the rails' resistor networks of a resistance run of the same layout."""
+    lines = rails.combine(rails.read(netlist.body, path), rails.read(read(resistance).body, resistance),
+                          short_ohm=short_ohm)
+    note = (f"* the rails {' '.join(rails.RAILS)} keep their resistance from {resistance}, "
+            f"resistors under {short_ohm:g} ohm shorted")
+    return dataclasses.replace(netlist, before=[*netlist.before, note], body=list(enumerate(lines, 1)))
+
+
 def write(netlist, body, path):
     lines = [*netlist.before, netlist.header, *body, netlist.footer, *netlist.after]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -184,19 +194,26 @@ def write(netlist, body, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ortolan.parasitics",
-                                     description="merge the parallel fingers of a flat extracted netlist")
+                                     description="merge the parallel fingers of a flat extracted netlist, "
+                                                 "and keep the resistance of its rails from a second run")
     parser.add_argument("netlist", help="flat netlist with one .subckt")
     parser.add_argument("out", help="netlist written")
+    parser.add_argument("--resistance", help="a resistance run of the same layout, whose rails keep their resistance")
+    parser.add_argument("--short-ohm", type=float, default=rails.SHORT_OHM, help="rail resistors shorted below this")
     arguments = parser.parse_args(argv)
 
     try:
         netlist = read(arguments.netlist)
+        if arguments.resistance:
+            netlist = with_rails(netlist, arguments.netlist, arguments.resistance, arguments.short_ohm)
         body, fingers, instances = merge(netlist, arguments.netlist)
-    except ParasiticsError as error:
+    except (ParasiticsError, rails.RailError) as error:
         print(f"parasitics: {error}", file=sys.stderr)
         return 1
-    write(netlist, canonical(body), arguments.out)
-    print(f"parasitics: {fingers} fingers in {instances} instances")
+    body = canonical(body)
+    write(netlist, body, arguments.out)
+    counts = {letter: sum(1 for line in body if line[0] == letter) for letter in "RC"}
+    print(f"parasitics: {fingers} fingers in {instances} instances, {counts['R']} resistors, {counts['C']} capacitors")
     return 0
 
 

@@ -76,8 +76,9 @@ def test_ladder_runs_out(tmp_path):
     write_waves(tmp_path)
     code, figures, notes = measure(tmp_path)
     assert code == 0
-    assert [figures[name] for name in CASE_NAMES] == [200] * 4
-    assert figures["cmti_static_vns"] == 200
+    top = hold.LADDER_VNS[-1]
+    assert [figures[name] for name in CASE_NAMES] == [top] * 4
+    assert figures["cmti_static_vns"] == top
     assert sum("ladder ran out" in note for note in notes) == 2
 
 
@@ -88,7 +89,7 @@ def test_first_step_fails(tmp_path):
     assert code == 0
     assert figures["cmti_high_rise_vns"] == 0
     assert figures["cmti_high_fall_vns"] == 0
-    assert figures["cmti_low_rise_vns"] == 200
+    assert figures["cmti_low_rise_vns"] == hold.LADDER_VNS[-1]
     assert figures["cmti_static_vns"] == 0
     assert any("fall case of the high state was not tested past 0 V/ns" in note for note in notes)
 
@@ -220,4 +221,4 @@ def test_flattened_probe_names(tmp_path, header, accepted):
         path.write_text("\n".join([" ".join(names), *lines[1:]]) + "\n")
     code, figures, _ = measure(tmp_path)
     assert (code == 0) == accepted
-    assert (figures.get("cmti_static_vns") == 200) == accepted
+    assert (figures.get("cmti_static_vns") == hold.LADDER_VNS[-1]) == accepted

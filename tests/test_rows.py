@@ -143,7 +143,8 @@ def test_each_port_shape_is_on_its_layer_and_holds_its_label(inverter):
         shape = db.Region(to_dbu * box)
         assert (shape - matching.flat(layout, top, name)).is_empty(), net
 
-        texts = [text for text in matching.flat(layout, top, name, geometry.LABELS, db.Texts).each() if text.string == net]
+        texts = [text for text in matching.flat(layout, top, name, geometry.LABELS, db.Texts).each()
+                 if text.string == net and box.contains(db.DPoint(text.x * layout.dbu, text.y * layout.dbu))]
         assert len(texts) == 1, net
         point = db.DPoint(texts[0].x * layout.dbu, texts[0].y * layout.dbu)
         assert box.contains(point), net
@@ -151,6 +152,26 @@ def test_each_port_shape_is_on_its_layer_and_holds_its_label(inverter):
         pins = db.Region(layout.begin_shapes(top, geometry.layer(layout, name, geometry.PINS)))
         pin = pins.interacting(db.Region(to_dbu * db.DBox(point, point).enlarged(0.001, 0.001)))
         assert pin.count() == 1 and (pin - shape).is_empty(), net
+
+
+def test_pfet_taps_sit_on_a_labelled_body_line_apart_from_the_rail(inverter):
+    built, path = inverter
+    layout, top = matching.read_top(path)
+    metal = matching.flat(layout, top, "met1").merged()
+    labels = [db.Point(text.x, text.y) for text in matching.flat(layout, top, "met1", geometry.LABELS, db.Texts).each()
+              if text.string == "VDDH"]
+    assert len(labels) == 2
+    pieces = [metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1))) for point in labels]
+    assert all(piece.count() == 1 for piece in pieces)
+    rail = db.Region(db.CplxTrans(layout.dbu).inverted() * built.ports["VDDH"][1])
+    body = [piece for piece in pieces if (piece & rail).is_empty()]
+    assert len(body) == 1
+
+    ntaps = matching.flat(layout, top, "tap") & matching.flat(layout, top, "nsdm")
+    assert not ntaps.is_empty()
+    contacts = matching.flat(layout, top, "mcon")
+    assert (contacts.interacting(ntaps) - body[0]).is_empty()
+    assert (contacts.interacting(ntaps) & rail).is_empty()
 
 
 def test_two_builds_write_the_same_bytes(device_folder, tmp_path):

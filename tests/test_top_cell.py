@@ -53,3 +53,32 @@ def test_a_tap_ring_closes_on_every_layer():
         assert region.count() == 1
         polygon = next(iter(region.each()))
         assert polygon.holes() == 1
+
+
+def test_the_tub_strap_lies_outside_both_supply_straps():
+    straps = ccls_rx.strap_boxes(db.DBox(0, 0, 100, 50), -5.0, 60.0)
+    assert straps[("left", "tub")].right < straps[("left", "VDDH")].left < straps[("left", "VSSH")].left
+    assert straps[("right", "tub")].left > straps[("right", "VDDH")].right > straps[("right", "VSSH")].right
+
+
+@pytest.mark.parametrize("name", ["xset", "xrst"])
+def test_a_body_line_reaches_the_tub_strap_and_a_rail_the_supply_strap(name):
+    layout = db.Layout()
+    layout.dbu = geometry.DBU_UM
+    top = layout.create_cell("top")
+    instance = ccls_rx.Instance(name, layout.create_cell("blank"), db.DTrans())
+    instance.rails = [("VDDH", db.DBox(0, 20.0, 100, 21.0))]
+    instance.bodies = [db.DBox(0, 21.3, 100, 21.9)]
+    plan = ccls_rx.Plan({name: instance}, lane_x_um=0.0, gaps={})
+    straps = ccls_rx.strap_boxes(db.DBox(0, 0, 100, 50), -5.0, 60.0)
+    buses = {"VSSH": db.DBox(-3, 55, 103, 56.5), "VDDH": db.DBox(-5, 57.5, 105, 59)}
+    ccls_rx.route_supplies(top, plan, straps, buses)
+
+    side = "left" if name in ccls_rx.LEFT else "right"
+    cuts = db.Region(top.begin_shapes_rec(geometry.layer(layout, "via2")))
+    for strap, line in ((straps[(side, "VDDH")], instance.rails[0][1]), (straps[(side, "tub")], instance.bodies[0])):
+        band = db.DBox(strap.left, line.bottom, strap.right, line.top).to_itype(layout.dbu)
+        assert cuts.interacting(db.Region(band)).count() == 2
+    for strap, line in ((straps[(side, "VDDH")], instance.bodies[0]), (straps[(side, "tub")], instance.rails[0][1])):
+        band = db.DBox(strap.left, line.bottom, strap.right, line.top).to_itype(layout.dbu)
+        assert cuts.interacting(db.Region(band)).is_empty()

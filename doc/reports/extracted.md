@@ -2,37 +2,68 @@
 
 The rows of the whole receiver are judged on the project's own extraction
 of the top cell, build/pex/ccls_rx.spice, which `make pex` writes from
-build/gds/ccls_rx.gds. layout/extract.tcl flattens the top cell in Magic
-and extracts it with every capacitance, coupling and to the substrate, and
-no wire resistance, and `python3 -m ortolan.parasitics` writes every set of
-parallel fingers as one instance with m and mult equal to the finger count
-(405 fingers in 161 instances, 628 capacitors). The sign-off checks that
-this netlist matches the schematic and holds Magic's capacitance (pex:
-5180 fF of wiring). Unless a table says otherwise, the figures come from
-the sign-off run of `.ci/run` at commit 57b0aa8 on a clean clone (25 min
-31 s for the whole of CI on eight cores).
+build/gds/ccls_rx.gds in four steps.
+
+1. `python3 -m layout.flat` flattens the top cell with KLayout and keeps only
+   the top cell's own labels. Magic's resistance extraction crashes on a
+   cell that Magic flattened, and on subcell labels that name two nets
+   alike (A1 of both paths).
+2. layout/extract.tcl extracts the flat cell twice with Magic: once with
+   every capacitance, coupling and to the substrate, and no resistance, and
+   once with `extresist`, which writes the resistor networks of the
+   labelled nets.
+3. `python3 -m ortolan.parasitics` (ortolan/rails.py) takes the devices and
+   every capacitor from the first run. VDDH and VSSH keep their resistor
+   networks from the second run, rails and wells alike. Resistors under
+   0.05 ohm are shorted, because the tub's whole charging current drops less
+   than 2.5 mV across one, and every node that is neither a device terminal
+   nor a port is eliminated exactly (star to mesh) wherever that adds no
+   resistor. Every other net is one node.
+4. The tub's capacitance to the substrate, which the first run puts on the
+   VDDH port, is spread over the VDDH nodes in proportion to the capacitance
+   that the second run gives each node. A lump on the port would cross no
+   metal and hide the drop of the rails.
+
+The netlist holds 430 instances (405 transistor fingers and 25 capacitor
+units), 8088 resistors (VDDH 1006, VSSH 7082) and 1205 capacitors. No fingers
+merge, because each finger's rail terminals are nodes of their own. The
+sign-off checks that the netlist matches the schematic and holds Magic's
+capacitance (pex: 5180 fF of wiring). The sign-off runs ngspice with the
+KLU solver on every bench (signoff/ccls_rx.toml): on the hold bench at
+ff_1v60_125c it took 1 min 54 s against 3 min 47 s for ngspice's own
+solver, and the waves of the two runs differed by at most 0.2 uV.
+
+Unless a table says otherwise, the figures come from the sign-off run of
+the working tree on top of commit 8c5e57b that this report was committed
+with (`signoff run signoff/ccls_rx.toml`, 40 min 53 s of wall time and
+264 min of processor time on eight cores).
 
 ## Rows on the extracted receiver
 
 The whole receiver's rows run on the own extraction. The own rows of the
 capacitor array, the path at rest and the bias cells run on those cells as
 the sign-off extracts them. The schematic column comes from `signoff sim
-signoff/ccls_rx.toml BENCH --schematic` for every bench of the same tree.
+signoff/ccls_rx.toml BENCH --schematic` for every bench of the tree of
+commit 57b0aa8, whose sizing is the present one, with the hold ladder then
+reaching 200 V/ns. The schematic figures of cmti_high_rise_hot come from `signoff sim
+signoff/ccls_rx.toml hold --corner C --schematic --samples 0` of the
+present tree.
 
 | Row | Limit | Extracted: worst (where) | Schematic: worst (where) | On the extracted receiver |
 |---|---|---|---|---|
-| delay | at most 2.5 ns | 3.48 ns (ss_1v60_125c, vddl 1.6 V) | 0.871 ns (ss_1v60_125c, vddl 1.6 V) | missed at 15 of 38 |
-| cmti_static | at least 20 V/ns | 200 V/ns at every corner | 75 V/ns (ff_1v60_125c) | met |
-| cmti_static_mc | at least 20 V/ns, 40 samples at tt | 200 V/ns in every sample | 100 V/ns in every sample | met |
-| cmti_dynamic | at least 5 V/ns | 0 V/ns (tt, vddl 1.6 V) | 5 V/ns everywhere | missed at 37 of 38 |
-| iq | at most 300 uA | 216.6 uA (fs_1v98_125c) | 226.5 uA (fs_1v98_125c) | met |
+| delay | at most 2.5 ns | 3.61 ns (ss_1v60_125c, vddl 1.6 V) | 0.871 ns (ss_1v60_125c, vddl 1.6 V) | missed at 18 of 38 |
+| cmti_static | at least 20 V/ns | 30 V/ns (ff_1v60_m40c, tt_rchigh_1v60_125c) | 75 V/ns (ff_1v60_125c) | met |
+| cmti_static_mc | at least 20 V/ns, 40 samples at tt | 50 V/ns in every sample | 100 V/ns in every sample | met |
+| cmti_dynamic | at least 5 V/ns | 0 V/ns (tt, vddl 1.6 V) | 5 V/ns everywhere | missed at 36 of 38 |
+| iq | at most 300 uA | 215.5 uA (fs_1v98_125c) | 226.5 uA (fs_1v98_125c) | met |
 | pwm_missed | at most 0 | 0 everywhere | 0 everywhere | met |
-| cmti_static_stretch | at least 50 V/ns (stretch) | 200 V/ns at every corner | 75 V/ns (ff_1v60_125c) | met |
-| delay_stretch | at most 1.5 ns (stretch) | 3.48 ns (ss_1v60_125c, vddl 1.6 V) | 0.871 ns (ss_1v60_125c, vddl 1.6 V) | missed at 34 of 38 |
-| area_stretch | at most 20 000 um2 (stretch) | 27 744 um2 | | missed |
+| cmti_static_stretch | at least 50 V/ns (stretch) | 30 V/ns (ff_1v60_m40c, tt_rchigh_1v60_125c) | 75 V/ns (ff_1v60_125c) | missed at 2 of 19 |
+| delay_stretch | at most 1.5 ns (stretch) | 3.61 ns (ss_1v60_125c, vddl 1.6 V) | 0.871 ns (ss_1v60_125c, vddl 1.6 V) | missed at 35 of 38 |
+| area_stretch | at most 20 000 um2 (stretch) | 29 279 um2 | | missed |
 | rest_edges_set1 | at least 1 | 0 (ss_1v60_m40c, vddl 1.6 V) | 1 (ff_1v60_m40c, vddl 1.6 V) | missed at 12 of 38 |
-| rest_edges_set2 | at least 1 | 0 (ss_1v60_125c, vddl 1.98 V) | 1 (ff_1v60_m40c, vddl 1.6 V) | missed at 6 of 38 |
-| cmti_static_mc_hot | at least 20 V/ns, 40 samples at sf_1v98_125c | 200 V/ns in every sample | 75 V/ns (sample 2) | met |
+| rest_edges_set2 | at least 1 | 0 (ss_1v60_m40c, vddl 1.98 V) | 1 (ff_1v60_m40c, vddl 1.6 V) | missed at 10 of 38 |
+| cmti_static_mc_hot | at least 20 V/ns, 40 samples at sf_1v98_125c | 50 V/ns (37 samples; 75 V/ns in 3) | 75 V/ns (sample 2) | met |
+| cmti_high_rise_hot | at least 20 V/ns, rising ramps with the latch high at ff_1v60_125c and tt_rchigh_1v60_125c | 30 V/ns (tt_rchigh_1v60_125c); 50 V/ns at ff_1v60_125c | 75 V/ns at both | met |
 | ccm_balance_set | -1 to 1 % (cap_array) | +0.083 % (tt_rclow_1v98_m40c) | 0.00005 % (no strays) | met |
 | ccm_balance_rst | -1 to 1 % (cap_array) | -0.032 % (tt_rclow_1v98_m40c) | 0.00005 % (no strays) | met |
 | rest_det | at most 10 % (rx_path) | 0.021 % (ff_1v98_125c) | 0.019 % (ff_1v98_125c) | met |
@@ -40,69 +71,86 @@ signoff/ccls_rx.toml BENCH --schematic` for every bench of the same tree.
 | rest_set2 | at least 80 % (rx_path) | 92.75 % (ff_1v98_125c) | 92.88 % (ff_1v98_125c) | met |
 | bias_unit_n | 3.3 to 7.6 uA (bias) | 3.80 (ff_1v60_m40c) to 6.87 uA (fs_1v98_125c) | 3.50 (sf_1v60_m40c) to 7.23 uA (fs_1v98_125c) | met |
 | bias_unit_p | 3.3 to 7.6 uA (bias) | 3.80 (sf_1v60_m40c) to 6.76 uA (fs_1v98_125c) | 3.47 (sf_1v60_m40c) to 7.09 uA (fs_1v98_125c) | met |
-| por_margin_fast | at least 1 ns (por) | 3510 ns (sf_1v60_125c) | 3532 ns (fs_1v60_125c) | met |
-| por_margin_slow | at least 1 ns (por) | 1195 ns (ff_1v60_125c) | 1219 ns (ff_1v60_125c) | met |
+| por_margin_fast | at least 1 ns (por) | 3511 ns (sf_1v60_125c) | 3532 ns (fs_1v60_125c) | met |
+| por_margin_slow | at least 1 ns (por) | 1197 ns (ff_1v60_125c) | 1219 ns (ff_1v60_125c) | met |
 
 The capacitance of the drawn receiver slows its edge detection: the delay
 grows three to four times, and the detectors miss the edges of the dynamic
 ladder and some edges of the bursts at rest. The sizing was found on the
 schematic and takes no wiring capacitance into account, so these rows stay
-open. The same capacitance slows the decision nodes against a ramp, which
-is why the static CMTI climbs to the top of the hold ladder.
+open. The rails' resistance adds to it. The transfer bench on a
+capacitance-only netlist of the same layout, with VDDH and VSSH one node
+each (`python3 -m ortolan.parasitics build/pex/ccls_rx.c.spice OUT`
+without `--resistance`, run with `signoff sim` through a copy of the
+configuration at every corner), gave a delay of 3.48 ns at ss_1v60_125c
+with 15 of 38 over 2.5 ns, cmti_dynamic 5 V/ns at sf_1v98_m40c with vddl
+1.98 V alone, and no edge at rest in 12 cases of SET1 and 6 of SET2, which
+are the figures of the layout before its pfet rows got their body lines.
 
-## Comparison with the sign-off's RC extraction
+| Transfer rows | Capacitance only | Rails' and wells' resistance kept |
+|---|---|---|
+| delay, worst | 3.48 ns (ss_1v60_125c, vddl 1.6 V) | 3.61 ns (the same) |
+| delay over 2.5 ns | 15 of 38 | 18 of 38 |
+| cmti_dynamic at 5 V/ns | 1 of 38 | 2 of 38 (ff_1v98_m40c and sf_1v98_m40c, vddl 1.98 V) |
+| rest_edges_set1 at 0 | 12 of 38 | 12 of 38 |
+| rest_edges_set2 at 0 | 6 of 38 | 10 of 38 |
 
-The plan allowed the benches to run on an own extraction only if one
-comparison against the full RC extraction at the highest slew of the hold
-ladder showed it fair. The hold bench was run at tt on each netlist with
-`signoff sim ... hold --corner tt --samples 0` (the sign-off's RC
-extraction through a copy of the configuration without `extracted`).
+The static CMTI, which reached the top of the ladder (200 V/ns) at every
+corner on the capacitance-only extraction of the earlier layout (sign-off
+run of commit 57b0aa8), is 30 to 75 V/ns, and the high state is the weak
+one: a rising
+ramp flips it at the next step at every corner (doc/reports/hold.md, On the
+extracted receiver).
 
-| Netlist at tt | High state, rise and fall (V/ns) | Low state, rise and fall (V/ns) | iq (uA) | X excursion (V) | SET1 ramp peak (%) | SET2 ramp low (%) |
-|---|--:|--:|--:|--:|--:|--:|
-| schematic | 100, 100 | 100, 100 | 117.0 | 1.33 | 84.0 | 53.6 |
-| own extraction | 200, 200 | 200, 200 | 116.8 | 1.31 | 50.1 | 78.1 |
-| sign-off RC extraction, rings of 0.5 um met1 | 0, 0 | 30, 30 | 116.7 | 1.78 | 114.5 | 5.7 |
-| the same without the tub's four lumps | 30, 30 | 100, 75 | 116.7 | 2.24 | 110.3 | 15.0 |
-| the same with rail and well resistors above 50 ohm divided by 100 | 30, 30 | 200, 200 | 116.7 | 3.40 | 115.6 | 33.5 |
-| the same with the signal nets' resistance dropped | 10, 10 | 50, 50 | 116.6 | 2.17 | 119.8 | -7.4 |
-| sign-off RC extraction, rings of 2 um met1 and met2 | 20, 20 | 30, 30 | 116.7 | 1.51 | 102.1 | 51.1 |
-| sign-off RC extraction of the drawn top cell, with its n-tap lines | 50, 50 | 200, 150 | 116.7 | 3.55 | 156.0 | 16.0 |
+## Drops of the rails
 
-The own extraction's row comes from the sign-off run of the working tree
-of commit 886bfb1. The RC rows
-but the last were made on the top cell before its n-tap lines were drawn,
-the first four of them also before its rings were widened.
+A VSW ramp charges the tub's junction to the substrate through the VDDH
+pin: 2481 fF, so 49.6 mA at 20 V/ns. The table gives the DC solution of the
+VDDH network with that current drawn from each node in the proportion of
+its share of the tub's capacitance and the port at 0 V, made on the layout
+of this report by a one-off NumPy script that is not kept in the
+repository. The unreduced column solves the whole network of Magic's
+resistance run (23 000 resistors), the reduced column the network of
+build/pex/ccls_rx.spice, with the same script.
 
-The sign-off's RC extraction writes each net's capacitance as four equal
-lumps on four of its nodes. The tub's 2.3 pF to the substrate became four
-lumps of 575.5 fF on VDDH nodes, two of them pfet body terminals 137 and
-275 ohm (effective resistance) from the VDDH port behind the tap contacts
-and the well, and an extraction of the same layout in another run put them
-on other body terminals. Removing only those four capacitors from the
-netlist of the first layout raised its figure from 0 to 30 V/ns, and so did
-scaling every VDDH, VSSH and GND resistor above 50 ohm down 100 times.
-Widening the ring metal from 0.5 um of met1 to 2 um of met1 and met2 raised
-it to 20 V/ns, and the n-tap lines below the rows to 50 V/ns, so the drawn
-top cell meets cmti_static and its stretch at tt on the sign-off's RC
-extraction too (that run took 1041 s of processor time). The own
-extraction reads 200 V/ns there, three ladder steps higher, and the
-decision nodes move further on the RC extraction (SET1 to 156 % of the
-supply against 50 %). The full extraction judges where its lumps land as
-much as the drawing, so it cannot show whether the own extraction is fair
-above the binding rows. The item stays open in signoff/pending
-(`ortolan:review:L1`, a fault of the sign-off's extraction, and
-`ortolan:review:K2`).
+| Terminals at 20 V/ns | Unreduced (mV) | Reduced (mV) |
+|---|--:|--:|
+| sources of M1 and M2, set path | -27.6 to -27.5 | -27.5 to -27.4 |
+| sources of M1 and M2, reset path | -15.9 to -15.7 | -15.8 to -15.6 |
+| sources of the PMOS copies in comp_input | -46.2 to -43.5 | -46.1 to -43.4 |
+| bodies of M1, M2 and the copies | -301 to -196 | |
 
-The own extraction leaves out the lateral resistance of the wells. A hand
-calculation bounds it: the tub's junction is 0.12 fF/um2 and its sheet
-2.2 kohm/sq, so between n-tap lines s apart the floor of the tub moves by
-J R s2 / 8 in a ramp, 66 mV at 20 V/ns for s = 10 um and 0.26 V for
-s = 20 um. Before the n-tap lines were drawn, every point of the tub lay
-within 19.9 um of a contacted n-tap (a scan of the drawn top cell). The
-lines below every row whose nfets face a gap bring the floor under those
-nfets within about 8 um of a tap, measured on the drawn rows; the empty
-parts of the tub, which hold no device, were not scanned again.
+The sources drop only because the spread puts part of the tub's
+capacitance on nodes of the supply metal, whose capacitance in fact faces
+the well of the same net. With the tub's capacitance on the well's nodes
+alone (nodes whose every resistor is above 50 ohm), the sources of M1 and
+of the copies sit 2.4 to 3.2 mV below the port and the bodies of M1 0.37 V.
+The bodies carry the drop: at 20 V/ns the junctions between the pfet
+sources and their wells are forward-biased by 0.2 to 0.37 V, and at the
+stretch row's 50 V/ns by about 0.5 to 0.9 V.
+
+## The sign-off's RC extraction
+
+The sign-off's own RC extraction of the top cell (`signoff extract` through
+a copy of the configuration without `extracted`) keeps the resistance of
+every net and writes each net's capacitance as four equal lumps on nodes
+picked by name. The hold bench on it, `signoff sim ... hold --corner C
+--samples 0` with the ladder then reaching 200 V/ns, gave:
+
+| Corner | cmti_high_rise_vns, sign-off's RC extraction | the same, own extraction |
+|---|--:|--:|
+| ff_1v60_125c | 20 | 50 |
+| tt_rchigh_1v60_125c | 20 | 30 |
+
+Both meet cmti_high_rise_hot and cmti_static at 20 V/ns, and a rising
+30 V/ns ramp flips the high latch on the sign-off's extraction at both
+corners. The two extractions differ by one to two ladder steps, and the
+own extraction gives the higher figure, so it is not shown fair above the
+binding rows (review finding L1). The difference is not put down to where
+the sign-off's extraction places its lumps: on the earlier layout it
+failed at 20 V/ns with the tub's capacitance spread evenly over the VDDH
+network too. The sign-off's extraction takes 11 minutes for one hold run,
+so it judges no row.
 
 ## Strays to the substrate
 
@@ -112,15 +160,14 @@ C S through each capacitance to the substrate (1 fF at 1 V/ns is 1 uA).
 
 | Net | To the substrate (fF) | At 20 V/ns | At 200 V/ns | Against |
 |---|--:|--:|--:|---|
-| VDDH (the tub) | 2325 | 46.5 mA | 465 mA | |
+| VDDH (the tub) | 2481 | 49.6 mA | 496 mA | |
 | xset_set1, xrst_set1 | 0.174 | 3.49 uA | 34.9 uA | IDWN, 20 uA |
-| xset_set2, xrst_set2 | 0.023 | 0.47 uA | 4.7 uA | IUP, 15 uA |
+| xset_set2, xrst_set2 | 0.025 | 0.50 uA | 5.0 uA | IUP, 15 uA |
 
 The tub's figure agrees with a hand calculation: the drawn deep n-well
-covers 18 995 um2, which at the kit's 0.120 fF/um2 gives 2279 fF, and the
-n-well ring's 335 um2 outside it adds 40 fF, together 2320 fF against 2325
-fF extracted. A ramp of 9 V moves 1.6 fC through each SET1 stray, whatever
-its slew.
+covers 20 298 um2, which at the kit's 0.120 fF/um2 gives 2436 fF, against
+2481 fF extracted with the n-well ring's part outside it. A ramp of 9 V
+moves 1.6 fC through each SET1 stray, whatever its slew.
 
 The three top-plate nets carry 20.99 fF (XSET), 21.09 fF (XRST) and 42.08
 fF (XCM) of stray capacitance to GND, VPS, VPR and VCC in the whole
@@ -131,19 +178,21 @@ CRST).
 ## Faults
 
 The two circuit faults of the specification are built into the netlists,
-the layouts and the own extraction. The two layout faults are judged by
-the own check of the tub and its rings (doc/reports/layout.md). CCM open is caught: cmti_static falls to 0 V/ns.
-IUP at half width is not: cmti_static stays at 200 V/ns at every corner on
-the extracted receiver, where the schematic failed it. The capacitance of the drawn
-receiver slows SET2 against a ramp, so half of IUP still holds it through
-the whole ladder. Review finding R7 had found that a receiver with margin
-at the stretch row cannot fail cmti_static with IUP at half width, and the
-extracted receiver has that margin. The fault stays open in
+the layouts and the own extraction, and the two layout faults are judged
+by the own check of the tub and its rings (doc/reports/layout.md). In the
+sign-off run of this report, CCM open was caught (cmti_static 0 V/ns at
+every corner), and so were both layout faults. IUP at half width was not.
+With it, the low state's falling ramps flip the latch one or two ladder
+steps earlier (75 V/ns against 150 V/ns at tt), but the high state, which
+sets cmti_static and does not lean on IUP, is untouched, so cmti_static
+reads the same 30 to 75 V/ns at every corner.
+Review finding R7 had found that a receiver with margin at the stretch row
+cannot fail cmti_static with IUP at half width. The fault stays open in
 signoff/pending.
 
 ## Area
 
-The top cell measures 163.69 um by 169.49 um, 27 744 um2 against the
+The top cell measures 167.69 um by 174.60 um, 29 279 um2 against the
 stretch row's 20 000 um2. The tub holds empty area beside the POR, the
 latch and the bias cell, and the ground ring around the tub and the array
 together takes the width of the tub down to the array.

@@ -1,9 +1,9 @@
-# Hold bench on the schematic
+# Hold bench
 
 The hold bench (xschem/hold_tb.sch, measured by ortolan/hold.py) presets the
 latch of ccls_rx high with a set burst and low with a reset burst, and then
-ramps VSW over 9 V up and down on the ladder 10, 20, 30, 50, 75, 100, 150
-and 200 V/ns. A state's run stops at the first ramp after which the latch
+ramps VSW over 9 V up and down on the ladder 10, 20, 30, 50, 75, 100 and
+150 V/ns. A state's run stops at the first ramp after which the latch
 leaves its state within 5 ns. Each case prints the highest step it passed,
 and cmti_static_vns is the least of the four cases. iq_ua is the larger
 VDDH current of the two states at rest, and x_excursion_v is the largest
@@ -24,9 +24,11 @@ stalled at the end of a fast falling ramp under the sign-off's init file
 (section Run time). The measurement checks VSSH against the schedule at
 every time point of the run.
 
-Every figure below comes from one sign-off run of commit 91c2f9f
-(`signoff run signoff/ccls_rx.toml`, rows on the schematic because ccls_rx
-has no layout yet). The tables were written by
+The figures of the sections Corners to Specification faults come from one
+sign-off run of commit 91c2f9f (`signoff run signoff/ccls_rx.toml`), made
+on the schematic before ccls_rx was drawn and with the ladder then reaching
+200 V/ns. The section On the extracted receiver gives the figures of the
+present receiver. The tables were written by
 `python3 -m ortolan.report hold build/signoff/ccls_rx/spec/hold` and
 `python3 -m ortolan.report decisions build/signoff/ccls_rx/spec/hold` from
 that run, keeping the corner rows.
@@ -174,8 +176,105 @@ against 100 V/ns at ss_1v60_m40c; at 5 ps it gave the voltage source's
 figures at all six corners but took three to four times as long. The
 difference lies above the stretch row, so the bench keeps 20 ps.
 
+## On the extracted receiver
+
+The rows of the whole receiver run on the project's own extraction,
+build/pex/ccls_rx.spice, which keeps the resistance of the VDDH and VSSH
+rails and wells with the tub's capacitance to the substrate spread over
+the VDDH network (doc/reports/extracted.md). The figures of this section
+come from the sign-off run of the working tree on top of commit 8c5e57b
+(`signoff run signoff/ccls_rx.toml`, 40 min 53 s of wall time on eight
+cores), written by `python3 -m ortolan.report hold` and `python3 -m
+ortolan.report decisions` on build/signoff/ccls_rx/spec/hold, keeping the
+corner rows.
+
+| Run | cmti_high_rise_vns | cmti_high_fall_vns | cmti_low_rise_vns | cmti_low_fall_vns | cmti_static_vns | iq_ua | x_excursion_v |
+|---|---|---|---|---|---|---|---|
+| ff_1v60_125c | 50 | 50 | 100 | 100 | 50 | 170.491 | 2.37917 |
+| ff_1v60_m40c | 30 | 30 | 150 | 100 | 30 | 77.8573 | 2.37703 |
+| ff_1v98_125c | 50 | 50 | 150 | 150 | 50 | 207.306 | 2.21846 |
+| ff_1v98_m40c | 50 | 50 | 150 | 100 | 50 | 101.992 | 2.08488 |
+| fs_1v60_125c | 75 | 75 | 100 | 100 | 75 | 171.315 | 2.22539 |
+| fs_1v60_m40c | 50 | 50 | 100 | 100 | 50 | 75.6142 | 2.50332 |
+| fs_1v98_125c | 75 | 75 | 150 | 150 | 75 | 215.524 | 2.24556 |
+| fs_1v98_m40c | 50 | 50 | 150 | 100 | 50 | 106.375 | 2.13426 |
+| sf_1v60_125c | 50 | 50 | 75 | 75 | 50 | 130.496 | 1.86552 |
+| sf_1v60_m40c | 50 | 50 | 150 | 150 | 50 | 45.2172 | 2.6979 |
+| sf_1v98_125c | 50 | 50 | 150 | 150 | 50 | 152.748 | 2.36006 |
+| sf_1v98_m40c | 50 | 50 | 150 | 150 | 50 | 54.4458 | 2.30191 |
+| ss_1v60_125c | 75 | 75 | 150 | 150 | 75 | 139.055 | 2.69144 |
+| ss_1v60_m40c | 50 | 50 | 150 | 150 | 50 | 53.881 | 2.48601 |
+| ss_1v98_125c | 75 | 75 | 150 | 150 | 75 | 172.124 | 2.23763 |
+| ss_1v98_m40c | 50 | 50 | 150 | 150 | 50 | 73.7246 | 2.29089 |
+| tt | 50 | 50 | 150 | 150 | 50 | 116.592 | 2.37047 |
+| tt_rchigh_1v60_125c | 30 | 30 | 100 | 100 | 30 | 131.03 | 2.58772 |
+| tt_rclow_1v98_m40c | 50 | 50 | 150 | 150 | 50 | 106.019 | 2.02614 |
+
+| Run | set1_ramp_peak_pct | set1_burst_peak_pct | set2_ramp_low_pct | set2_burst_low_pct |
+|---|---|---|---|---|
+| ff_1v60_125c | 115.933 | 83.8884 | 33.2869 | 1.77897 |
+| ff_1v60_m40c | 128.43 | 97.3128 | 4.22725 | 0.867339 |
+| ff_1v98_125c | 108.705 | 93.4937 | 37.7255 | 1.35247 |
+| ff_1v98_m40c | 119.824 | 98.9168 | 18.2775 | 0.499612 |
+| fs_1v60_125c | 113.575 | 79.0494 | 37.1471 | 4.93055 |
+| fs_1v60_m40c | 127.13 | 96.6345 | 17.9161 | 1.11456 |
+| fs_1v98_125c | 105.944 | 91.6437 | 36.5675 | 0.265906 |
+| fs_1v98_m40c | 118.431 | 98.5989 | 19.1845 | 0.231759 |
+| sf_1v60_125c | 110.828 | 76.7368 | 45.3993 | 0.365424 |
+| sf_1v60_m40c | 127.334 | 95.6135 | 25.1106 | 0.840847 |
+| sf_1v98_125c | 107.097 | 93.1126 | 43.2762 | 0.6017 |
+| sf_1v98_m40c | 114.504 | 98.3408 | 38.9621 | -2.62868 |
+| ss_1v60_125c | 115.603 | 71.1696 | 34.3486 | 5.17371 |
+| ss_1v60_m40c | 128.496 | 95.6925 | 22.1017 | 1.05027 |
+| ss_1v98_125c | 105.73 | 90.437 | 43.2134 | -0.681838 |
+| ss_1v98_m40c | 119.284 | 98.3868 | 34.8452 | -0.575027 |
+| tt | 120.081 | 95.6956 | 27.452 | 1.366 |
+| tt_rchigh_1v60_125c | 119.031 | 93.368 | 30.007 | 2.27403 |
+| tt_rclow_1v98_m40c | 116.358 | 95.8752 | 30.5367 | 0.954706 |
+
+The least static CMTI is 30 V/ns, at ff_1v60_m40c and tt_rchigh_1v60_125c,
+against the 20 V/ns of cmti_static, and the own row cmti_high_rise_hot
+(rising ramps with the latch high at ff_1v60_125c and tt_rchigh_1v60_125c)
+reads 50 and 30 V/ns. The stretch row's 50 V/ns is missed at those two
+corners. The high state is the weak one: in all 99 runs of the sign-off
+(19 corners and 80 samples) a rising ramp flipped it, at 50 V/ns at the two
+corners above, at 100 V/ns at fs_1v60_125c, fs_1v98_125c, ss_1v60_125c,
+ss_1v98_125c and three samples at sf_1v98_125c, and at 75 V/ns in the other
+90 runs. The low state flipped in 9 runs, at a rising 100 or 150 V/ns ramp
+or a falling 150 V/ns ramp, and held the whole ladder in the other 90. The
+largest quiescent current is 215.5 uA at fs_1v98_125c.
+
+The preset bursts drive SET1 to at least 71.2 % of the supply
+(ss_1v60_125c) and SET2 to at most 5.2 %. The top plates swing up to 2.7 V
+beyond the rails (x_excursion_v, sf_1v60_m40c) during the judged ramps,
+which reach 150 V/ns in the low state, against 1.0 to 1.7 V on the
+schematic.
+
+The ladder ends at 150 V/ns. At 200 V/ns the tub's charging current, half
+an ampere, drops the pfet bodies by volts below their sources, and
+ngspice's time steps collapsed at the start of that ramp in 5 of 118 runs
+of an earlier sign-off run (review finding K6).
+
+### Mismatch
+
+| Samples | 50 V/ns | 75 V/ns | Least | iq (uA) |
+|---|--:|--:|--:|---|
+| tt, cmti_static_mc | 40 | 0 | 50 V/ns | 93.8 to 142.4 |
+| sf_1v98_125c, cmti_static_mc_hot | 37 | 3 | 50 V/ns | 127.2 to 183.5 |
+| fs_1v60_125c, outside CI | 16 | 20 | 50 V/ns | 149.5 to 192.3 |
+
+The samples at tt and sf_1v98_125c come from the sign-off run above.
+The 40 samples at fs_1v60_125c come from `signoff sim signoff/ccls_rx.toml
+hold --corner fs_1v60_125c --samples 40` of the same tree (5 min 23 s of
+wall time on eight cores), with the sign-off's seeds. Of them, one sample
+reached 100 V/ns and three held the whole ladder in both states; in the
+other 37 a rising ramp flipped the high state, at 75 to 150 V/ns. The
+least sample at each of the three corners holds 50 V/ns, against the
+20 V/ns of cmti_static_mc. At tt one sample's low state flipped at a rising
+150 V/ns ramp.
+
 ## Not run
 
-The bench has not run on an extracted netlist, because ccls_rx has no
-layout. Mismatch ran at tt and sf_1v98_125c only. The power-up testbench was
-not rerun with the current sizes.
+The power-up testbench was not rerun with the current sizes, nor on the
+extracted receiver. On the extracted receiver, mismatch ran at tt,
+sf_1v98_125c and fs_1v60_125c only.

@@ -22,19 +22,23 @@ Magic's full rules, and netgen matched every cell uniquely.
 | Cell | Width (um) | Height (um) | Area (um2) | Rows | Devices in the schematic | Fingers after extraction |
 |---|--:|--:|--:|--:|--:|--:|
 | cap_array | 56.66 | 36.73 | 2081.1 | | 4 | 24 capacitor units |
-| rx_path | 65.95 | 23.16 | 1527.0 | 2 | 27 | 72 |
-| comp_input | 94.84 | 41.89 | 3972.8 | 4 | 25 | 206 |
-| bias | 79.79 | 27.59 | 2201.8 | 2 | 14 | 22 |
-| por | 26.09 | 21.32 | 556.1 | 2 | 14 | 14 |
-| latch | 24.09 | 14.88 | 358.3 | 2 | 20 | 20 |
+| rx_path | 65.95 | 24.12 | 1590.9 | 2 | 27 | 72 |
+| comp_input | 94.84 | 45.06 | 4273.5 | 4 | 25 | 206 |
+| bias | 79.79 | 28.57 | 2279.2 | 2 | 14 | 22 |
+| por | 26.09 | 22.29 | 581.4 | 2 | 14 | 14 |
+| latch | 24.09 | 15.85 | 381.7 | 2 | 20 | 20 |
 
-The cells together take 10 697 um2 before the top cell adds the second
-rx_path, the tub, its rings and the routes between cells.
+The widths, heights and areas of the transistor cells come from `make
+layouts` of the working tree on top of commit 8c5e57b that this report was
+committed with, after the pfet rows got their
+body lines. The cells together take 11 188 um2 before the top cell adds the
+second rx_path, the tub, its rings and the routes between cells.
 
 ## Top cell
 
-The top cell measures 163.69 um by 169.49 um (27 744 um2). The tub's deep
-n-well covers 18 995 um2, of which the six transistor cells (two rx_path among them) take 10 143 um2.
+The top cell measures 167.69 um by 174.60 um (29 279 um2) in the same
+tree. The tub's deep n-well covers 20 298 um2, of which the six
+transistor cells (two rx_path among them) take 10 698 um2.
 The capacitor array's cell now reaches from its own substrate ring up to
 the input tracks, so its bounding box is 13 287 um2. The sign-off run of
 doc/reports/extracted.md gave drc, lvs and pex PASS for all seven cells.
@@ -43,10 +47,10 @@ doc/reports/extracted.md gave drc, lvs and pex PASS for all seven cells.
 |---|--:|--:|--:|--:|
 | schematic | 104 | | | |
 | sign-off's RC extraction | 430 | 6106 | 2312 | |
-| own extraction (`make pex`) | 161 transistor instances of 405 fingers, 1 resistor body and 24 capacitor units | 0 | 628 | 5180 |
+| own extraction (`make pex`) | 405 transistor fingers, 1 resistor body and 24 capacitor units | 8088 | 1205 | 5180 |
 
 The sign-off's RC extraction was counted on the top cell before its
-n-tap lines and wider ring metal were drawn.
+n-tap lines, wider ring metal and body lines were drawn.
 
 ## Tub and rings
 

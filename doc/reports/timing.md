@@ -181,3 +181,16 @@ The eight-core run took half the time of the one at 91d8d30 with the same
 items and the same results (spec 15 of 19, faults 3 of 4, SIGNOFF OPEN);
 what else ran on the machine during the earlier run is not recorded, and
 no cause of the difference was looked for.
+
+## The receiver on the extraction with the rails' resistance
+
+From the commit that gives the tub its own metal, the receiver's rows run
+on an extraction that keeps the resistance of VDDH and VSSH (8088
+resistors), and the sign-off runs ngspice with the KLU solver. The
+sign-off run of that tree on eight cores, with nothing else on the
+machine but one niced `signoff sim` run of 41 hold runs, took 40 min 53 s
+of wall time and 264 min of processor time (`/usr/bin/time -v signoff run
+signoff/ccls_rx.toml`), the spec group 1846 s and the faults group 607 s.
+The niced run, starved by the sign-off, timed out and was repeated alone
+afterwards. Two cores would need about 132 minutes for the processor time
+of the sign-off alone.
