@@ -20,10 +20,33 @@ VPS          low side   input    bottom plate of CSET, set burst
 VPR          low side   input    bottom plate of CRST, reset burst
 VCC          low side   supply   bottom plate of CCM, 1.6 to 1.98 V
 GND          low side   ground   substrate, substrate ring and dummy capacitors
-VDDH         floating   supply   VSSH + 1.6 to 1.98 V, deep n-well and its ring
-VSSH         floating   ground   switching node VSW, isolated p-well and p+ ring
+VDDH         floating   supply   VSSH + 1.6 to 1.98 V, deep n-well and its ring;
+                                 every row assumes VDDH held to VSSH at the pins
+                                 with negligible impedance
+VSSH         floating   ground   switching node VSW, isolated p-well and p+ ring;
+                                 the CMTI rows are defined on VSW ramps of 9 V
 OUT          floating   output   latch output (HIN_HS), referred to VSSH
 ============ ========== ======== ================================================
+
+The CMTI figures are for VSW ramps of 9 V, the ramps of the specification's
+rows. Longer ramps are not covered by any row: in one-off runs, a rising
+20 V/ns ramp from rest with the latch high, over 12, 13.5 and 18 V, held
+the latch at tt and at fs_1v60_125c.
+
+A VSW ramp charges the tub's capacitance to the substrate, 2.5 pF, through
+the VDDH pin, 49.6 mA at 20 V/ns. The rows hold VDDH to VSSH by an ideal
+source at the pins. A series inductance such as a bond wire is not covered,
+because that current flows through it. With 1 nH and 0.2 ohm in each of
+the VDDH and VSSH pins and a 100 nF bootstrap capacitor, VDDH - VSSH swung
+between 0.83 and 2.31 V during a rising 20 V/ns ramp at tt, and between
+0.64 and 2.11 V at fs_1v60_125c, outside the supply range of 1.6 to
+1.98 V; the latch held in both runs.
+
+The one-off runs were ngspice runs of the sign-off's hold deck at tt and at
+fs_1v60_125c, from the sign-off run of the tree of commit 00bdcc7, with
+the sign-off's init file, VSW replaced by one rising ramp at 20 ns and,
+for the supply runs, the pins and the capacitor added. Their decks are not
+kept in the repository.
 
 Cells
 -----
@@ -44,8 +67,10 @@ latch      NOR latch with POR on its reset side and SET masked by POR,
 ccls_rx    the whole receiver
 ========== ===================================================================
 
-Every cell but ccls_rx has a layout, and ccls_rx is signed off on its
-schematic until it is drawn. The bias
+Every cell has a layout, and the rows of ccls_rx are judged on the
+project's own extraction of its top cell (``make pex``), which keeps the
+resistance of the VDDH and VSSH rails and wells with the tub's capacitance
+spread over the VDDH network (section Top cell). The bias
 generator and the power-on reset are described in doc/reports/bias.md and
 the compensation stage in doc/reports/compensation.md.
 
