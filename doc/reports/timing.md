@@ -192,5 +192,22 @@ machine but one niced `signoff sim` run of 41 hold runs, took 40 min 53 s
 of wall time and 264 min of processor time (`/usr/bin/time -v signoff run
 signoff/ccls_rx.toml`), the spec group 1846 s and the faults group 607 s.
 The niced run, starved by the sign-off, timed out and was repeated alone
-afterwards. Two cores would need about 132 minutes for the processor time
-of the sign-off alone.
+afterwards.
+
+`.ci/run` of commit a554b08, on a clean clone with an empty HOME:
+
+| Step | Commit a554b08, eight cores (s) | Commit a554b08, cores 0 and 1 (s) |
+|---|--:|--:|
+| `make test` (pytest alone) | 225 (635 tests) | 235 (635 tests) |
+| drc, lvs and pex of seven cells | 9, 3, 4 | 12, 11, 88 |
+| spec group | 1658 | 6163 |
+| faults group (four faults) | 506 | 869 |
+| whole run | 2420 (40 min 20 s) | 7297 (2 h 1 min 37 s) |
+
+The eight-core run took 40 minutes against the 60 allowed, and 243 min of
+processor time, with nothing else on the machine. The two-core run, made after it under
+`taskset -c 0,1` with nothing else running, took 2 hours; both passed
+(SIGNOFF OPEN, with the same open items). The sign-off runs its groups
+side by side, so their times overlap. The 60-minute bound is set for eight
+cores; on two the receiver's rows on the extraction with the rails'
+resistance need twice that.
