@@ -456,36 +456,29 @@ def strap_boxes(contents, low, high):
     return straps
 
 
+def reach_strap(top, line, strap, side):
+    """A met1 line of a cell carried out to a side strap, and two via stacks up to it."""
+    x = strap.center().x
+    if side == "left":
+        rows.draw(top, "met1", db.DBox(x, line.bottom, line.left + 1.0, line.top))
+    else:
+        rows.draw(top, "met1", db.DBox(line.right - 1.0, line.bottom, x, line.top))
+    for offset in (-0.3, 0.3):
+        rows.via_stack(top, x + offset, line.center().y, "met3")
+
+
 def route_supplies(top, plan, straps, buses):
     for box in straps.values():
         rows.draw(top, "met3", box)
 
-    # each cell's rails reach the straps of its side
+    # each cell's rails reach the straps of its side, and its body lines the tub's
+    # straps, which carry the tub's charging current to the port apart from the supply
     for name, instance in plan.instances.items():
         side = "left" if name in LEFT else "right"
         for net, rail in instance.rails:
-            strap = straps[(side, net)]
-            x = strap.center().x
-            y = rail.center().y
-            if side == "left":
-                rows.draw(top, "met1", db.DBox(x, rail.bottom, rail.left + 1.0, rail.top))
-            else:
-                rows.draw(top, "met1", db.DBox(rail.right - 1.0, rail.bottom, x, rail.top))
-            for offset in (-0.3, 0.3):
-                rows.via_stack(top, x + offset, y, "met3")
-
-        # the body lines reach the tub's straps, which carry the tub's charging current
-        # to the port apart from the supply
+            reach_strap(top, rail, straps[(side, net)], side)
         for body in instance.bodies:
-            strap = straps[(side, "tub")]
-            x = strap.center().x
-            y = body.center().y
-            if side == "left":
-                rows.draw(top, "met1", db.DBox(x, body.bottom, body.left + 1.0, body.top))
-            else:
-                rows.draw(top, "met1", db.DBox(body.right - 1.0, body.bottom, x, body.top))
-            for offset in (-0.3, 0.3):
-                rows.via_stack(top, x + offset, y, "met3")
+            reach_strap(top, body, straps[(side, "tub")], side)
 
     # the buses join both sides over the top row
     for net, box in buses.items():
